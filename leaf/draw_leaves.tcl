@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------
+# draw_leaves.tcl   redraws every committed leaf cell
+# ----------------------------------------------------------------------
+# Run through tcl/run.tcl in magic -dnull; BM_LEAVES names another folder.
+
+package require benchmatch
+
+set bm::draw::generator "leaf/draw_leaves.tcl"
+set folder [bm::leaf_dir]
+
+# nfet_01v8 at the input pair's size
+set w 1000
+set l 500
+bm::draw::pair_leaves nfet_01v8 $w $l [bm::leaf::unit_pitch $l] $folder 1

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------
+# benchmatch.tcl   namespace, folders and argument checks
+# ----------------------------------------------------------------------
+
+namespace eval bm {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    namespace export pair
+}
+
+# folders
+
+proc bm::build_dir {} {
+    variable root
+    if {[info exists ::env(BM_BUILD)] && $::env(BM_BUILD) ne ""} {
+        return [file normalize $::env(BM_BUILD)]
+    }
+    return [file join $root build mag]
+}
+
+proc bm::leaf_dir {} {
+    variable root
+    if {[info exists ::env(BM_LEAVES)] && $::env(BM_LEAVES) ne ""} {
+        return [file normalize $::env(BM_LEAVES)]
+    }
+    return [file join $root leaf]
+}
+
+# errors
+
+# Every refusal is one line that names the argument and what it accepts.
+proc bm::refuse {command argument accepts} {
+    return -code error -errorcode [list BM ARGUMENT $argument] \
+        "$command: $argument $accepts"
+}
+
+# numbers
+
+# Lengths are kept as integer nanometres so that rule arithmetic is exact.
+proc bm::to_nm {command argument value least} {
+    set accepts "accepts a length in um of at least $least on the 0.005 um grid, not '$value'"
+    if {![string is double -strict $value]} {
+        bm::refuse $command $argument $accepts
+    }
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % 5 != 0} {
+        bm::refuse $command $argument $accepts
+    }
+    if {$nm < round($least * 1000.0)} {
+        bm::refuse $command $argument $accepts
+    }
+    return $nm
+}
+
+proc bm::to_count {command argument value least} {
+    set accepts "accepts a whole number of at least $least, not '$value'"
+    if {![string is integer -strict $value] || $value < $least} {
+        bm::refuse $command $argument $accepts
+    }
+    return [expr {$value + 0}]
+}
+
+# A length in um as it appears in a cell name: 1.0 gives 1p0, 0.42 gives 0p42.
+proc bm::point_name {nm} {
+    set whole [expr {$nm / 1000}]
+    set fraction [string trimright [format %03d [expr {$nm % 1000}]] 0]
+    if {$fraction eq ""} {
+        set fraction 0
+    }
+    return ${whole}p$fraction
+}
+
+proc bm::check_name {command argument value} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        bm::refuse $command $argument "accepts a name of letters, digits and underscores that starts with a letter, not '$value'"
+    }
+    return $value
+}
+
+# options
+
+# Parses -key value pairs against a dict of defaults; keys in required must be given.
+proc bm::options {command arguments defaults required} {
+    if {[llength $arguments] % 2 != 0} {
+        bm::refuse $command "[lindex $arguments end]" "needs a value; the options are [join [dict keys $defaults] {, }]"
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            bm::refuse $command $key "is not an option; the options are [join [dict keys $defaults] {, }]"
+        }
+        dict set result $key $value
+    }
+    foreach key $required {
+        if {[dict get $result $key] eq ""} {
+            bm::refuse $command $key "is required"
+        }
+    }
+    return $result
+}

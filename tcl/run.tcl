@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------
+# run.tcl   runs the Magic script named by BM_SCRIPT, exits with its status
+# ----------------------------------------------------------------------
+
+if {![info exists ::env(BM_SCRIPT)]} {
+    puts stderr "run.tcl: set BM_SCRIPT to the script to run"
+    exit 2
+}
+if {[catch {uplevel #0 [list source $::env(BM_SCRIPT)]} message]} {
+    puts stderr "$::env(BM_SCRIPT): $message"
+    exit 1
+}
+exit 0

@@ -1,0 +1,7 @@
+* the B drain carries one more shared strip than the A drain
+.subckt pair da db ga gb s b
+X0 da ga s b sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.5
+X1 s ga da b sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.5
+X2 db gb s b sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.56 as=0.14 ps=1.28 w=1 l=0.5
+X3 db gb s b sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.5
+.ends

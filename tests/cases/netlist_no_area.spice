@@ -1,0 +1,4 @@
+* a transistor without its drain area
+.subckt pair da db ga gb s b
+X0 da ga s b sky130_fd_pr__nfet_01v8 pd=1.28 as=0.14 ps=1.28 w=1 l=0.5
+.ends

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------
+# common.tcl   shared procedures of the Magic suites
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import -force ::tcltest::*
+package require benchmatch
+
+set ::bm_work [file join $::bm_test_root build tests magic]
+file mkdir $::bm_work
+
+proc use_build {name} {
+    set folder [file join $::bm_work $name]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(BM_BUILD) $folder
+    return $folder
+}
+
+proc refusal {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted: $message"
+    }
+    if {[string first \n $message] >= 0} {
+        return "more than one line: $message"
+    }
+    return $message
+}
+
+# Errors of Magic's full rule deck on a cell, as "rule count" lines.
+proc drc_errors {cell} {
+    load $cell
+    select top cell
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    set result {}
+    foreach {why boxes} [drc listall why] {
+        lappend result "$why: [llength $boxes]"
+    }
+    drc off
+    return $result
+}
+
+# Flat extraction of a cell into folder; returns the netlist path.
+proc extract_flat {cell folder} {
+    load $cell
+    select top cell
+    set flat ${cell}_flat
+    bm::draw::forget $flat
+    flatten $flat
+    load $flat
+    file mkdir $folder
+    extract path $folder
+    extract all
+    ext2spice lvs
+    ext2spice -p $folder -o [file join $folder $flat.spice]
+    return [file join $folder $flat.spice]
+}
+
+# Empties Magic's memory, parents before children.
+proc forget_all {} {
+    for {set round 0} {$round < 20} {incr round} {
+        set cells [lsearch -all -inline -not -exact [cellname list topcells] "(UNNAMED)"]
+        if {[llength $cells] == 0} {
+            return
+        }
+        foreach cell $cells {
+            cellname delete $cell
+        }
+    }
+    error "forget_all: cells are left in memory: [cellname list allcells]"
+}
+
+# Port names of a saved cell, in port order.
+proc ports_of {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach {all name number} [regexp -all -inline -line {^rlabel \S+ [-0-9 ]+ (\S+)\nport ([0-9]+)} $text] {
+        lappend result [list $number $name]
+    }
+    lmap entry [lsort -integer -index 0 $result] {lindex $entry 1}
+}

@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------
+# draw.test   bm::pair cells under Magic's full rules
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set drawn [use_build draw]
+
+# clean cells
+
+test draw-1.1 {sa_in from its layout script is clean} {
+    source [file join $::bm_test_root layout sa_in.tcl]
+    drc_errors sa_in
+} {}
+
+test draw-1.2 {sa_in has the six ports in order} {
+    ports_of [file join $drawn sa_in.mag]
+} {da ga db gb s b}
+
+test draw-1.3 {AB is clean} {
+    bm::pair pair_ab -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
+    drc_errors pair_ab
+} {}
+
+test draw-1.4 {ABAB with one dummy is clean} {
+    bm::pair pair_abab -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABAB -dummies 1
+    drc_errors pair_abab
+} {}
+
+test draw-1.5 {ABBA/BAAB in two rows is clean} {
+    bm::pair pair_rows -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBA/BAAB -dummies 1
+    drc_errors pair_rows
+} {}
+
+test draw-1.6 {kit minimum size 0.42/0.15 is clean} {
+    bm::pair pair_small -dev nfet_01v8 -w 0.42 -l 0.15 -nf 4 -pattern ABBA -dummies 2
+    drc_errors pair_small
+} {}
+
+test draw-1.7 {separate sources are clean} {
+    bm::pair pair_separate -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 -source separate
+    drc_errors pair_separate
+} {}
+
+test draw-1.8 {separate sources in two rows at the kit minimum are clean} {
+    bm::pair pair_separate_rows -dev nfet_01v8 -w 0.42 -l 0.15 -nf 8 -pattern ABBA/BAAB -dummies 2 -source separate
+    drc_errors pair_separate_rows
+} {}
+
+test draw-1.9 {a wide long device is clean} {
+    bm::pair pair_wide -dev nfet_01v8 -w 2.5 -l 1.0 -nf 2 -pattern AB
+    drc_errors pair_wide
+} {}
+
+test draw-1.10 {leaves of a new size are drawn on demand into the build folder} {
+    file exists [file join $drawn nfet_01v8_w0p42_l0p15.mag]
+} 1
+
+test draw-1.11 {a second call replaces the cell} {
+    bm::pair pair_ab -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA
+    drc_errors pair_ab
+} {}
+
+# refusals leave nothing behind
+
+set refused {
+    bab        {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern BAB}
+    counts     {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AABBB}
+    nf         {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 6 -pattern ABBAABBA}
+    empty      {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern {}}
+    letter     {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AC}
+    dummies    {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -dummies -1}
+    narrow     {-dev nfet_01v8 -w 0.41 -l 0.5 -nf 2 -pattern AB}
+    device     {-dev nokit_nfet -w 1.0 -l 0.5 -nf 2 -pattern AB}
+}
+set index 0
+foreach {case arguments} $refused {
+    incr index
+    test draw-2.$index "refused $case leaves no cell and no file" {
+        set message [refusal {bm::pair refused_$case {*}$arguments}]
+        list [string match {bm::pair: -* *} $message] [bm::draw::exists refused_$case] \
+            [file exists [file join $drawn refused_$case.mag]]
+    } {1 0 0}
+}
+
+test draw-2.9 {BAB is refused by bm::pair for its counts} {
+    refusal {bm::pair refused_bab -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern BAB}
+} {bm::pair: -pattern needs as many A as B units, not 1 A and 2 B in 'BAB'}
+
+test draw-2.10 {a build folder that cannot be written leaves no cell} {
+    set blocked [file join $::bm_work blocked]
+    file delete -force $blocked
+    close [open $blocked w]
+    set ::env(BM_BUILD) $blocked
+    set failed [catch {bm::pair refused_folder -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB}]
+    set ::env(BM_BUILD) $drawn
+    list $failed [bm::draw::exists refused_folder]
+} {1 0}

@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------
+# leaves.test   committed leaves equal a fresh redraw
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set committed [file join $::bm_test_root leaf]
+set redrawn [file join $::bm_work leaves]
+file delete -force $redrawn
+file mkdir $redrawn
+
+test leaves-1.1 {make leaves redraws every committed leaf exactly} {
+    forget_all
+    set saved [bm::leaf_dir]
+    set ::env(BM_LEAVES) $redrawn
+    set generator $bm::draw::generator
+    source [file join $committed draw_leaves.tcl]
+    set bm::draw::generator $generator
+    set ::env(BM_LEAVES) $saved
+    set differ {}
+    foreach path [glob -directory $committed *.mag] {
+        set twin [file join $redrawn [file tail $path]]
+        if {![file exists $twin] || [read_file $twin] ne [read_file $path]} {
+            lappend differ [file tail $path]
+        }
+    }
+    set differ
+} {}
+
+test leaves-1.2 {the script draws no leaf that is not committed} {
+    set extra {}
+    foreach path [glob -directory $redrawn *.mag] {
+        if {![file exists [file join $committed [file tail $path]]]} {
+            lappend extra [file tail $path]
+        }
+    }
+    set extra
+} {}
+
+test leaves-1.3 {every leaf names the script that drew it} {
+    set unnamed {}
+    foreach path [glob -directory $committed *.mag] {
+        if {![regexp -line {^string generator leaf/draw_leaves.tcl$} [read_file $path]]} {
+            lappend unnamed [file tail $path]
+        }
+    }
+    set unnamed
+} {}
+
+test leaves-1.4 {the four leaves of the input pair are committed} {
+    lsort [lmap path [glob -directory $committed *.mag] {file tail $path}]
+} {nfet_01v8_w1p0_l0p5.mag nfet_01v8_w1p0_l0p5_dummy.mag nfet_01v8_w1p0_l0p5_end.mag ptap_1p56.mag}
+
+test leaves-1.5 {no leaf instances a kit cell or another cell} {
+    set users {}
+    foreach path [glob -directory $committed *.mag] {
+        if {[regexp -line {^use } [read_file $path]]} {
+            lappend users [file tail $path]
+        }
+    }
+    set users
+} {}

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------
+# settings.test   arguments of bm::pair and their refusals
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import -force ::tcltest::*
+package require benchmatch
+
+proc refusal {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted: $message"
+    }
+    if {[string first \n $message] >= 0} {
+        return "more than one line: $message"
+    }
+    return $message
+}
+
+set good {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2}
+
+proc with {args} {
+    global good
+    set options $good
+    foreach {key value} $args {
+        dict set options $key $value
+    }
+    return $options
+}
+
+# accepted
+
+test settings-1.1 {sa_in as the layout script gives it} {
+    set s [bm::pair_settings sa_in $good]
+    list [dict get $s w] [dict get $s l] [dict get $s nf] [dict get $s dummies] [dict get $s rows] [dict get $s source]
+} {1000 500 8 2 ABBAABBA common}
+
+test settings-1.2 {default nets} {
+    dict values [dict get [bm::pair_settings sa_in $good] nets]
+} {da ga db gb s b}
+
+test settings-1.3 {own nets} {
+    dict get [bm::pair_settings p [with -nets {OUTN INP OUTP INN TAIL VSS}]] nets
+} {da OUTN ga INP db OUTP gb INN s TAIL b VSS}
+
+test settings-1.4 {separate sources name seven nets} {
+    dict values [dict get [bm::pair_settings p [with -source separate]] nets]
+} {da ga db gb sa sb b}
+
+test settings-1.5 {dummies default to none} {
+    dict get [bm::pair_settings p {-dev nfet_01v8 -w 1 -l 0.5 -nf 2 -pattern AB}] dummies
+} 0
+
+test settings-1.6 {two-row pattern} {
+    dict get [bm::pair_settings p [with -pattern ABBA/BAAB -nf 8]] rows
+} {ABBA BAAB}
+
+# limits: each value at the limit and just past it
+
+test settings-2.1 {w at the kit minimum} {
+    dict get [bm::pair_settings p [with -w 0.42]] w
+} 420
+
+test settings-2.2 {w one grid step below the kit minimum} {
+    refusal {bm::pair_settings p [with -w 0.415]}
+} {bm::pair: -w accepts a length in um of at least 0.42 on the 0.005 um grid, not '0.415'}
+
+test settings-2.3 {w below the kit minimum} {
+    string match {bm::pair: -w accepts*'0.41'} [refusal {bm::pair_settings p [with -w 0.41]}]
+} 1
+
+test settings-2.4 {l at the kit minimum} {
+    dict get [bm::pair_settings p [with -l 0.15]] l
+} 150
+
+test settings-2.5 {l one grid step below the kit minimum} {
+    string match {bm::pair: -l accepts*'0.145'} [refusal {bm::pair_settings p [with -l 0.145]}]
+} 1
+
+test settings-2.6 {w off the 5 nm grid} {
+    string match {bm::pair: -w accepts*'1.002'} [refusal {bm::pair_settings p [with -w 1.002]}]
+} 1
+
+test settings-2.7 {dummies at zero} {
+    dict get [bm::pair_settings p [with -dummies 0]] dummies
+} 0
+
+test settings-2.8 {negative dummies} {
+    refusal {bm::pair_settings p [with -dummies -1]}
+} {bm::pair: -dummies accepts a whole number of at least 0, not '-1'}
+
+test settings-2.9 {fractional dummies} {
+    string match {bm::pair: -dummies accepts*} [refusal {bm::pair_settings p [with -dummies 1.5]}]
+} 1
+
+test settings-2.10 {nf two below twice the count} {
+    refusal {bm::pair_settings p [with -nf 6]}
+} {bm::pair: -nf must be twice the units of each letter (8 for 'ABBAABBA'), not 6}
+
+test settings-2.11 {nf one above twice the count} {
+    string match {bm::pair: -nf must be twice*not 9} [refusal {bm::pair_settings p [with -nf 9]}]
+} 1
+
+test settings-2.12 {nf below two} {
+    string match {bm::pair: -nf accepts*'1'} [refusal {bm::pair_settings p [with -nf 1]}]
+} 1
+
+test settings-2.13 {w not a number} {
+    string match {bm::pair: -w accepts*'wide'} [refusal {bm::pair_settings p [with -w wide]}]
+} 1
+
+# patterns
+
+test settings-3.1 {BAB has unequal counts} {
+    refusal {bm::pair_settings p [with -pattern BAB -nf 2]}
+} {bm::pair: -pattern needs as many A as B units, not 1 A and 2 B in 'BAB'}
+
+test settings-3.2 {unequal counts over two rows} {
+    string match {bm::pair: -pattern needs as many*} [refusal {bm::pair_settings p [with -pattern AAB/BBB -nf 4]}]
+} 1
+
+test settings-3.3 {empty pattern} {
+    refusal {bm::pair_settings p [with -pattern ""]}
+} {bm::pair: -pattern is required}
+
+test settings-3.4 {letter other than A or B} {
+    string match {bm::pair: -pattern accepts*'ABCA'} [refusal {bm::pair_settings p [with -pattern ABCA]}]
+} 1
+
+# other arguments
+
+test settings-4.1 {unknown device} {
+    refusal {bm::pair_settings p [with -dev nfet_99]}
+} {bm::pair: -dev accepts nfet_01v8, not 'nfet_99'}
+
+test settings-4.2 {a kit device with no leaves yet} {
+    string match {bm::pair: -dev accepts nfet_01v8, not 'pfet_01v8'} [refusal {bm::pair_settings p [with -dev pfet_01v8]}]
+} 1
+
+test settings-4.3 {unknown option} {
+    string match {bm::pair: -width is not an option*} [refusal {bm::pair_settings p [concat $good -width 1]}]
+} 1
+
+test settings-4.4 {option without a value} {
+    string match {bm::pair: -dummies needs a value*} [refusal {bm::pair_settings p [concat $good -dummies]}]
+} 1
+
+test settings-4.5 {missing required option} {
+    refusal {bm::pair_settings p {-dev nfet_01v8 -w 1 -l 0.5 -pattern AB}}
+} {bm::pair: -nf is required}
+
+test settings-4.6 {cell name that starts with a digit} {
+    string match {bm::pair: NAME accepts*'1pair'} [refusal {bm::pair_settings 1pair $good}]
+} 1
+
+test settings-4.7 {five nets where six are needed} {
+    string match {bm::pair: -nets accepts 6 distinct*} [refusal {bm::pair_settings p [with -nets {a b c d e}]}]
+} 1
+
+test settings-4.8 {a net named twice} {
+    string match {bm::pair: -nets*} [refusal {bm::pair_settings p [with -nets {a b a d e f}]}]
+} 1
+
+test settings-4.9 {a net name with a bracket} {
+    string match {bm::pair: -nets*} [refusal {bm::pair_settings p [with -nets {a b c d e f[0]}]}]
+} 1
+
+test settings-4.10 {six nets given for separate sources} {
+    string match {bm::pair: -nets accepts 7 distinct*} [refusal {bm::pair_settings p [with -source separate -nets {a b c d e f}]}]
+} 1
+
+test settings-4.11 {unknown source mode} {
+    refusal {bm::pair_settings p [with -source shared]}
+} {bm::pair: -source accepts common or separate, not 'shared'}
+
+test settings-4.12 {unbalanced braces in nets} {
+    string match {bm::pair: -nets*} [refusal {bm::pair_settings p [with -nets "a b c d e \{f"]}]
+} 1
