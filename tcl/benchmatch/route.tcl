@@ -126,7 +126,7 @@ proc bm::route::plan {rows tiles source dev w l} {
                 set side gate
             } else {
                 set y1 [expr {$base + [lindex [track drain $outer $w] 0] - $end}]
-                set y2 [expr {$base + $w / 2}]
+                set y2 [expr {$base + $w}]
                 set list $drain_tracks
                 set side drain
             }

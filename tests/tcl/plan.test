@@ -126,6 +126,17 @@ test plan-2.5 {unit pitch is 1.56 um at l 0.5 um} {
     expr {[lindex $a 2 2] - [lindex $a 0 2]}
 } 4680
 
+test plan-2.6 {fingers and their letters are mirror-symmetric for ABBAABBA} {
+    set plan [plan_of {*}$sa_in]
+    lassign [dict get $plan bbox] left - right -
+    set straight [lsort [lmap finger [dict get $plan fingers] {lrange $finger 0 3}]]
+    set mirror [lsort [lmap finger [dict get $plan fingers] {
+        lassign $finger letter role x y
+        list $letter $role [expr {$left + $right - $x}] $y
+    }]]
+    expr {$straight eq $mirror}
+} 1
+
 # separate sources
 
 test plan-3.1 {separate sources give A and B their own source nets} {
@@ -178,3 +189,28 @@ test plan-4.2 {leaf names carry the point as p} {
     list [bm::leaf::name unit nfet_01v8 1000 500] [bm::leaf::name dummy nfet_01v8 420 150] \
         [bm::leaf::name end nfet_01v8 2005 1000] [bm::leaf::tap_name ptap 1560]
 } {nfet_01v8_w1p0_l0p5 nfet_01v8_w0p42_l0p15_dummy nfet_01v8_w2p005_l1p0_end ptap_1p56}
+
+test plan-4.3 {every shape lies on the 5 nm grid for odd sizes} {
+    set off {}
+    foreach {w l} {0.425 0.155 1.005 0.505} {
+        set plan [plan_of -dev nfet_01v8 -w $w -l $l -nf 4 -pattern ABBA -dummies 1]
+        foreach shape [dict get $plan shapes] {
+            foreach value [lrange $shape 1 4] {
+                if {$value % 5 != 0} {
+                    lappend off "$w $l $shape"
+                    break
+                }
+            }
+        }
+        foreach shape [concat [bm::leaf::unit_shapes unit nfet_01v8 [expr {round($w * 1000)}] [expr {round($l * 1000)}]] \
+                              [bm::leaf::tap_shapes ptap [bm::leaf::unit_pitch [expr {round($l * 1000)}]]]] {
+            foreach value [lrange $shape 1 4] {
+                if {$value % 5 != 0} {
+                    lappend off "$w $l leaf $shape"
+                    break
+                }
+            }
+        }
+    }
+    set off
+} {}
