@@ -18,6 +18,14 @@ proc bm::draw::require_magic {command} {
     }
 }
 
+proc bm::draw::search {args} {
+    foreach folder $args {
+        if {$folder ni [path search]} {
+            addpath $folder
+        }
+    }
+}
+
 proc bm::draw::internal {nm} {
     if {$nm % 5 != 0} {
         error "bm::draw: $nm nm is off the 5 nm grid"

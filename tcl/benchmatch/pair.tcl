@@ -74,19 +74,16 @@ proc bm::pair {name args} {
     set settings [bm::pair_settings $name $args]
     bm::draw::require_magic bm::pair
     set plan [bm::pair_plan $settings]
-    set tap_pitch [dict get [bm::tile::row A 0 [dict get $settings source] [dict get $settings dev] \
-                                 [dict get $settings w] [dict get $settings l]] pitch]
 
     set folder [bm::build_dir]
     set path [file join $folder $name.mag]
     if {[catch {
-        addpath [bm::leaf_dir]
-        addpath $folder
+        bm::draw::search [bm::leaf_dir] $folder
         set leaves [bm::draw::pair_leaves [dict get $settings dev] [dict get $settings w] \
-                        [dict get $settings l] $tap_pitch]
+                        [dict get $settings l] [dict get $plan tap_pitch]]
         bm::draw::planned_cell $name $plan $leaves [dict get $settings nets]
     } message options]} {
-        bm::draw::forget $name
+        catch {bm::draw::forget $name}
         file delete -force $path
         return -options $options $message
     }

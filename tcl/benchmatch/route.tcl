@@ -182,5 +182,5 @@ proc bm::route::plan {rows tiles source dev w l} {
     }
 
     return [dict create instances $instances shapes $shapes labels $labels fingers $fingers \
-                bbox [list $outer_left $bottom $outer_right $top]]
+                bbox [list $outer_left $bottom $outer_right $top] tap_pitch $tap_pitch]
 }

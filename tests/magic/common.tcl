@@ -2,9 +2,7 @@
 # common.tcl   shared procedures of the Magic suites
 # ----------------------------------------------------------------------
 
-package require tcltest
-namespace import -force ::tcltest::*
-package require benchmatch
+source [file join $::bm_test_root tests common.tcl]
 
 set ::bm_work [file join $::bm_test_root build tests magic]
 file mkdir $::bm_work
@@ -15,16 +13,6 @@ proc use_build {name} {
     file mkdir $folder
     set ::env(BM_BUILD) $folder
     return $folder
-}
-
-proc refusal {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "accepted: $message"
-    }
-    if {[string first \n $message] >= 0} {
-        return "more than one line: $message"
-    }
-    return $message
 }
 
 # Errors of Magic's full rule deck on a cell, as "rule count" lines.

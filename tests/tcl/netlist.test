@@ -2,19 +2,10 @@
 # netlist.test   extracted netlist reader and drain balance
 # ----------------------------------------------------------------------
 
-package require tcltest
-namespace import -force ::tcltest::*
-package require benchmatch
+source [file join $::bm_test_root tests common.tcl]
 
 proc case {name} {
     file join $::bm_test_root tests cases $name
-}
-
-proc refusal {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "accepted: $message"
-    }
-    return $message
 }
 
 # reading

@@ -2,19 +2,7 @@
 # pattern.test   pattern parsing, counts and centroids
 # ----------------------------------------------------------------------
 
-package require tcltest
-namespace import -force ::tcltest::*
-package require benchmatch
-
-proc refusal {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "accepted: $message"
-    }
-    if {[string first \n $message] >= 0} {
-        return "more than one line: $message"
-    }
-    return $message
-}
+source [file join $::bm_test_root tests common.tcl]
 
 # parsing
 

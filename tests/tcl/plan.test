@@ -2,9 +2,7 @@
 # plan.test   placement and routing plans of bm::pair
 # ----------------------------------------------------------------------
 
-package require tcltest
-namespace import -force ::tcltest::*
-package require benchmatch
+source [file join $::bm_test_root tests common.tcl]
 
 proc plan_of {args} {
     bm::pair_plan [bm::pair_settings p $args]

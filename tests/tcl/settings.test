@@ -2,19 +2,7 @@
 # settings.test   arguments of bm::pair and their refusals
 # ----------------------------------------------------------------------
 
-package require tcltest
-namespace import -force ::tcltest::*
-package require benchmatch
-
-proc refusal {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "accepted: $message"
-    }
-    if {[string first \n $message] >= 0} {
-        return "more than one line: $message"
-    }
-    return $message
-}
+source [file join $::bm_test_root tests common.tcl]
 
 set good {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2}
 
