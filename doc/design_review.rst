@@ -131,8 +131,10 @@ and its state. A finding that a later work step covers names that step of the be
      - The plan's area estimate of sa_top was 150 to 260 um2 against 200 um2.
      - medium
      - The floorplan is set before the sizes are final.
-     - Step 5. The signoff run of this landing measured sa_in alone at 115.34 um2 at the example sizes, so the
-       track bundles must move over the devices or shrink before sa_top is floorplanned.
+     - Step 5. The signoff run of this landing measured sa_in alone at 115.34 um2 at the example sizes. Its
+       track bundles sit beside the devices, so no drain track crosses a gate. Tracks laid over the devices
+       would save about a third of the height, but da and db would then cover the channels unequally, so the
+       sa_top floorplan must weigh area against that coupling.
      - open (step 5)
 
 2. Second review of the plan
