@@ -133,7 +133,8 @@ and its state. A finding that a later work step covers names that step of the be
      - The floorplan is set before the sizes are final.
      - Step 5. The signoff run of this landing measured sa_in alone at 115.34 um2 at the example sizes. Its
        track bundles sit beside the devices, so no drain track crosses a gate. Tracks laid over the devices
-       would save about a third of the height, but da and db would then cover the channels unequally, so the
+       would cut the row from 4.97 to about 3.5 um high by a hand count of the track pitches, but da and db
+       would then cover the channels unequally, so the
        sa_top floorplan must weigh area against that coupling.
      - open (step 5)
 
