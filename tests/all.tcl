@@ -23,7 +23,11 @@ if {[llength $files] == 0} {
 
 # listed misses: a name and its reason a line
 set misses [dict create]
-set handle [open [file join $root tests misses] r]
+set listing [file join $root tests misses]
+if {[info exists ::env(BM_MISSES)]} {
+    set listing $::env(BM_MISSES)
+}
+set handle [open $listing r]
 foreach line [split [read $handle] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} {
