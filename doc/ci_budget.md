@@ -13,7 +13,7 @@ estimate is given for every part, and it is the only figure for a part that is n
 
 | Part                                        | Command            | Measured, min | Plan, min |
 |---------------------------------------------|--------------------|---------------|-----------|
-| tcltest suites in tclsh                     | make unit-tests    | 0.003         | 4         |
+| tcltest suites in tclsh                     | make unit-tests    | 0.006         | 4         |
 | tcltest suites in Magic                     | make drawing-tests | 0.07          |           |
 | layouts from source (sa_in)                 | make layout        | 0.015         |           |
 | signoff run: drc, lvs, pex of sa_in, 1 fault | signoff run       | 0.30          | 5         |
