@@ -52,11 +52,6 @@ test draw-1.9 {a wide long device is clean} {
     drc_errors pair_wide
 } {}
 
-test draw-1.12 {sizes off the 10 nm grid are clean} {
-    bm::pair pair_odd -dev nfet_01v8 -w 0.425 -l 0.155 -nf 4 -pattern ABBA -dummies 1 -source separate
-    drc_errors pair_odd
-} {}
-
 test draw-1.10 {leaves of a new size are drawn on demand into the build folder} {
     file exists [file join $drawn nfet_01v8_w0p42_l0p15.mag]
 } 1
@@ -64,6 +59,11 @@ test draw-1.10 {leaves of a new size are drawn on demand into the build folder} 
 test draw-1.11 {a second call replaces the cell} {
     bm::pair pair_ab -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA
     drc_errors pair_ab
+} {}
+
+test draw-1.12 {sizes off the 10 nm grid are clean} {
+    bm::pair pair_odd -dev nfet_01v8 -w 0.425 -l 0.155 -nf 4 -pattern ABBA -dummies 1 -source separate
+    drc_errors pair_odd
 } {}
 
 # refusals leave nothing behind

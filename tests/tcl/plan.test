@@ -188,27 +188,28 @@ test plan-4.2 {leaf names carry the point as p} {
         [bm::leaf::name end nfet_01v8 2005 1000] [bm::leaf::tap_name ptap 1560]
 } {nfet_01v8_w1p0_l0p5 nfet_01v8_w0p42_l0p15_dummy nfet_01v8_w2p005_l1p0_end ptap_1p56}
 
+# Shapes with a corner off the 5 nm grid.
+proc off_grid {shapes} {
+    set result {}
+    foreach shape $shapes {
+        foreach value [lrange $shape 1 4] {
+            if {$value % 5 != 0} {
+                lappend result $shape
+                break
+            }
+        }
+    }
+    return $result
+}
+
 test plan-4.3 {every shape lies on the 5 nm grid for odd sizes} {
     set off {}
     foreach {w l} {0.425 0.155 1.005 0.505} {
         set plan [plan_of -dev nfet_01v8 -w $w -l $l -nf 4 -pattern ABBA -dummies 1]
-        foreach shape [dict get $plan shapes] {
-            foreach value [lrange $shape 1 4] {
-                if {$value % 5 != 0} {
-                    lappend off "$w $l $shape"
-                    break
-                }
-            }
-        }
-        foreach shape [concat [bm::leaf::unit_shapes unit nfet_01v8 [expr {round($w * 1000)}] [expr {round($l * 1000)}]] \
-                              [bm::leaf::tap_shapes ptap [bm::leaf::unit_pitch [expr {round($l * 1000)}]]]] {
-            foreach value [lrange $shape 1 4] {
-                if {$value % 5 != 0} {
-                    lappend off "$w $l leaf $shape"
-                    break
-                }
-            }
-        }
+        set w [expr {round($w * 1000)}]
+        set l [expr {round($l * 1000)}]
+        lappend off {*}[off_grid [concat [dict get $plan shapes] [bm::leaf::unit_shapes unit nfet_01v8 $w $l] \
+                                        [bm::leaf::tap_shapes ptap [bm::leaf::unit_pitch $l]]]]
     }
     set off
 } {}
