@@ -15,6 +15,13 @@ LOGS       := build/logs
 
 export TCLLIBPATH := $(CURDIR)/tcl
 
+# $(call magic_script,SCRIPT,LOG) runs a Magic script and shows the log's end on failure
+define magic_script
+	@mkdir -p $(LOGS)
+	BM_SCRIPT=$(1) $(MAGIC) tcl/run.tcl < /dev/null > $(LOGS)/$(2).log 2>&1 \
+	    || { tail -n 20 $(LOGS)/$(2).log; exit 1; }
+endef
+
 .PHONY: all leaves layout test unit-tests drawing-tests signoff views clean
 
 all: layout
@@ -22,18 +29,15 @@ all: layout
 # leaves
 
 leaves:
-	@mkdir -p $(LOGS)
-	BM_SCRIPT=leaf/draw_leaves.tcl $(MAGIC) tcl/run.tcl < /dev/null > $(LOGS)/leaves.log 2>&1 \
-	    || { tail -n 20 $(LOGS)/leaves.log; exit 1; }
+	$(call magic_script,leaf/draw_leaves.tcl,leaves)
 
 # layouts
 
 layout: $(CELLS:%=build/mag/%.mag)
 
+build/mag/%.mag: export BM_BUILD := $(CURDIR)/build/mag
 build/mag/%.mag: layout/%.tcl $(PACKAGE) $(LEAVES)
-	@mkdir -p $(LOGS) build/mag
-	BM_SCRIPT=$< $(MAGIC) tcl/run.tcl < /dev/null > $(LOGS)/$*.log 2>&1 \
-	    || { tail -n 20 $(LOGS)/$*.log; exit 1; }
+	$(call magic_script,$<,$*)
 
 # tests
 
@@ -56,7 +60,7 @@ test: unit-tests drawing-tests
 
 views:
 	@if [ "$(CELL)" != "sa_top" ]; then echo "make views: CELL must be sa_top"; exit 2; fi
-	@echo "make views CELL=sa_top: not built yet, sa_top has no layout until step 6"; exit 1
+	@echo "make views CELL=sa_top: not built yet, sa_top has no layout (pending row make:views)"; exit 1
 
 clean:
 	rm -rf build

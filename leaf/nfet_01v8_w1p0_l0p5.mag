@@ -53,5 +53,6 @@ rect 258 12 267 188
 rect 301 12 310 188
 rect 258 0 310 12
 << properties >>
+string digest 8ca40e8d
 string generator leaf/draw_leaves.tcl
 << end >>

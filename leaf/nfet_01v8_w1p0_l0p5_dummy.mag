@@ -48,5 +48,6 @@ rect 258 12 267 188
 rect 301 12 310 188
 rect 258 0 310 12
 << properties >>
+string digest b04f28cb
 string generator leaf/draw_leaves.tcl
 << end >>

@@ -20,5 +20,6 @@ rect 2 12 11 188
 rect 45 12 54 188
 rect 2 0 54 12
 << properties >>
+string digest 33b97388
 string generator leaf/draw_leaves.tcl
 << end >>

@@ -29,5 +29,6 @@ rect 130 15 182 24
 rect 0 15 130 67
 rect 182 15 312 67
 << properties >>
+string digest 71ec1866
 string generator leaf/draw_leaves.tcl
 << end >>

@@ -9,12 +9,13 @@ namespace eval bm {
 
 # folders
 
+# An interactive session writes where it was started, so it never replaces the
+# cells that make builds in build/mag and signoff judges.
 proc bm::build_dir {} {
-    variable root
     if {[info exists ::env(BM_BUILD)] && $::env(BM_BUILD) ne ""} {
         return [file normalize $::env(BM_BUILD)]
     }
-    return [file join $root build mag]
+    return [file normalize [pwd]]
 }
 
 proc bm::leaf_dir {} {
@@ -27,7 +28,6 @@ proc bm::leaf_dir {} {
 
 # errors
 
-# Every refusal is one line that names the argument and what it accepts.
 proc bm::refuse {command argument accepts} {
     return -code error -errorcode [list BM ARGUMENT $argument] \
         "$command: $argument $accepts"
@@ -36,27 +36,35 @@ proc bm::refuse {command argument accepts} {
 # numbers
 
 # Lengths are kept as integer nanometres so that rule arithmetic is exact.
-proc bm::to_nm {command argument value least} {
-    set accepts "accepts a length in um of at least $least on the 0.005 um grid, not '$value'"
-    if {![string is double -strict $value]} {
+proc bm::to_nm {command argument value least most} {
+    set accepts "accepts a length in um from [format %g $least] to [format %g $most] on the 0.005 um grid, not '$value'"
+    if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
         bm::refuse $command $argument $accepts
     }
-    set nm [expr {round($value * 1000.0)}]
-    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % 5 != 0} {
+    set scaled [expr {[scan $value %f] * 1000.0}]
+    if {abs($scaled) > 1e12} {
         bm::refuse $command $argument $accepts
     }
-    if {$nm < round($least * 1000.0)} {
+    set nm [expr {round($scaled)}]
+    if {abs($scaled - $nm) > 1e-6 || $nm % 5 != 0} {
+        bm::refuse $command $argument $accepts
+    }
+    if {$nm < round($least * 1000.0) || $nm > round($most * 1000.0)} {
         bm::refuse $command $argument $accepts
     }
     return $nm
 }
 
-proc bm::to_count {command argument value least} {
-    set accepts "accepts a whole number of at least $least, not '$value'"
-    if {![string is integer -strict $value] || $value < $least} {
+proc bm::to_count {command argument value least most} {
+    set accepts "accepts a whole number from $least to $most, not '$value'"
+    if {![regexp {^[0-9]{1,9}$} $value]} {
         bm::refuse $command $argument $accepts
     }
-    return [expr {$value + 0}]
+    set count [scan $value %d]
+    if {$count < $least || $count > $most} {
+        bm::refuse $command $argument $accepts
+    }
+    return $count
 }
 
 # A length in um as it appears in a cell name: 1.0 gives 1p0, 0.42 gives 0p42.
@@ -69,8 +77,12 @@ proc bm::point_name {nm} {
     return ${whole}p$fraction
 }
 
+proc bm::is_name {value} {
+    regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value
+}
+
 proc bm::check_name {command argument value} {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+    if {![bm::is_name $value]} {
         bm::refuse $command $argument "accepts a name of letters, digits and underscores that starts with a letter, not '$value'"
     }
     return $value

@@ -8,20 +8,20 @@ namespace eval bm::leaf {
         poly.8      130 \
         licon.1     170 \
         licon.5c     60 \
-        licon.11     55 \
-        licon.8      50 \
-        licon.14    210 \
         licon.7     120 \
-        li.5         80 \
+        licon.8      50 \
+        licon.11     55 \
+        licon.14    190 \
         li.3        170 \
+        li.5         80 \
         m1.5         60 \
         difftap.3   270 \
     ]
 
-    # devices that the leaves can draw
+    # devices that the leaves can draw, sizes in nm
     variable devices [dict create \
         nfet_01v8 [dict create diff ndiff contact ndiffc model sky130_fd_pr__nfet_01v8 \
-                       wmin 420 lmin 150 tap ptap] \
+                       wmin 420 wmax 13000 lmin 150 lmax 20000 tap ptap] \
     ]
 
     # derived sizes, nm
@@ -29,15 +29,20 @@ namespace eval bm::leaf {
     variable strap_width 260       ;# via.1a + 2 via.4a
     variable bar_bottom 160        ;# poly bar above the diffusion
     variable bar_top 430
-    variable gate_contact_bottom 210
     variable gate_contact_top 380
     variable gate_pad_bottom 150   ;# metal1 pad on the gate contact
     variable gate_pad_top 440
     variable tap_height 410
-    variable tap_contact_bottom 120
     variable tap_contact_top 290
     variable tap_metal_bottom 75
     variable tap_metal_top 335
+
+    # The gate contact must clear the diffusion (licon.14) and the drain li
+    # (li.3), and sit inside the poly bar (licon.8); the bar is the binding one.
+    variable gate_contact_bottom [expr {max([dict get $rule licon.14],
+        $bar_bottom + [dict get $rule licon.8],
+        [dict get $rule li.5] - [dict get $rule licon.5c] + [dict get $rule li.3])}]
+    variable tap_contact_bottom [dict get $rule licon.7]
 }
 
 proc bm::leaf::device {command dev} {

@@ -6,22 +6,28 @@ namespace eval bm {
     variable pair_defaults [dict create -dev "" -w "" -l "" -nf "" -pattern "" \
                                 -dummies 0 -source common -nets ""]
     variable pair_nets [dict create common {da ga db gb s b} separate {da ga db gb sa sb b}]
+
+    # largest finger count a side and dummy units a row end
+    variable pair_most [dict create -nf 128 -dummies 8]
 }
 
 # Checks every argument and returns the settings, drawing nothing.
 proc bm::pair_settings {name arguments} {
     variable pair_defaults
     variable pair_nets
+    variable pair_most
     set command bm::pair
     bm::check_name $command NAME $name
     set options [bm::options $command $arguments $pair_defaults {-dev -w -l -nf -pattern}]
 
     set dev [dict get $options -dev]
     set info [bm::leaf::device $command $dev]
-    set w [bm::to_nm $command -w [dict get $options -w] [expr {[dict get $info wmin] / 1000.0}]]
-    set l [bm::to_nm $command -l [dict get $options -l] [expr {[dict get $info lmin] / 1000.0}]]
-    set nf [bm::to_count $command -nf [dict get $options -nf] 2]
-    set dummies [bm::to_count $command -dummies [dict get $options -dummies] 0]
+    set w [bm::to_nm $command -w [dict get $options -w] \
+               [expr {[dict get $info wmin] / 1000.0}] [expr {[dict get $info wmax] / 1000.0}]]
+    set l [bm::to_nm $command -l [dict get $options -l] \
+               [expr {[dict get $info lmin] / 1000.0}] [expr {[dict get $info lmax] / 1000.0}]]
+    set nf [bm::to_count $command -nf [dict get $options -nf] 2 [dict get $pair_most -nf]]
+    set dummies [bm::to_count $command -dummies [dict get $options -dummies] 0 [dict get $pair_most -dummies]]
 
     set source [dict get $options -source]
     if {![dict exists $pair_nets $source]} {
@@ -49,7 +55,7 @@ proc bm::pair_settings {name arguments} {
         bm::refuse $command -nets $accepts
     }
     foreach net $names {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+        if {![bm::is_name $net]} {
             bm::refuse $command -nets $accepts
         }
     }
@@ -58,34 +64,48 @@ proc bm::pair_settings {name arguments} {
         dict set nets $role $net
     }
 
+    # A cell named after its own leaf would contain itself.
+    set leaves [bm::draw::leaf_names $dev $w $l [bm::tile::slot_pitch $source $l]]
+    if {$name in [dict values $leaves]} {
+        bm::refuse $command NAME "must differ from the names of its leaves ([join [dict values $leaves] {, }]), not '$name'"
+    }
+    if {[file exists [file join [bm::leaf_dir] $name.mag]]} {
+        bm::refuse $command NAME "must differ from the leaves in [bm::leaf_dir], not '$name'"
+    }
+
     return [dict create name $name dev $dev w $w l $l nf $nf dummies $dummies \
-                source $source rows $rows nets $nets]
+                source $source rows $rows nets $nets leaves $leaves]
 }
 
 # Plans the layout of valid settings without Magic.
 proc bm::pair_plan {settings} {
     dict with settings {
-        set tiles [lmap row $rows {bm::tile::row $row $dummies $source $dev $w $l}]
-        return [bm::route::plan $rows $tiles $source $dev $w $l]
+        set tiles [lmap row $rows {bm::tile::row $row $dummies $source $l}]
+        return [bm::route::plan $tiles $source $w]
     }
 }
 
 proc bm::pair {name args} {
+    set command bm::pair
     set settings [bm::pair_settings $name $args]
-    bm::draw::require_magic bm::pair
+    bm::draw::require_magic $command
     set plan [bm::pair_plan $settings]
 
+    # A cell placed in another cannot be replaced without changing that cell.
+    set users [bm::draw::parents $name]
+    if {[llength $users] > 0} {
+        bm::refuse $command NAME "'$name' is placed in [join $users {, }]; remove it there or choose another name"
+    }
+
     set folder [bm::build_dir]
-    set path [file join $folder $name.mag]
-    if {[catch {
-        bm::draw::search [bm::leaf_dir] $folder
-        set leaves [bm::draw::pair_leaves [dict get $settings dev] [dict get $settings w] \
-                        [dict get $settings l] [dict get $plan tap_pitch]]
-        bm::draw::planned_cell $name $plan $leaves [dict get $settings nets]
-    } message options]} {
-        catch {bm::draw::forget $name}
-        file delete -force $path
-        return -options $options $message
+    set paths [list [file join $folder $name.mag]]
+    foreach leaf [dict values [dict get $settings leaves]] {
+        lappend paths [file join $folder $leaf.mag]
+    }
+    bm::draw::transaction $name $paths {
+        set leaves [bm::draw::pair_leaves $command [dict get $settings dev] [dict get $settings w] \
+                        [dict get $settings l] [dict get $plan tap_pitch] $folder]
+        bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder
     }
     return $name
 }

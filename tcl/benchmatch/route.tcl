@@ -10,8 +10,9 @@ namespace eval bm::route {
     variable drain_gap 140      ;# diffusion to the first drain-side track
     variable gate_gap 500       ;# diffusion to the first gate-side track
 
-    # Each signal track has the same net on both sides, so da and db see the same
-    # neighbours; the last gate-side track lies on the substrate tap.
+    # Tracks from the devices outward. The partner tracks are adjacent, so da lies
+    # between s and db, and db between da and s one pitch further out. Their
+    # couplings therefore differ. The last gate-side track lies on the substrate tap.
     variable bundles [dict create \
         common   [dict create drain {s da db s} gate {b ga gb b} left {da ga s b} right {db gb s b}] \
         separate [dict create drain {b sa da db sb b} gate {b ga gb b} left {da ga sa b} right {db gb sb b}] \
@@ -50,7 +51,7 @@ proc bm::route::via_at {x y net} {
 }
 
 # Whole plan of a pair: leaf instances, routing shapes with nets, labels and fingers.
-proc bm::route::plan {rows tiles source dev w l} {
+proc bm::route::plan {tiles source w} {
     variable bundles
     variable width
     variable pitch
@@ -104,8 +105,8 @@ proc bm::route::plan {rows tiles source dev w l} {
         foreach column [dict get $tile columns] {
             lassign $column kind x net
             set side [expr {$kind eq "gate" ? "gate" : "drain"}]
-            set list [expr {$side eq "gate" ? $gate_tracks : $drain_tracks}]
-            set last [lsearch -exact -all $list $net]
+            set order [expr {$side eq "gate" ? $gate_tracks : $drain_tracks}]
+            set last [lsearch -exact -all $order $net]
             if {$last eq ""} {
                 error "bm::route::plan: net $net has no track"
             }
@@ -122,16 +123,16 @@ proc bm::route::plan {rows tiles source dev w l} {
             if {$kind eq "gate"} {
                 set y1 [expr {$base + $w + $bm::leaf::gate_pad_bottom}]
                 set y2 [expr {$base + [lindex [track gate $outer $w] 1] + $end}]
-                set list $gate_tracks
+                set order $gate_tracks
                 set side gate
             } else {
                 set y1 [expr {$base + [lindex [track drain $outer $w] 0] - $end}]
                 set y2 [expr {$base + $w}]
-                set list $drain_tracks
+                set order $drain_tracks
                 set side drain
             }
             lappend shapes [list m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $net]
-            foreach index [lsearch -exact -all $list $net] {
+            foreach index [lsearch -exact -all $order $net] {
                 lassign [track $side $index $w] t1 t2
                 lappend shapes [via_at $x [expr {$base + ($t1 + $t2) / 2}] $net]
             }

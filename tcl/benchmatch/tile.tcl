@@ -21,10 +21,18 @@ proc bm::tile::roles {letter source} {
     return $roles
 }
 
+# Tap pitch of a row: one tap a unit slot.
+proc bm::tile::slot_pitch {source l} {
+    set pitch [bm::leaf::unit_pitch $l]
+    if {$source eq "separate"} {
+        incr pitch [expr {$bm::leaf::contact_region + [dict get $bm::leaf::rule difftap.3]}]
+    }
+    return $pitch
+}
+
 # One row: leaf instances, metal columns and fingers, x in nm from the row's left edge.
-# With a common source every unit boundary is a shared source strip. With separate
-# sources each unit is its own diffusion island with its own row end.
-proc bm::tile::row {letters dummies source dev w l} {
+# With separate sources each unit is its own diffusion island with its own row end.
+proc bm::tile::row {letters dummies source l} {
     set contact $bm::leaf::contact_region
     set pitch [bm::leaf::unit_pitch $l]
     set gap [dict get $bm::leaf::rule difftap.3]
@@ -63,5 +71,5 @@ proc bm::tile::row {letters dummies source dev w l} {
         incr index
     }
     return [dict create instances $instances columns $columns fingers $fingers width $x \
-                slots [llength $units] pitch [expr {$source eq "separate" ? $contact + $pitch + $gap : $pitch}]]
+                slots [llength $units] pitch [slot_pitch $source $l]]
 }

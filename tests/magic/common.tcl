@@ -47,8 +47,33 @@ proc extract_flat {cell folder} {
     return [file join $folder $flat.spice]
 }
 
-# Empties Magic's memory, parents before children.
+# Flat extraction of a cell into folder with every coupling capacitor kept;
+# returns the netlist path.
+proc extract_coupling {cell folder} {
+    load $cell
+    select top cell
+    set flat ${cell}_flat
+    bm::draw::forget $flat
+    flatten $flat
+    load $flat
+    file mkdir $folder
+    extract path $folder
+    extract do coupling
+    extract all
+
+    # ext2spice lvs sets the capacitance threshold to infinite, so cthresh 0 must
+    # follow it. The next ext2spice lvs, as in extract_flat, sets it back.
+    ext2spice lvs
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice -p $folder -o [file join $folder $flat.spice]
+    return [file join $folder $flat.spice]
+}
+
+# Empties Magic's memory, parents before children. Pending DRC work is done
+# first, as bm::draw::forget does, to keep deleted cells off Magic's list.
 proc forget_all {} {
+    drc catchup
     for {set round 0} {$round < 20} {incr round} {
         set cells [lsearch -all -inline -not -exact [cellname list topcells] "(UNNAMED)"]
         if {[llength $cells] == 0} {
@@ -71,4 +96,21 @@ proc ports_of {path} {
         lappend result [list $number $name]
     }
     lmap entry [lsort -integer -index 0 $result] {lindex $entry 1}
+}
+
+# Bounding box of a cell in memory, in internal units.
+proc memory_bbox {cell} {
+    load $cell
+    select top cell
+    set result [box values]
+    select clear
+    return $result
+}
+
+# Instances of the w 1.0 l 0.5 unit leaf that a saved cell places.
+proc unit_uses {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    llength [regexp -all -inline -line {^use nfet_01v8_w1p0_l0p5 } $text]
 }

@@ -53,18 +53,44 @@ test draw-1.9 {a wide long device is clean} {
 } {}
 
 test draw-1.10 {leaves of a new size are drawn on demand into the build folder} {
-    file exists [file join $drawn nfet_01v8_w0p42_l0p15.mag]
-} 1
+    bm::pair pair_demand -dev nfet_01v8 -w 0.45 -l 0.16 -nf 2 -pattern AB
+    lmap leaf {nfet_01v8_w0p45_l0p16 nfet_01v8_w0p45_l0p16_end ptap_0p88} {
+        file exists [file join $drawn $leaf.mag]
+    }
+} {1 1 1}
 
-test draw-1.11 {a second call replaces the cell} {
-    bm::pair pair_ab -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA
-    drc_errors pair_ab
-} {}
+test draw-1.11 {a second call with the same name replaces the cell on disk and in memory} {
+    bm::pair pair_again -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA
+    bm::pair pair_again -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA
+    bm::pair pair_twin -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA
+    list [unit_uses [file join $drawn pair_again.mag]] [expr {[memory_bbox pair_again] eq [memory_bbox pair_twin]}] \
+        [drc_errors pair_again]
+} {4 1 {}}
 
 test draw-1.12 {sizes off the 10 nm grid are clean} {
     bm::pair pair_odd -dev nfet_01v8 -w 0.425 -l 0.155 -nf 4 -pattern ABBA -dummies 1 -source separate
     drc_errors pair_odd
 } {}
+
+test draw-1.13 {w and l at their upper limits are clean} {
+    bm::pair pair_largest -dev nfet_01v8 -w 13 -l 20 -nf 4 -pattern ABBA -dummies 1
+    drc_errors pair_largest
+} {}
+
+test draw-1.14 {nf and dummies at their upper limits are clean} {
+    bm::pair pair_longest -dev nfet_01v8 -w 0.42 -l 0.15 -nf 128 -pattern [string repeat ABBA 32] -dummies 8
+    drc_errors pair_longest
+} {}
+
+# The plan is drawn without its settings check, to show why w stops at 13 um.
+test draw-1.15 {w of 13.03 um, past the limit, breaks LU.2} {
+    set settings [bm::pair_settings pair_breaking {-dev nfet_01v8 -w 13 -l 0.15 -nf 2 -pattern AB}]
+    dict set settings w 13030
+    set plan [bm::pair_plan $settings]
+    set leaves [bm::draw::pair_leaves bm::pair nfet_01v8 13030 150 [dict get $plan tap_pitch] $drawn]
+    bm::draw::planned_cell pair_breaking $plan $leaves [dict get $settings nets] $drawn
+    llength [lsearch -all -glob [drc_errors pair_breaking] {*(LU.2)*}]
+} 1
 
 # refusals leave nothing behind
 
@@ -76,7 +102,12 @@ set refused {
     letter     {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AC}
     dummies    {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -dummies -1}
     narrow     {-dev nfet_01v8 -w 0.41 -l 0.5 -nf 2 -pattern AB}
-    device     {-dev nokit_nfet -w 1.0 -l 0.5 -nf 2 -pattern AB}
+    device     {-dev nokit -w 1.0 -l 0.5 -nf 2 -pattern AB}
+    wide       {-dev nfet_01v8 -w 13.005 -l 0.5 -nf 2 -pattern AB}
+    huge       {-dev nfet_01v8 -w 1e9 -l 0.5 -nf 2 -pattern AB}
+    long       {-dev nfet_01v8 -w 1.0 -l 20.005 -nf 2 -pattern AB}
+    fingers    {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 130 -pattern ABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABAB}
+    padding    {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -dummies 9}
 }
 set index 0
 foreach {case arguments} $refused {
@@ -87,6 +118,11 @@ foreach {case arguments} $refused {
             [file exists [file join $drawn refused_$case.mag]]
     } {1 0 0}
 }
+
+test draw-2.14 {the fingers case is refused for its count, not its pattern} {
+    string match {bm::pair: -nf accepts a whole number from 2 to 128*} \
+        [refusal {bm::pair refused_fingers {*}[dict get $refused fingers]}]
+} 1
 
 test draw-2.9 {BAB is refused by bm::pair for its counts} {
     refusal {bm::pair refused_bab -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern BAB}

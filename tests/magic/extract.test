@@ -32,12 +32,12 @@ test extract-1.2 {eight fingers a side and eight shorted dummy fingers} {
 } {{da ga s} 8 {db gb s} 8 {s s s} 8}
 
 test extract-1.3 {every finger is w 1 um and l 0.5 um} {
-    lsort -unique [lmap device $sa_in {list [dict get $device w] [dict get $device l]}]
-} {{1 0.5}}
+    lsort -unique [lmap device $sa_in {format "%.3f %.3f" [dict get $device w] [dict get $device l]}]
+} {{1.000 0.500}}
 
-test extract-1.4 {drain area per finger is half a drain strip} {
-    dict get [bm::netlist::diffusion $sa_in da] area
-} 1.12
+test extract-1.4 {da's drain area totals its four strips of 1.0 by 0.28 um} {
+    format %.4f [dict get [bm::netlist::diffusion $sa_in da] area]
+} 1.1200
 
 # other patterns
 
@@ -51,12 +51,16 @@ test extract-2.2 {ABBA/BAAB drains balance} {
     bm::netlist::balance [bm::netlist::read [extract_flat pair_rows [file join $folder rows]]] da db
 } {}
 
-test extract-2.3 {separate sources balance on drains and sources} {
+proc separate_pair {} {
     bm::pair pair_separate -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 -source separate
-    set devices [bm::netlist::read [extract_flat pair_separate [file join $folder separate]]]
+    bm::netlist::read [extract_flat pair_separate [file join $::folder separate]]
+}
+
+test extract-2.3 {separate sources balance on drains and sources} {
+    set devices [separate_pair]
     concat [bm::netlist::balance $devices da db] [bm::netlist::balance $devices sa sb]
 } {}
 
 test extract-2.4 {separate sources keep X and Y apart and tie dummies to b} {
-    counts $devices
+    counts [separate_pair]
 } {{b b b} 4 {da ga sa} 4 {db gb sb} 4}

@@ -67,3 +67,44 @@ test leaves-1.5 {no leaf instances a kit cell or another cell} {
     }
     set users
 } {}
+
+# leaves older than their drawing code
+
+test leaves-2.1 {a leaf in the build folder drawn by older code is redrawn} {
+    set stale [use_build stale]
+    forget_all
+    bm::pair pair_stale -dev nfet_01v8 -w 0.7 -l 0.25 -nf 2 -pattern AB
+    set path [file join $stale nfet_01v8_w0p7_l0p25.mag]
+    set fresh [read_file $path]
+    forget_all
+    set text $fresh
+    regsub -line {^string digest \S+$} $text {string digest 00000000} text
+    regsub -line {^rect .*$} $text {rect 0 0 1 1} text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    bm::pair pair_stale -dev nfet_01v8 -w 0.7 -l 0.25 -nf 2 -pattern AB
+    list [expr {[read_file $path] eq $fresh}] [drc_errors pair_stale]
+} {1 {}}
+
+test leaves-2.2 {a committed leaf drawn by older code is refused with one line} {
+    set copy [file join $::bm_work old_leaves]
+    file delete -force $copy
+    file copy [file join $::bm_test_root leaf] $copy
+    set path [file join $copy nfet_01v8_w1p0_l0p5_end.mag]
+    set text [read_file $path]
+    regsub -line {^string digest \S+$} $text {string digest 00000000} text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    forget_all
+    set saved [bm::leaf_dir]
+    set ::env(BM_LEAVES) $copy
+    try {
+        set message [refusal {bm::pair pair_old -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB}]
+    } finally {
+        set ::env(BM_LEAVES) $saved
+    }
+    forget_all
+    list $message [bm::draw::exists pair_old]
+} [list "bm::pair: leaf nfet_01v8_w1p0_l0p5_end in [file join $::bm_work old_leaves] is older than its drawing code; run make leaves" 0]

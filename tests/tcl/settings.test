@@ -50,7 +50,7 @@ test settings-2.1 {w at the kit minimum} {
 
 test settings-2.2 {w one grid step below the kit minimum} {
     refusal {bm::pair_settings p [with -w 0.415]}
-} {bm::pair: -w accepts a length in um of at least 0.42 on the 0.005 um grid, not '0.415'}
+} {bm::pair: -w accepts a length in um from 0.42 to 13 on the 0.005 um grid, not '0.415'}
 
 test settings-2.3 {w below the kit minimum} {
     string match {bm::pair: -w accepts*'0.41'} [refusal {bm::pair_settings p [with -w 0.41]}]
@@ -74,7 +74,7 @@ test settings-2.7 {dummies at zero} {
 
 test settings-2.8 {negative dummies} {
     refusal {bm::pair_settings p [with -dummies -1]}
-} {bm::pair: -dummies accepts a whole number of at least 0, not '-1'}
+} {bm::pair: -dummies accepts a whole number from 0 to 8, not '-1'}
 
 test settings-2.9 {fractional dummies} {
     string match {bm::pair: -dummies accepts*} [refusal {bm::pair_settings p [with -dummies 1.5]}]
@@ -94,6 +94,62 @@ test settings-2.12 {nf below two} {
 
 test settings-2.13 {w not a number} {
     string match {bm::pair: -w accepts*'wide'} [refusal {bm::pair_settings p [with -w wide]}]
+} 1
+
+# upper limits: each value at the limit and one step past it
+
+proc pattern_of {units} {
+    string repeat AB $units
+}
+
+test settings-2.14 {w at its upper limit} {
+    dict get [bm::pair_settings p [with -w 13]] w
+} 13000
+
+test settings-2.15 {w one grid step past its upper limit} {
+    refusal {bm::pair_settings p [with -w 13.005]}
+} {bm::pair: -w accepts a length in um from 0.42 to 13 on the 0.005 um grid, not '13.005'}
+
+test settings-2.16 {w far past any limit, which once crashed Magic} {
+    string match {bm::pair: -w accepts*'1e9'} [refusal {bm::pair_settings p [with -w 1e9]}]
+} 1
+
+test settings-2.17 {l at its upper limit} {
+    dict get [bm::pair_settings p [with -l 20]] l
+} 20000
+
+test settings-2.18 {l one grid step past its upper limit} {
+    refusal {bm::pair_settings p [with -l 20.005]}
+} {bm::pair: -l accepts a length in um from 0.15 to 20 on the 0.005 um grid, not '20.005'}
+
+test settings-2.19 {nf at its upper limit} {
+    dict get [bm::pair_settings p [with -nf 128 -pattern [pattern_of 64]]] nf
+} 128
+
+test settings-2.20 {nf one pair of fingers past its upper limit} {
+    refusal {bm::pair_settings p [with -nf 130 -pattern [pattern_of 65]]}
+} {bm::pair: -nf accepts a whole number from 2 to 128, not '130'}
+
+test settings-2.21 {dummies at their upper limit} {
+    dict get [bm::pair_settings p [with -dummies 8]] dummies
+} 8
+
+test settings-2.22 {dummies one past their upper limit} {
+    refusal {bm::pair_settings p [with -dummies 9]}
+} {bm::pair: -dummies accepts a whole number from 0 to 8, not '9'}
+
+test settings-2.23 {w that overflows a double} {
+    string match {bm::pair: -w accepts*} [refusal {bm::pair_settings p [with -w 1e400]}]
+} 1
+
+test settings-2.24 {w given as nan, inf or hexadecimal} {
+    lmap value {nan inf 0x10} {
+        string match "bm::pair: -w accepts*'$value'" [refusal {bm::pair_settings p [with -w $value]}]
+    }
+} {1 1 1}
+
+test settings-2.25 {nf given as hexadecimal} {
+    string match {bm::pair: -nf accepts*'0x8'} [refusal {bm::pair_settings p [with -nf 0x8]}]
 } 1
 
 # patterns
@@ -117,8 +173,8 @@ test settings-3.4 {letter other than A or B} {
 # other arguments
 
 test settings-4.1 {unknown device} {
-    refusal {bm::pair_settings p [with -dev nfet_99]}
-} {bm::pair: -dev accepts nfet_01v8, not 'nfet_99'}
+    refusal {bm::pair_settings p [with -dev nokit]}
+} {bm::pair: -dev accepts nfet_01v8, not 'nokit'}
 
 test settings-4.2 {a kit device with no leaves yet} {
     string match {bm::pair: -dev accepts nfet_01v8, not 'pfet_01v8'} [refusal {bm::pair_settings p [with -dev pfet_01v8]}]
@@ -163,3 +219,16 @@ test settings-4.11 {unknown source mode} {
 test settings-4.12 {unbalanced braces in nets} {
     string match {bm::pair: -nets*} [refusal {bm::pair_settings p [with -nets "a b c d e \{f"]}]
 } 1
+
+test settings-4.13 {a pair named after its own unit leaf} {
+    refusal {bm::pair_settings nfet_01v8_w0p42_l0p15 [with -w 0.42 -l 0.15]}
+} {bm::pair: NAME must differ from the names of its leaves (nfet_01v8_w0p42_l0p15, nfet_01v8_w0p42_l0p15_dummy, nfet_01v8_w0p42_l0p15_end, ptap_0p86), not 'nfet_01v8_w0p42_l0p15'}
+
+test settings-4.14 {a pair named after its own tap leaf} {
+    string match {bm::pair: NAME must differ from the names of its leaves*not 'ptap_1p56'} \
+        [refusal {bm::pair_settings ptap_1p56 $good}]
+} 1
+
+test settings-4.15 {a pair named after a committed leaf of another size} {
+    refusal {bm::pair_settings nfet_01v8_w1p0_l0p5_end [with -w 0.42 -l 0.15]}
+} "bm::pair: NAME must differ from the leaves in [file join $::bm_test_root leaf], not 'nfet_01v8_w1p0_l0p5_end'"

@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------
+# coupling.test   coupling capacitance balance of extracted pairs
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+# A lumped StrongARM moved about 5 mV for 0.2 fF on one input-pair drain (25 mV per fF), so 0.01 fF
+# on one net pair is 0.25 mV, a quarter of the 1 mV of mismatch-free offset gradient_offset allows.
+set tolerance 0.01
+
+set coupling_build [use_build coupling]
+set mirror          {da db db da ga gb gb ga s s b b}
+set mirror_separate {da db db da ga gb gb ga sa sb sb sa b b}
+
+# Draws a cell afresh and reads its coupling capacitances.
+proc coupling_of {cell} {
+    switch -exact -- $cell {
+        sa_in {
+            source [file join $::bm_test_root layout sa_in.tcl]
+        }
+        coupling_abba {
+            bm::pair coupling_abba -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1
+        }
+        coupling_separate {
+            bm::pair coupling_separate -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 \
+                -source separate
+        }
+        default {
+            error "coupling_of: no drawing for $cell"
+        }
+    }
+    bm::netlist::capacitances [extract_coupling $cell [file join $::coupling_build $cell]]
+}
+
+# Nets of the list that no capacitor touches.
+proc without_capacitor {capacitances nets} {
+    set touched [concat {*}[dict keys $capacitances]]
+    lmap net $nets {
+        if {$net in $touched} {
+            continue
+        }
+        set net
+    }
+}
+
+# Prints every pair of a matched net beside its mirror image, in fF.
+proc print_table {cell capacitances mirror} {
+    set rows [dict create]
+    foreach pair [dict keys $capacitances] {
+        set image [lsort [lmap net $pair {dict get $mirror $net}]]
+        if {[string compare $pair $image] > 0} {
+            lassign [list $image $pair] pair image
+        }
+        dict set rows $pair $image
+    }
+
+    set channel [tcltest::outputChannel]
+    puts $channel "coupling of $cell in fF"
+    puts $channel [format "    %-8s %9s    %-8s %9s %11s" pair C image C difference]
+    foreach pair [lsort [dict keys $rows]] {
+        set image [dict get $rows $pair]
+
+        # s-b and other pairs without a matched net
+        if {[lmap net $pair {dict get $mirror $net}] eq $pair} {
+            continue
+        }
+        set values [lmap key [list $pair $image] {
+            expr {[dict exists $capacitances $key] ? [dict get $capacitances $key] : 0.0}
+        }]
+        lassign $values one two
+        if {$pair eq $image} {
+            puts $channel [format "    %-8s %9.5f    %-8s" [join $pair -] $one "own image"]
+        } else {
+            puts $channel [format "    %-8s %9.5f    %-8s %9.5f %+11.5f" [join $pair -] $one \
+                               [join $image -] $two [expr {$one - $two}]]
+        }
+    }
+}
+
+# sa_in as drawn
+
+test coupling-1.1 {da, ga, db and gb of sa_in each have a capacitor} {
+    without_capacitor [coupling_of sa_in] {da ga db gb}
+} {}
+
+test coupling-1.2 {A and B sides of sa_in see the same coupling} {
+    set capacitances [coupling_of sa_in]
+    set differences [bm::netlist::coupling_balance $capacitances $mirror $tolerance]
+    print_table sa_in $capacitances $mirror
+    set differences
+} {}
+
+# common-source ABBA
+
+test coupling-2.1 {da, ga, db and gb of ABBA each have a capacitor} {
+    without_capacitor [coupling_of coupling_abba] {da ga db gb}
+} {}
+
+test coupling-2.2 {A and B sides of ABBA see the same coupling} {
+    set capacitances [coupling_of coupling_abba]
+    set differences [bm::netlist::coupling_balance $capacitances $mirror $tolerance]
+    print_table ABBA $capacitances $mirror
+    set differences
+} {}
+
+# separate-source ABBA
+
+test coupling-3.1 {da, ga, db, gb, sa and sb of separate-source ABBA each have a capacitor} {
+    without_capacitor [coupling_of coupling_separate] {da ga db gb sa sb}
+} {}
+
+test coupling-3.2 {A and B sides of separate-source ABBA see the same coupling} {
+    set capacitances [coupling_of coupling_separate]
+    set differences [bm::netlist::coupling_balance $capacitances $mirror_separate $tolerance]
+    print_table "separate-source ABBA" $capacitances $mirror_separate
+    set differences
+} {}

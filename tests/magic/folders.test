@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------
+# folders.test   where cells are written and how they reopen
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set folder [use_build folders]
+set signed [file join $::bm_test_root build mag sa_in.mag]
+
+# Opens a saved cell in a fresh Magic started in another folder, with the
+# kit's magicrc and the package alone, and returns what it printed.
+proc reopen {path} {
+    set elsewhere [file join $::bm_work elsewhere]
+    file delete -force $elsewhere
+    file mkdir $elsewhere
+    set script [file join $elsewhere reopen.tcl]
+    set handle [open $script w]
+    puts $handle "package require benchmatch"
+    puts $handle "load [list $path]"
+    puts $handle "select top cell"
+    puts $handle "expand"
+    puts $handle "puts \"children: \[lsort \[cellname list children [file rootname [file tail $path]]\]\]\""
+    puts $handle "exit"
+    close $handle
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $elsewhere
+    try {
+        exec env TCLLIBPATH=[file join $::bm_test_root tcl] HOME=$elsewhere \
+            magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1
+    } finally {
+        cd $here
+    }
+}
+
+# Folders each child was read from, and every warning about a missing one.
+proc reopened {output} {
+    set read {}
+    foreach {all cell place} [regexp -all -inline -line {^Cell (\S+) read from path (\S+)$} $output] {
+        lappend read [list $cell [file normalize $place]]
+    }
+    set problems [regexp -all -inline -line {^.*(not found|does not exist|couldn't|Duplicate cell|Can't).*$} $output]
+    regexp -line {^children: (.*)$} $output -> children
+    list [lsort $read] $problems $children
+}
+
+# the user's folder
+
+test folders-1.1 {an interactive call writes where Magic was started, not into build/mag} {
+    set before [expr {[file exists $signed] ? [list [bm::draw::read_binary $signed] [file mtime $signed]] : "missing"}]
+    set work [file join $::bm_work user]
+    file delete -force $work
+    file mkdir $work
+    set saved $::env(BM_BUILD)
+    unset ::env(BM_BUILD)
+    set here [pwd]
+    cd $work
+    try {
+        bm::pair sa_in -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2
+    } finally {
+        cd $here
+        set ::env(BM_BUILD) $saved
+    }
+    set after [expr {[file exists $signed] ? [list [bm::draw::read_binary $signed] [file mtime $signed]] : "missing"}]
+    list [file exists [file join $work sa_in.mag]] [expr {$before eq $after}]
+} {1 1}
+
+test folders-1.2 {BM_BUILD names the build folder} {
+    bm::pair pair_named -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
+    list [bm::build_dir] [file exists [file join $folder pair_named.mag]]
+} [list $folder 1]
+
+# reopening
+
+test folders-2.1 {sa_in reopens in a fresh Magic elsewhere with every leaf found} {
+    source [file join $::bm_test_root layout sa_in.tcl]
+    lassign [reopened [reopen [file join $folder sa_in.mag]]] read problems children
+    list $read $problems $children
+} [list [list [list nfet_01v8_w1p0_l0p5 [file join $::bm_test_root leaf]] \
+              [list nfet_01v8_w1p0_l0p5_dummy [file join $::bm_test_root leaf]] \
+              [list nfet_01v8_w1p0_l0p5_end [file join $::bm_test_root leaf]] \
+              [list ptap_1p56 [file join $::bm_test_root leaf]] \
+              [list sa_in [file join $::bm_test_root build tests magic folders]]] \
+        {} {nfet_01v8_w1p0_l0p5 nfet_01v8_w1p0_l0p5_dummy nfet_01v8_w1p0_l0p5_end ptap_1p56}]
+
+test folders-2.2 {a pair with leaves drawn on demand reopens with them found in its folder} {
+    bm::pair pair_reopen -dev nfet_01v8 -w 0.5 -l 0.18 -nf 4 -pattern ABBA -dummies 1
+    lassign [reopened [reopen [file join $folder pair_reopen.mag]]] read problems children
+    list [lsort -unique [lmap entry $read {lindex $entry 1}]] $problems [llength $children]
+} [list [list $folder] {} 4]
+
+test folders-2.3 {the reader sees a missing leaf} {
+    bm::pair pair_lost -dev nfet_01v8 -w 0.55 -l 0.18 -nf 2 -pattern AB
+    file delete [file join $folder nfet_01v8_w0p55_l0p18_end.mag]
+    lassign [reopened [reopen [file join $folder pair_lost.mag]]] read problems children
+    expr {[llength $problems] > 0}
+} 1
