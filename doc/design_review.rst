@@ -1,14 +1,14 @@
-===========================
+==============================
 benchmatch design review table
-===========================
+==============================
 
-1. Findings
-===========
+1. Findings of the design review
+================================
 
-Every finding of the benchmatch design review (section 2) and of the second review of the plan is listed
-below with the case that fails, its severity, the fix or the reason for none, the test or run that covers it,
-and its state. A finding that a later work step covers names that step of the benchmatch architecture
-(section 12), and its part stays on signoff/pending until it is built.
+Every finding of the benchmatch design review (section 2, Findings) is listed below with the case that
+fails, its severity, the fix or the reason for none, the test or run that covers it, and its state. A finding
+whose part is not built yet names the row of signoff/pending that holds it. Tests are named by suite and
+number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
 
 .. list-table::
    :header-rows: 1
@@ -22,90 +22,99 @@ and its state. A finding that a later work step covers names that step of the be
      - State
    * - O1
      - With one finger a letter in ABBAABBA, A's drain gets 3 strips and B's 2, and the shorted end dummies add
-       4 strips to A's drain.
+       4 strips to A's drain. A lumped StrongARM moved about 5 mV for 0.2 fF on one drain node (25 mV per fF),
+       which also sets the tolerance of the coupling test (0.01 fF, 0.25 mV).
      - high
      - A letter is a two-finger unit (source, gate, drain, gate, source), so every boundary is a source and both
        drains get the same strips.
      - magic/extract-1.1 and 2.1 to 2.3 compare AD, PD and terminal counts of the extracted da and db for
        ABBAABBA, ABAB, ABBA/BAAB and separate sources. Planted fault dummy_drain_on_da must fail extract-1.1.
-     - covered for bm::pair; BAB with bm::mirror in step 4
+       magic/coupling-1.2 to 3.2 compare the coupling of each matched net to every other net.
+     - covered for the drains of bm::pair. The coupling test is a listed miss for every pair drawn today
+       (api:bm::pair), and BAB waits for bm::mirror (api:bm::mirror).
    * - O2
      - The user's session, run in build/mag, replaced the budget-sized sa_in, and bm::check read a stale log.
+       The first landing still wrote an interactive bm::pair into build/mag, which make then kept because it
+       was newer than its sources.
      - high
-     - The session runs in build/session; bm::check refuses a log older than its layout.
-     - Step 2, the session test; step 6, the session builds and checks its own sa_top.
-     - not built yet (step 2)
+     - A command writes into BM_BUILD or, when that is unset, into the folder where Magic was started. make
+       sets BM_BUILD to build/mag. The session runs in build/session, and bm::check refuses a log older than
+       its layout.
+     - magic/folders-1.1 (an interactive call leaves build/mag/sa_in.mag as it was) and folders-1.2. The
+       session test and the log check are not built yet.
+     - covered for the build folder. The session and the log check are open (api:bm::check-symmetry,
+       cell:sa_top).
    * - O3
      - The position log held only tiled fingers with local names, so the gradient testbench could not map them.
      - high
      - Every transistor is logged with top-level net names and placed w and l.
-     - Step 8, an extracted sa_top and its log as a fixture; the narrowed-finger fault fails gradient_offset.
-     - not built yet (steps 2 and 8)
+     - An extracted sa_top and its log as a fixture, and the narrowed-finger fault failing gradient_offset.
+     - not built yet (api:bm::pair, benchmatch:spec:gradient_offset, fault:narrow_input_finger)
    * - O4
      - The specification's faults were missing or could not be drawn (ABBABABA).
      - high
-     - The four faults as the specification names them, each sized to twice its limit.
-     - Steps 4, 6 and 8, one fault entry each.
-     - not built yet
+     - The faults as the specification names them, each sized to twice its limit.
+     - One fault entry each in signoff/benchmatch.toml.
+     - not built yet (the fault rows of signoff/pending)
    * - O5
      - Energy from an ideal clock source read about 7 times low.
      - high
      - CLK through a real buffer on its own supply, both supplies summed, bias counted at VDD.
-     - Step 7, the clock term within 10 % of Q_clk VDD; fault clock_supply_left_out.
-     - not built yet (step 7)
+     - The energy testbench's clock term within 10 % of Q_clk VDD, and fault clock_supply_left_out.
+     - not built yet (benchmatch:spec:energy, fault:clock_supply_left_out)
    * - L1
      - A zero-Vgs nfet_01v8 footer passes as little as one unselected access device, so the bitline follows gmin.
      - high
      - Zero-Vgs nfet_03v3_nvt footer and transmission-gate switches.
-     - Step 13, data-inverted and gmin cases within 1 mV.
-     - not built yet (step 13)
+     - The puf testbench's data-inverted and gmin cases within 1 mV.
+     - not built yet (leaf:footer, benchmatch:spec:sensor_sigma)
    * - L2
      - BAB and ABBABABA have a finger with no drain strip, so the build stopped.
      - high
-     - The two-finger unit; bm::pair refuses what it cannot draw with one line naming -pattern.
+     - The two-finger unit. bm::pair refuses what it cannot draw with one line naming -pattern.
      - tcl/settings-3.1 to 3.4 and magic/draw-2.1 to 2.9 (BAB, unequal counts, empty, other letters), each with no
        cell left behind.
-     - covered for bm::pair; bm::mirror draws BAB in step 4
+     - covered for bm::pair. BAB waits for bm::mirror (api:bm::mirror).
    * - L3
      - A cell listed before its layout existed failed drc, lvs and pex.
      - high
      - A block enters the cell list only in the landing that draws it clean.
-     - Every CI run. sa_in entered with drc, lvs and pex passing.
+     - The signoff run of every CI run. sa_in entered with drc, lvs and pex passing.
      - covered
    * - L4
      - A fault that makes a testbench stop counts as an error, not a catch.
      - high
      - Faults are sized to twice their limit and the testbenches finish under them.
-     - The faults check of every signoff run.
-     - covered for the one fault listed; the specification's faults come with their parts
+     - The faults check of the signoff run.
+     - covered for dummy_drain_on_da. The specification's faults come with their parts (fault rows).
    * - L5
      - Interpolated trnoise has about 0.82 of its set rms, so a 10 % window failed often.
      - medium
      - Measure at the breakpoints with 600 or more independent samples.
-     - Step 9, a known source into a resistor gives 1.00 +- 0.03.
-     - not built yet (step 9)
+     - The noise testbench's known source into a resistor, 1.00 +- 0.03.
+     - not built yet (benchmatch:spec:noise_check)
    * - B1
      - CI could not end within 60 minutes on 2 cores.
      - high
      - Coarse then fine ramp, 200-sample checks outside CI, a 45-minute budget measured and kept.
-     - doc/ci_budget.md, measured on this landing with 2 cores.
-     - covered for this landing
+     - doc/ci_budget.md, measured on a clean clone held to 2 cores.
+     - covered for what is built
    * - B2
      - A static 1:2 mirror tail met neither the energy nor the decision time row.
      - high
-     - The tail is chosen by a schematic sweep before layout; sa_tail is signed off on its own.
-     - Step 5, the sweep recorded in doc.
-     - not built yet (step 5)
+     - The tail is chosen by a schematic sweep before layout, and sa_tail is signed off on its own.
+     - The tail sweep recorded in doc.
+     - not built yet (study:tail_sweep, cell:sa_tail)
    * - B3
      - A sigma from 40 samples lies within 0.78 to 1.22 of the true one, so 4 mV had no margin.
      - high
      - Design target 3.3 mV, checked against a recorded 200-sample run.
-     - Step 7.
-     - not built yet (step 7)
+     - The 200-sample record of sa_top.
+     - not built yet (study:whole_budget_record, benchmatch:spec:offset_sigma)
    * - B4
      - The first work steps were larger than three hours.
      - medium
-     - Fifteen steps of about three hours.
+     - Smaller issues of about three hours.
      - None, because it concerns planning and no circuit.
      - closed without a test
    * - B5
@@ -113,36 +122,91 @@ and its state. A finding that a later work step covers names that step of the be
        never caught.
      - medium
      - The fault is the clock supply left out of the sum.
-     - Step 7.
-     - not built yet (step 7)
+     - Fault clock_supply_left_out against the energy testbench's hand check.
+     - not built yet (fault:clock_supply_left_out)
    * - A1
      - The row and column average rows were missing from the specification.
      - medium
      - Sixteen stretch rows with the band 0.5 +- 0.0395 for n = 160.
-     - signoff's lock check of every run reads them from the locked limits.
+     - signoff's lock check passed in the .ci/run of this landing on a clean clone, which compares the project
+       with the locked specification beside it. In a clone without the locked copy the check reads N/A.
      - covered
    * - A2
      - make test did not build the views, so a rebuilt check had nothing to compare.
      - medium
      - make test builds every view.
-     - Step 10.
-     - not built yet (step 10)
+     - The rebuilt check of the signoff run, once views exist.
+     - not built yet (make:views and the views rows)
    * - A3
      - The plan's area estimate of sa_top was 150 to 260 um2 against 200 um2.
      - medium
-     - The floorplan is set before the sizes are final.
-     - Step 5. The signoff run of this landing measured sa_in alone at 115.34 um2 at the example sizes. Its
-       track bundles sit beside the devices, so no drain track crosses a gate. Tracks laid over the devices
-       would cut the row from 4.97 to about 3.5 um high by a hand count of the track pitches, but da and db
-       would then cover the channels unequally, so the
-       sa_top floorplan must weigh area against that coupling.
-     - open (step 5)
+     - The floorplan is set before the sizes are final, and the pair routes over its devices.
+     - The signoff run of this landing measured sa_in alone at 115.34 um2 at the example sizes, with its
+       tracks beside the devices.
+     - open (api:bm::pair, benchmatch:spec:area)
 
-2. Second review of the plan
-============================
+2. Findings of the second review of the plan
+============================================
 
-The second review found four cases by reading the plan. Each was given the shortest run that would show it,
-and the decision study found one more case in the output latch. They are listed below in the same form.
+The review of the plan change after the first landing (benchmatch design review, last section) found five
+faults. They are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 30 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - C1
+     - Reset pulls both latch outputs high and both inverters low, and a NAND2 SR latch with both inputs low
+       sets OUTP and OUTN high, so one sign of every decision never reaches the flip-flop.
+     - high
+     - Equal inverters on the latch outputs set a NOR2 SR latch, which holds through reset.
+     - The sizing's decision runs of the sa_top schematic, then the decision testbench checking that OUTP and
+       OUTN are never both high.
+     - not built yet (cell:sa_top, benchmatch:spec:decision_time)
+   * - C2
+     - SRAM reads near VDD gave 11.9 mV of offset sigma and 374 fJ, and the sensor's spread moves the common mode
+       at every corner, so one nominal common mode hides failures.
+     - high
+     - The amplifier never sees a common mode above the sensor's range, and every row holds over the whole
+       range of each mode, with offset and energy measured at the high end and decision time at both ends.
+     - The common-mode study of the sizing, and the sram testbench printing its read common mode.
+     - not built yet (benchmatch:spec:offset_sigma, benchmatch:spec:energy, benchmatch:spec:decision_time,
+       benchmatch:spec:sram_pattern)
+   * - C3
+     - With dummies on the source net, ABBAABBA puts every end dummy on X of a cross-coupled nfet pair, and
+       shared A|A strips give X 7 strips to Y's 6 (0.55 fF each at w 2.0).
+     - high
+     - With separate sources each unit is its own island and the dummies tie to the body, never to X or Y.
+     - magic/extract-2.3 and 2.4 show equal sa and sb AD, PD and terminal counts and dummies on b for ABBA. The
+       cross-coupled pair and its ABBAABBA case are not built yet.
+     - covered for separate-source pairs. The cross-coupled pair is open (api:bm::pair).
+   * - C4
+     - Three units a side in one row cannot share a centroid (a third of a unit apart, about 0.45 mV under the
+       stated gradient), so six fingers a side is no common centroid.
+     - medium
+     - The sizing chooses even unit counts a side, or a two-row pattern whose centroids coincide.
+     - bm::check symmetry on every pair of sa_top.
+     - not built yet (api:bm::check-symmetry, api:bm::budget)
+   * - C5
+     - The order of work used parts before they existed: pfet leaves for the pfet latch pair, a body tie for a
+       pair drawn without taps, and the gradient testbench for the AABBAABB fault.
+     - medium
+     - pfet and ntap leaves come with the dense pair, sa_in keeps its tap strip until its ring is drawn, and
+       the fault's gradient half comes with the gradient testbench.
+     - The order of the issues and each issue's done condition.
+     - not built yet (leaf:pfet_01v8, leaf:taps, fault:pattern_aabbaabb)
+
+3. Findings of the project's own reviews
+========================================
+
+The project's review of the plan found four more cases (R1 to R4), and the decision study found one in the
+output latch (S1). They are listed below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -160,20 +224,19 @@ and the decision study found one more case in the output latch. They are listed 
        source strips and B with three.
      - high
      - bm::pair -source separate draws each unit as its own island with its own row end, routes sa and sb on
-       congruent tracks, and ties the dummies to the body. X and Y join the matched nets of bm::check symmetry
-       in step 2.
+       congruent tracks, and ties the dummies to the body. X and Y join the matched nets of bm::check symmetry.
      - tcl/plan-3.1 to 3.5 (own source nets, congruent routes, equal strip counts, mirror symmetry),
        magic/draw-1.7, 1.8 and 1.12 (clean under Magic's full rules), magic/extract-2.3 and 2.4 (AD, PD and
        terminals of da, db, sa and sb balance, and X and Y stay apart in the extracted netlist).
-     - fixed in bm::pair; the check is step 2
+     - fixed in bm::pair. The check is open (api:bm::check-symmetry).
    * - R2
      - The puf testbench solves each side as an operating point, so a step coupled onto the held input (for
        example 0.2 fF onto 20 fF gives -10 mV) is never seen, yet it would move the ones from 50 % to 45 %.
      - high
      - The full sample, swap, hold and clock sequence runs on a few cells at each corner, and INP minus INN
        before CLK must match the operating-point difference within 1 mV.
-     - Step 13, with the puf testbench. The rule stands in the sensor_sigma row of signoff/pending.
-     - not built yet (step 13)
+     - The puf testbench.
+     - not built yet (benchmatch:spec:sensor_sigma)
    * - R3
      - The decision testbench sets no input common mode, so 2 ns could be met near VDD and missed at the
        sensor's 0.86 V, or below it for a cell 2 sigma low.
@@ -183,8 +246,8 @@ and the decision study found one more case in the output latch. They are listed 
        input common mode, run R1) gave 671 ps at 0.86 V and 1510 ps at 0.76 V, and run R6 gave 1984 ps at 0.74 V.
        The row holds at 0.86 V with that sizing, but the margin ends within the sensor's spread, and a
        low-threshold pair (run R8) gave 635 ps at 0.76 V.
-     - Step 7, the decision testbench; step 5, the sizing. The rule stands in the decision_time row.
-     - not built yet (steps 5 and 7)
+     - The decision testbench, and the sizing of sa_top.
+     - not built yet (benchmatch:spec:decision_time)
    * - R4
      - Every device of sensor6t is 0.42/0.15 um, so pull-down and access devices are equally strong and a
        mismatched cell may lose its bit when read, while the sram testbench runs without mismatch.
@@ -194,19 +257,120 @@ and the decision study found one more case in the output latch. They are listed 
        margins of the 6T sensor cell, 512 samples at sf_mm and 125 C) gave a read noise margin of 0.156 V mean
        and 34.6 mV sigma at 0.42 um, which is -0.051 V at 6 sigma, and +0.043 V at 0.55 um. No read flipped a
        cell in 512 samples, because the shortfall lies near 4.6 sigma.
-     - Steps 11 and 12. The rules stand in the leaf:sensor6t and sram_pattern rows.
-     - not built yet (steps 11 and 12)
+     - The sensor cell and the sram testbench.
+     - not built yet (leaf:sensor6t, benchmatch:spec:sram_pattern)
    * - S1
      - The NAND2 SR latch loads the two latch outputs unequally, depending on the state it holds, which acts
        as 1 to 2 mV of offset. The decision study decided wrongly at 1 mV at tt near VDD and right at 2 mV (runs
        R2 and R4), and right at 1 mV with equal inverter loads (run R5).
      - high
-     - The latch outputs drive equal loads in either held state (a buffer on each), and the decision
+     - The latch outputs drive equal loads in either held state (an inverter on each), and the decision
        testbench presets the opposite state and checks the flip-flop's D.
-     - Step 5, the sa_top schematic; step 7, the decision testbench. The rule stands in the cell:sa_top and
-       decision_time rows.
-     - not built yet (steps 5 and 7)
+     - The sa_top schematic and the decision testbench.
+     - not built yet (cell:sa_top, benchmatch:spec:decision_time)
 
 The sram study also found that the kit's sf_mm section, and not fs_mm, holds the fast nfet and slow pfet
-that make the worst read. The specification's corners are tt, ss and ff only, so the corner crossings of
-step 15 must include sf for the cell.
+that make the worst read. The specification's corners are tt, ss and ff only, so the corner crossings must
+include sf for the cell (study:corner_crossings).
+
+4. Findings of the review of the first landing
+==============================================
+
+The first landing was tried as a new user would and read file by file. The faults found are listed below in
+the same form, except for the text corrections, which have no test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 30 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - P1
+     - bm::pair with -w 1e9 was accepted, and Magic died with signal 11.
+     - high
+     - Upper limits on -w (13 um, set by LU.2 with one tap strip a row), -l (20 um, the model bins), -nf (128)
+       and -dummies (8), each given with its reason in the README. A number is read as a plain decimal, so nan,
+       inf and hexadecimal are refused too.
+     - tcl/settings-2.14 to 2.25 (each limit and one step past it), magic/draw-1.13 and 1.14 (every limit drawn
+       clean), draw-1.15 (13.03 um breaks LU.2), draw-2.9 to 2.14 (refusals leave no cell).
+     - fixed
+   * - P2
+     - A second call with the same name returned the name but did not save, because Magic renames a cell that
+       is saved under a path, and it stopped at a prompt.
+     - high
+     - A cell is saved from inside its folder under its own name.
+     - magic/draw-1.11 (the file and memory both hold the second drawing).
+     - fixed
+   * - P3
+     - A second call on a cell placed in a parent failed, and its clean-up deleted the good file the parent used.
+     - high
+     - A placed cell is refused before anything is drawn. Every call runs as one transaction that puts back the
+       files it named and reads a replaced cell back when it fails.
+     - magic/replace-1.1 and 1.2 (refused, files and placed cell unchanged), replace-2.1 and 2.2 (a failure
+       planted in the save puts every file and the old cell back, and new leaves are removed).
+     - fixed
+   * - P4
+     - A pair named after one of its own leaves returned success while Magic reported a circular structure.
+     - medium
+     - A name equal to one of its leaves, or to a committed leaf, is refused.
+     - tcl/settings-4.13 to 4.15, magic/replace-3.1.
+     - fixed
+   * - P5
+     - A saved cell recorded its leaves relative to where Magic was started, and reopened elsewhere without them.
+     - high
+     - Every child folder is written relative to the saved file, and leaves are read from their files by path.
+     - magic/folders-2.1 and 2.2 (a fresh Magic started in another folder finds every leaf), folders-2.3 (a
+       deleted leaf is seen). make test prints no "New path does not exist" line.
+     - fixed
+   * - P6
+     - An interactive bm::pair wrote build/mag/sa_in.mag, the file that signoff judges.
+     - high
+     - Entered under O2 above.
+     - magic/folders-1.1.
+     - fixed
+   * - P7
+     - Leaves drawn on demand were reused after their drawing code changed.
+     - medium
+     - Each leaf carries a digest of its drawing. A stale leaf in the build folder is drawn again, and a stale
+       committed leaf is refused until make leaves redraws it.
+     - magic/leaves-2.1 and 2.2.
+     - fixed
+   * - P8
+     - The README described parts that are not built, and documents named plan steps and sections.
+     - medium
+     - The README describes what is built and sends the reader to signoff/pending. Documents name parts, rows
+       and runs.
+     - None, a text correction.
+     - fixed
+   * - P9
+     - The package said that da and db see the same neighbours, but the extracted couplings differ (ga-b
+       4.475 fF against gb-b 4.588 fF, da-gb 0.066 fF against db-ga 0.081 fF).
+     - high
+     - The text is corrected. The coupling test compares every pair within 0.01 fF, and the routing is to be
+       changed so that both sides see the same coupling.
+     - magic/coupling-1.2, 2.2 and 3.2, listed misses for sa_in, a common-source ABBA and a separate-source
+       ABBA.
+     - open (api:bm::pair)
+   * - P10
+     - Rules that were never read, licon.14 given as 210 nm where the kit's deck has 190 nm, unused parameters,
+       a Makefile recipe written twice, tests that depended on earlier tests' state.
+     - low
+     - gate_contact_bottom is derived from licon.14, li.3 and licon.8 (the poly bar's enclosure binds at
+       210 nm). The rest was tidied.
+     - tcl/plan-4.1 to 4.3 and magic/leaves-1.1 (the derived leaves are the committed ones).
+     - fixed
+   * - P11
+     - The design review table claimed the lock check of every run, and lacked the second review's findings.
+     - low
+     - A1 names the run in which the lock check passed, and C1 to C5 are in the table.
+     - None, a text correction.
+     - fixed
+
+While these repairs were tested, Magic 8.3.629 crashed with signal 11 in a drc catchup of the drawing suite.
+gdb showed the cell refused_folder, deleted after the failed call of magic/draw-2.10, still on Magic's pending
+DRC list. bm::draw::forget and the suites' forget_all now finish pending DRC work before they delete a cell,
+and the suite passes. A smaller script of the same calls did not crash, so the case has no test of its own.

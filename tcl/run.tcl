@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# run.tcl   runs the Magic script named by BM_SCRIPT, exits with its status
+# run.tcl   runs the Magic script that BM_SCRIPT names
 # ----------------------------------------------------------------------
 
 if {![info exists ::env(BM_SCRIPT)]} {

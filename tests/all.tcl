@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # all.tcl   runs one folder of tcltest suites and totals them
 # ----------------------------------------------------------------------
-# tclsh tests/all.tcl FOLDER, or in Magic through tcl/run.tcl with BM_TESTS=FOLDER.
 
 package require tcltest
 

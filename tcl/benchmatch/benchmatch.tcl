@@ -35,7 +35,9 @@ proc bm::refuse {command argument accepts} {
 
 # numbers
 
-# Lengths are kept as integer nanometres so that rule arithmetic is exact.
+# Lengths are kept as integer nanometres so that rule arithmetic is exact. A
+# number is read as a plain decimal, because Tcl also reads nan, inf, 0x10 and
+# 010 (octal) as numbers.
 proc bm::to_nm {command argument value least most} {
     set accepts "accepts a length in um from [format %g $least] to [format %g $most] on the 0.005 um grid, not '$value'"
     if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
@@ -90,7 +92,7 @@ proc bm::check_name {command argument value} {
 
 # options
 
-# Parses -key value pairs against a dict of defaults; keys in required must be given.
+# -key value pairs against a dict of defaults
 proc bm::options {command arguments defaults required} {
     if {[llength $arguments] % 2 != 0} {
         bm::refuse $command "[lindex $arguments end]" "needs a value; the options are [join [dict keys $defaults] {, }]"

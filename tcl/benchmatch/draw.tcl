@@ -75,7 +75,7 @@ proc bm::draw::forget {name} {
     }
 }
 
-# A new empty cell in memory, replacing any of the same name.
+# empty cell, replacing any of the name
 proc bm::draw::fresh_cell {name} {
     forget $name
     cellname create $name
@@ -98,7 +98,7 @@ proc bm::draw::write_text {path text} {
     close $handle
 }
 
-# Path of target as seen from folder.
+# target relative to folder
 proc bm::draw::relative {target folder} {
     set to [file split [file normalize $target]]
     set from [file split [file normalize $folder]]
@@ -149,7 +149,7 @@ proc bm::draw::save_cell {name folder} {
     return $path
 }
 
-# Contents and times of files, to put back when a command fails.
+# contents and times of files
 proc bm::draw::snapshot {paths} {
     set result {}
     foreach path $paths {
@@ -277,7 +277,7 @@ proc bm::draw::leaf_names {dev w l tap_pitch} {
     return $names
 }
 
-# Leaves of a pair, drawn on demand into the build folder.
+# leaves of a pair
 proc bm::draw::pair_leaves {command dev w l tap_pitch folder {force 0}} {
     set names [leaf_names $dev $w $l $tap_pitch]
     foreach kind {unit dummy} {
@@ -289,7 +289,7 @@ proc bm::draw::pair_leaves {command dev w l tap_pitch folder {force 0}} {
     return $names
 }
 
-# Draws a planned cell: leaf instances, routing, labelled ports.
+# leaf instances, routing and ports
 proc bm::draw::planned_cell {name plan leaves nets folder} {
     drc off
     fresh_cell $name

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# leaf.tcl   geometry of the two-finger unit, row end and tap strip
+# leaf.tcl   geometry of the unit, row end and tap leaves
 # ----------------------------------------------------------------------
 
 namespace eval bm::leaf {
@@ -38,7 +38,7 @@ namespace eval bm::leaf {
     variable tap_metal_top 335
 
     # The gate contact must clear the diffusion (licon.14) and the drain li
-    # (li.3), and sit inside the poly bar (licon.8); the bar is the binding one.
+    # (li.3) and sit inside the poly bar (licon.8). The bar binds, at 210 nm.
     variable gate_contact_bottom [expr {max([dict get $rule licon.14],
         $bar_bottom + [dict get $rule licon.8],
         [dict get $rule li.5] - [dict get $rule licon.5c] + [dict get $rule li.3])}]
@@ -137,7 +137,7 @@ proc bm::leaf::unit_shapes {kind dev w l} {
     lappend shapes [list pc $c1 $g1 $c2 $g2]
     lappend shapes [list li [expr {$c1 - $spread}] $g1 [expr {$c2 + $spread}] $g2]
 
-    # A dummy gate is tied to its drain in li; a metal1 pad alone would break met1.6.
+    # A dummy gate is tied to its drain in li, because a metal1 pad alone would break met1.6.
     if {$kind eq "dummy"} {
         lappend shapes [list li $c1 $w $c2 $g1]
     } else {
@@ -156,7 +156,7 @@ proc bm::leaf::end_shapes {dev w} {
     return $shapes
 }
 
-# Substrate tap strip of one pitch; contacts stay clear of both edges.
+# Substrate tap strip of one pitch, contacts clear of both edges.
 proc bm::leaf::tap_shapes {type pitch} {
     variable tap_height
     variable tap_contact_bottom

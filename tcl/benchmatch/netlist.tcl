@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# netlist.tcl   extracted transistors and their diffusion per net
+# netlist.tcl   extracted transistors, diffusion and coupling per net
 # ----------------------------------------------------------------------
 
 namespace eval bm::netlist {}
@@ -14,7 +14,7 @@ proc bm::netlist::number {text} {
     expr {[scan $mantissa %f] * [dict get $factors [string tolower $scale]]}
 }
 
-# Lines of a netlist with continuations joined, each with the number of its first line.
+# continuation lines joined, numbered by their first line
 proc bm::netlist::lines {text} {
     set lines {}
     set number 0
@@ -118,7 +118,7 @@ proc bm::netlist::diffusion {devices net} {
     return [dict create area $area perimeter $perimeter terminals $terminals]
 }
 
-# Differences between two nets' diffusion, as readable lines; empty when equal
+# Differences between two nets' diffusion as readable lines, empty when equal
 # to the tolerance in um2 and um.
 proc bm::netlist::balance {devices first second {tolerance 1e-6}} {
     set one [diffusion $devices $first]
@@ -197,8 +197,8 @@ proc bm::netlist::capacitances {path} {
 }
 
 # Net pairs whose capacitance differs from their mirror image's by more than
-# the tolerance in fF, as readable lines in sorted order; empty when all agree.
-# A pair missing from the netlist counts as 0 fF.
+# the tolerance in fF, as sorted readable lines. A pair missing from the
+# netlist counts as 0 fF.
 proc bm::netlist::coupling_balance {capacitances mirror tolerance} {
     if {[dict size $capacitances] == 0} {
         error "bm::netlist::coupling_balance: no capacitance to compare"

@@ -4,8 +4,8 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# A lumped StrongARM moved about 5 mV for 0.2 fF on one input-pair drain (25 mV per fF), so 0.01 fF
-# on one net pair is 0.25 mV, a quarter of the 1 mV of mismatch-free offset gradient_offset allows.
+# A lumped StrongARM moved about 5 mV for 0.2 fF on one drain node (benchmatch design review, finding
+# O1), so 0.01 fF on one net pair is 0.25 mV, a quarter of the 1 mV that gradient_offset allows.
 set tolerance 0.01
 
 set coupling_build [use_build coupling]

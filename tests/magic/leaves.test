@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# leaves.test   committed leaves equal a fresh redraw
+# leaves.test   committed leaves, their redraw and stale leaves
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]

@@ -136,13 +136,13 @@ right, at this sizing, that 0.86 V misses 2 ns. The margin disappears just below
 crossed at about 0.74 V (1984 ps) and 0.70 V takes 3.9 ns. If the sensor spread can push the common
 mode below 0.76 V at -40 C, the nfet pair at l 0.5 will miss 2 ns.
 
-For step 5 (tail and sizes) the numbers point at the input pair, not the tail. Doubling the tail width
+For the sizing of sa_top (its tail and device sizes) the numbers point at the input pair, not the tail. Doubling the tail width
 gained 4 % at 0.76 V, while a low-threshold pair of the same size cut the time to 635 ps at 0.76 V and
 913 ps at 0.70 V and cost 62 ps at 1.62 V. A pfet input pair would suit the sensor range but must still
 work near VDD in SRAM mode, so it only fits as half of a complementary input stage. The offset of the
 low-threshold pair and the SR latch loading must be checked before either change is adopted.
 
-The SR latch needs attention in step 5 as well. Driven directly by the latch outputs it adds a
+The SR latch needs attention in that sizing as well. Driven directly by the latch outputs it adds a
 state-dependent offset between 1 and 2 mV at high common mode and warm corners, which is larger than
 the 1 mV overdrive of the decision row. Buffering the outputs with equal inverters before the SR latch
 removed the error in run R5.
