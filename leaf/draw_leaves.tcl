@@ -10,4 +10,4 @@ set folder [bm::leaf_dir]
 # nfet_01v8 at the input pair's size
 set w 1000
 set l 500
-bm::draw::pair_leaves "make leaves" nfet_01v8 $w $l [bm::leaf::unit_pitch $l] $folder 1
+bm::draw::pair_leaves "make leaves" nfet_01v8 $w $l $folder 1

@@ -53,6 +53,6 @@ rect 258 12 267 188
 rect 301 12 310 188
 rect 258 0 310 12
 << properties >>
-string digest 8ca40e8d
+string digest 973e8efc
 string generator leaf/draw_leaves.tcl
 << end >>

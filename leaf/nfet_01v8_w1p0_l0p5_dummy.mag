@@ -24,17 +24,24 @@ rect 145 242 256 276
 rect 0 232 256 242
 rect 0 200 100 232
 rect 156 200 256 232
-rect 0 -26 100 0
-rect 156 -26 256 0
+rect 0 -32 100 0
+rect 156 -32 256 0
+rect 0 -42 256 -32
+rect 0 -76 111 -42
+rect 145 -76 256 -42
+rect 0 -86 256 -76
 << polycont >>
 rect 111 242 145 276
+rect 111 -76 145 -42
 << locali >>
 rect 95 242 111 276
 rect 145 242 161 276
 rect 111 188 145 242
-rect 111 -4 145 12
+rect 111 -42 145 12
 rect 267 188 301 204
 rect 267 -4 301 12
+rect 95 -76 111 -42
+rect 145 -76 161 -42
 << viali >>
 rect 111 12 145 188
 rect 267 12 301 188
@@ -48,6 +55,6 @@ rect 258 12 267 188
 rect 301 12 310 188
 rect 258 0 310 12
 << properties >>
-string digest b04f28cb
+string digest 952c6a94
 string generator leaf/draw_leaves.tcl
 << end >>

@@ -20,6 +20,6 @@ rect 2 12 11 188
 rect 45 12 54 188
 rect 2 0 54 12
 << properties >>
-string digest 33b97388
+string digest 2cc3b47b
 string generator leaf/draw_leaves.tcl
 << end >>

@@ -4,8 +4,9 @@
 
 namespace eval bm::draw {
     # Magic layer of each plan layer
-    variable layers [dict create ndiff ndiff ndiffc ndiffc psd psd psc psc poly poly pc pc \
-                         li li mcon mcon m1 metal1 via via m2 metal2]
+    variable layers [dict create ndiff ndiff ndiffc ndiffc pdiff pdiff pdiffc pdiffc \
+                         psd psd psc psc nsd nsd nsc nsc nwell nwell poly poly pc pc \
+                         li li mcon mcon m1 metal1 via via m2 metal2 via2 via2 m3 metal3]
     variable generator "tcl/benchmatch/leaf.tcl through bm::pair"
 
     # leaves drawn by the command now running, undone if it fails
@@ -267,25 +268,25 @@ proc bm::draw::leaf {command name shapes folder {force 0}} {
     return $name
 }
 
-proc bm::draw::leaf_names {dev w l tap_pitch} {
+proc bm::draw::leaf_names {dev w l} {
     set names [dict create]
     foreach kind {unit dummy end} {
         dict set names $kind [bm::leaf::name $kind $dev $w $l]
     }
     set tap [dict get [bm::leaf::device bm::draw $dev] tap]
-    dict set names tap [bm::leaf::tap_name $tap $tap_pitch]
+    dict set names tap [bm::leaf::tap_name $tap $w]
     return $names
 }
 
 # leaves of a pair
-proc bm::draw::pair_leaves {command dev w l tap_pitch folder {force 0}} {
-    set names [leaf_names $dev $w $l $tap_pitch]
+proc bm::draw::pair_leaves {command dev w l folder {force 0}} {
+    set names [leaf_names $dev $w $l]
     foreach kind {unit dummy} {
         leaf $command [dict get $names $kind] [bm::leaf::unit_shapes $kind $dev $w $l] $folder $force
     }
     leaf $command [dict get $names end] [bm::leaf::end_shapes $dev $w] $folder $force
     set tap [dict get [bm::leaf::device bm::draw $dev] tap]
-    leaf $command [dict get $names tap] [bm::leaf::tap_shapes $tap $tap_pitch] $folder $force
+    leaf $command [dict get $names tap] [bm::leaf::tap_shapes $tap $w] $folder $force
     return $names
 }
 
@@ -294,18 +295,25 @@ proc bm::draw::planned_cell {name plan leaves nets folder} {
     drc off
     fresh_cell $name
     foreach instance [dict get $plan instances] {
-        lassign $instance kind x y
+        lassign $instance kind x y orientation
         box values 0 0 0 0
-        getcell [dict get $leaves $kind] child 0 0 parent [internal $x] [internal $y]
+        getcell [dict get $leaves $kind] {*}$orientation child 0 0 parent [internal $x] [internal $y]
     }
     select clear
     paint_shapes [dict get $plan shapes]
+
+    # one port a net, in the order of the roles
     set number 1
+    set labelled {}
     dict for {role net} $nets {
+        if {$net in $labelled || ![dict exists $plan labels $role]} {
+            continue
+        }
         lassign [dict get $plan labels $role] layer x1 y1 x2 y2
         box_at $x1 $y1 $x2 $y2
         label $net c [dict get $bm::draw::layers $layer]
         port make $number
+        lappend labelled $net
         incr number
     }
     select clear

@@ -5,44 +5,33 @@
 namespace eval bm::leaf {
     # kit rules used by the leaves, nm
     variable rule [dict create \
-        poly.8      130 \
-        licon.1     170 \
-        licon.5c     60 \
-        licon.7     120 \
-        licon.8      50 \
-        licon.11     55 \
-        licon.14    190 \
-        li.3        170 \
-        li.5         80 \
-        m1.5         60 \
-        difftap.3   270 \
+        poly.8            130 \
+        licon.1           170 \
+        licon.5c           60 \
+        licon.7           120 \
+        licon.8            50 \
+        licon.11           55 \
+        licon.14          190 \
+        licon.9+psdm.5a   235 \
+        li.3              170 \
+        li.5               80 \
+        m1.5               60 \
+        difftap.3         270 \
+        nwell.5a          180 \
     ]
 
     # devices that the leaves can draw, sizes in nm
     variable devices [dict create \
         nfet_01v8 [dict create diff ndiff contact ndiffc model sky130_fd_pr__nfet_01v8 \
-                       wmin 420 wmax 13000 lmin 150 lmax 20000 tap ptap] \
+                       wmin 420 wmax 100000 lmin 150 lmax 20000 tap ptap clearance licon.14] \
+        pfet_01v8 [dict create diff pdiff contact pdiffc model sky130_fd_pr__pfet_01v8 \
+                       wmin 420 wmax 100000 lmin 150 lmax 20000 tap ntap clearance licon.9+psdm.5a] \
     ]
 
     # derived sizes, nm
     variable contact_region 280    ;# licon.11 + licon.1 + licon.11
     variable strap_width 260       ;# via.1a + 2 via.4a
-    variable bar_bottom 160        ;# poly bar above the diffusion
-    variable bar_top 430
-    variable gate_contact_top 380
-    variable gate_pad_bottom 150   ;# metal1 pad on the gate contact
-    variable gate_pad_top 440
-    variable tap_height 410
-    variable tap_contact_top 290
-    variable tap_metal_bottom 75
-    variable tap_metal_top 335
-
-    # The gate contact must clear the diffusion (licon.14) and the drain li
-    # (li.3) and sit inside the poly bar (licon.8). The bar binds, at 210 nm.
-    variable gate_contact_bottom [expr {max([dict get $rule licon.14],
-        $bar_bottom + [dict get $rule licon.8],
-        [dict get $rule li.5] - [dict get $rule licon.5c] + [dict get $rule li.3])}]
-    variable tap_contact_bottom [dict get $rule licon.7]
+    variable bar_lowest 160        ;# poly bar above the diffusion
 }
 
 proc bm::leaf::device {command dev} {
@@ -51,6 +40,23 @@ proc bm::leaf::device {command dev} {
         bm::refuse $command -dev "accepts [join [dict keys $devices] {, }], not '$dev'"
     }
     return [dict get $devices $dev]
+}
+
+# The gate contact must clear the diffusion (licon.14, or licon.9 and psdm.5a
+# for pdiff) and the drain li (li.3) and sit inside the poly bar (licon.8).
+# Heights in nm above the diffusion.
+proc bm::leaf::gate_levels {dev} {
+    variable rule
+    variable bar_lowest
+    set info [device bm::leaf $dev]
+    set bottom [expr {max([dict get $rule [dict get $info clearance]],
+                          $bar_lowest + [dict get $rule licon.8],
+                          [dict get $rule li.5] - [dict get $rule licon.5c] + [dict get $rule li.3])}]
+    set top [expr {$bottom + [dict get $rule licon.1]}]
+    set enclosure [dict get $rule licon.8]
+    dict create contact_bottom $bottom contact_top $top \
+        bar_bottom [expr {$bottom - $enclosure}] bar_top [expr {$top + $enclosure}] \
+        pad_bottom [expr {$bottom - [dict get $rule m1.5]}] pad_top [expr {$top + [dict get $rule m1.5]}]
 }
 
 # names
@@ -69,8 +75,8 @@ proc bm::leaf::name {kind dev w l} {
     error "bm::leaf::name: unknown kind $kind"
 }
 
-proc bm::leaf::tap_name {type pitch} {
-    return ${type}_[bm::point_name $pitch]
+proc bm::leaf::tap_name {type height} {
+    return ${type}_h[bm::point_name $height]
 }
 
 # pitches
@@ -102,50 +108,60 @@ proc bm::leaf::column {info x w} {
 }
 
 # Two-finger unit: gate, drain, gate, then the source strip on the right.
-# The source on the left belongs to the row end or to the unit before.
+# The source on the left belongs to the row end or to the unit before. A
+# dummy has a poly bar at both ends, so it is the same either way up.
 proc bm::leaf::unit_shapes {kind dev w l} {
     variable rule
     variable contact_region
-    variable bar_bottom
-    variable bar_top
-    variable gate_contact_bottom
-    variable gate_contact_top
-    variable gate_pad_bottom
-    variable gate_pad_top
     variable strap_width
     set info [device bm::leaf $dev]
+    set levels [gate_levels $dev]
     set pitch [unit_pitch $l]
     set drain $l
     set source [expr {2 * $l + $contact_region}]
     set cap [dict get $rule poly.8]
+    set bar [dict get $levels bar_bottom]
 
     set shapes [list [list [dict get $info diff] 0 0 $pitch $w]]
-    lappend shapes [list poly 0 [expr {-$cap}] $l [expr {$w + $bar_bottom}]]
-    lappend shapes [list poly [expr {$l + $contact_region}] [expr {-$cap}] $source [expr {$w + $bar_bottom}]]
-    lappend shapes [list poly 0 [expr {$w + $bar_bottom}] $source [expr {$w + $bar_top}]]
+    set low [expr {$kind eq "dummy" ? -$bar : -$cap}]
+    lappend shapes [list poly 0 $low $l [expr {$w + $bar}]]
+    lappend shapes [list poly [expr {$l + $contact_region}] $low $source [expr {$w + $bar}]]
     lappend shapes {*}[column $info $drain $w]
     lappend shapes {*}[column $info $source $w]
 
     # gate contact over the drain
     set c1 [expr {$drain + [dict get $rule licon.11]}]
     set c2 [expr {$c1 + [dict get $rule licon.1]}]
-    set g1 [expr {$w + $gate_contact_bottom}]
-    set g2 [expr {$w + $gate_contact_top}]
     set spread [dict get $rule li.5]
     set middle [expr {($c1 + $c2) / 2}]
     set half [expr {$strap_width / 2}]
-    lappend shapes [list pc $c1 $g1 $c2 $g2]
-    lappend shapes [list li [expr {$c1 - $spread}] $g1 [expr {$c2 + $spread}] $g2]
-
-    # A dummy gate is tied to its drain in li, because a metal1 pad alone would break met1.6.
+    set ends [list [list $w 1]]
     if {$kind eq "dummy"} {
-        lappend shapes [list li $c1 $w $c2 $g1]
-    } else {
-        lappend shapes [list mcon $c1 $g1 $c2 $g2]
-        lappend shapes [list m1 [expr {$middle - $half}] [expr {$w + $gate_pad_bottom}] \
-                                [expr {$middle + $half}] [expr {$w + $gate_pad_top}]]
+        lappend ends [list 0 -1]
+    }
+    foreach end $ends {
+        lassign $end edge sense
+        set levels_here [dict map {key value} $levels {expr {$edge + $sense * $value}}]
+        dict with levels_here {
+            lappend shapes [shape poly 0 $bar_bottom $source $bar_top]
+            lappend shapes [shape pc $c1 $contact_bottom $c2 $contact_top]
+            lappend shapes [shape li [expr {$c1 - $spread}] $contact_bottom [expr {$c2 + $spread}] $contact_top]
+
+            # A dummy gate is tied to its drain in li, because a metal1 pad alone would break met1.6.
+            if {$kind eq "dummy"} {
+                lappend shapes [shape li $c1 $edge $c2 $contact_bottom]
+            } else {
+                lappend shapes [shape mcon $c1 $contact_bottom $c2 $contact_top]
+                lappend shapes [shape m1 [expr {$middle - $half}] $pad_bottom [expr {$middle + $half}] $pad_top]
+            }
+        }
     }
     return $shapes
+}
+
+# A rectangle with its corners in order.
+proc bm::leaf::shape {layer x1 y1 x2 y2} {
+    list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
 proc bm::leaf::end_shapes {dev w} {
@@ -156,24 +172,26 @@ proc bm::leaf::end_shapes {dev w} {
     return $shapes
 }
 
-# Substrate tap strip of one pitch, contacts clear of both edges.
-proc bm::leaf::tap_shapes {type pitch} {
-    variable tap_height
-    variable tap_contact_bottom
-    variable tap_contact_top
-    variable tap_metal_bottom
-    variable tap_metal_top
+# Tap column at a row end, as tall as the diffusion.
+proc bm::leaf::tap_shapes {type height} {
+    variable rule
+    variable strap_width
     switch -- $type {
-        ptap { set diff psd; set contact psc }
+        ptap    { set diff psd; set contact psc }
+        ntap    { set diff nsd; set contact nsc }
         default { error "bm::leaf::tap_shapes: unknown tap $type" }
     }
-    set margin 100
+    set c1 [dict get $rule licon.7]
+    set c2 [expr {$c1 + [dict get $rule licon.1]}]
+    set y1 [dict get $rule licon.5c]
+    set y2 [expr {$height - $y1}]
+    set overhang [expr {[dict get $rule li.5] - $y1}]
+    set middle [expr {($c1 + $c2) / 2}]
+    set half [expr {$strap_width / 2}]
     return [list \
-        [list $diff 0 0 $pitch $tap_height] \
-        [list $contact $margin $tap_contact_bottom [expr {$pitch - $margin}] $tap_contact_top] \
-        [list li 0 $tap_contact_bottom $pitch $tap_contact_top] \
-        [list mcon $margin $tap_contact_bottom [expr {$pitch - $margin}] $tap_contact_top] \
-        [list m1 0 $tap_metal_bottom $pitch $tap_metal_top] \
-        [list via [expr {$pitch / 2 - 130}] $tap_metal_bottom [expr {$pitch / 2 + 130}] $tap_metal_top] \
-        [list m2 0 $tap_metal_bottom $pitch $tap_metal_top]]
+        [list $diff 0 0 [expr {$c2 + $c1}] $height] \
+        [list $contact $c1 $y1 $c2 $y2] \
+        [list li $c1 [expr {-$overhang}] $c2 [expr {$height + $overhang}]] \
+        [list mcon $c1 $y1 $c2 $y2] \
+        [list m1 [expr {$middle - $half}] 0 [expr {$middle + $half}] $height]]
 }

@@ -4,11 +4,15 @@
 
 namespace eval bm {
     variable pair_defaults [dict create -dev "" -w "" -l "" -nf "" -pattern "" \
-                                -dummies 0 -source common -nets ""]
+                                -dummies 0 -source common -tap ends -nets ""]
     variable pair_nets [dict create common {da ga db gb s b} separate {da ga db gb sa sb b}]
 
     # largest finger count a side and dummy units a row end
     variable pair_most [dict create -nf 128 -dummies 8]
+
+    # Reach of the taps at the row ends, from the middle of a row to the edge of
+    # a tap contact. Magic's LU.2 passed at 14.84 um and failed at 14.93 um.
+    variable tap_reach 14850
 }
 
 # Checks every argument and returns the settings, drawing nothing.
@@ -49,9 +53,8 @@ proc bm::pair_settings {name arguments} {
     if {$names eq ""} {
         set names $roles
     }
-    set accepts "accepts [llength $roles] distinct net names in the order $roles, not '$names'"
-    if {[catch {llength $names}] || [llength $names] != [llength $roles]
-        || [llength [lsort -unique $names]] != [llength $names]} {
+    set accepts "accepts [llength $roles] net names in the order $roles, distinct but for a cross-coupled pair (ga the same as db and gb the same as da), not '$names'"
+    if {[catch {llength $names}] || [llength $names] != [llength $roles]} {
         bm::refuse $command -nets $accepts
     }
     foreach net $names {
@@ -63,9 +66,19 @@ proc bm::pair_settings {name arguments} {
     foreach role $roles net $names {
         dict set nets $role $net
     }
+    set cross [expr {[dict get $nets ga] eq [dict get $nets db] && [dict get $nets gb] eq [dict get $nets da]}]
+    set expected [expr {$cross ? [llength $roles] - 2 : [llength $roles]}]
+    if {[llength [lsort -unique $names]] != $expected} {
+        bm::refuse $command -nets $accepts
+    }
+
+    set tap [dict get $options -tap]
+    if {$tap ni {ends none}} {
+        bm::refuse $command -tap "accepts ends or none, not '$tap'"
+    }
 
     # A cell named after its own leaf would contain itself.
-    set leaves [bm::draw::leaf_names $dev $w $l [bm::tile::slot_pitch $source $l]]
+    set leaves [bm::draw::leaf_names $dev $w $l]
     if {$name in [dict values $leaves]} {
         bm::refuse $command NAME "must differ from the names of its leaves ([join [dict values $leaves] {, }]), not '$name'"
     }
@@ -73,15 +86,33 @@ proc bm::pair_settings {name arguments} {
         bm::refuse $command NAME "must differ from the leaves in [bm::leaf_dir], not '$name'"
     }
 
-    return [dict create name $name dev $dev w $w l $l nf $nf dummies $dummies \
-                source $source rows $rows nets $nets leaves $leaves]
+    set settings [dict create name $name dev $dev w $w l $l nf $nf dummies $dummies \
+                      source $source tap $tap cross $cross rows $rows nets $nets leaves $leaves]
+
+    # A row is reached by the taps at its two ends only.
+    if {$tap eq "ends"} {
+        variable tap_reach
+        set tile [lindex [bm::pair_tiles $settings] 0]
+        lassign [dict get $tile diffusion] first last
+        set reach [expr {($last - $first) / 2 + [dict get $bm::leaf::rule difftap.3] + [dict get $bm::leaf::rule licon.7]}]
+        if {$reach > $tap_reach} {
+            bm::refuse $command -tap "ends would reach [format %.2f [expr {$reach / 1000.0}]] um into a row of '[lindex $rows 0]', more than the [format %.2f [expr {$tap_reach / 1000.0}]] um that LU.2 allows; use more rows or -tap none inside a guard ring"
+        }
+    }
+    return $settings
+}
+
+proc bm::pair_tiles {settings} {
+    dict with settings {
+        return [lmap row $rows {bm::tile::row $row $dummies $source $l $tap}]
+    }
 }
 
 # Plans the layout of valid settings without Magic.
 proc bm::pair_plan {settings} {
+    set tiles [bm::pair_tiles $settings]
     dict with settings {
-        set tiles [lmap row $rows {bm::tile::row $row $dummies $source $l}]
-        return [bm::route::plan $tiles $source $w]
+        return [bm::route::plan $tiles $source $dev $w $tap $cross]
     }
 }
 
@@ -104,7 +135,7 @@ proc bm::pair {name args} {
     }
     bm::draw::transaction $name $paths {
         set leaves [bm::draw::pair_leaves $command [dict get $settings dev] [dict get $settings w] \
-                        [dict get $settings l] [dict get $plan tap_pitch] $folder]
+                        [dict get $settings l] $folder]
         bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder
     }
     return $name

@@ -1,140 +1,200 @@
 # ----------------------------------------------------------------------
-# route.tcl   straps, tracks and spines of a matched pair
+# route.tcl   straps, tracks over the devices and spines
 # ----------------------------------------------------------------------
 
 namespace eval bm::route {
     variable width 260          ;# metal1 and metal2 lines, via.1a + 2 via.4a
-    variable pitch 450          ;# line pitch, so every neighbour sits 190 away
-    variable via 260            ;# Magic draws a via with its metal enclosure, via.1a + 2 via.4a
-    variable end 30             ;# line end past a track, via.5a - via.4a
-    variable drain_gap 140      ;# diffusion to the first drain-side track
-    variable gate_gap 500       ;# diffusion to the first gate-side track
+    variable pitch 400          ;# track pitch, m2.2 between lines
+    variable space 140          ;# m1.2 and m2.2
+    variable end 30             ;# line end past a via, via.5a - via.4a
+    variable poly_space 210     ;# poly.2, between the gate bars of two rows
 
-    # Tracks from the devices outward. The partner tracks are adjacent, so da lies
-    # between s and db, and db between da and s one pitch further out. Their
-    # couplings therefore differ. The last gate-side track lies on the substrate tap.
-    variable bundles [dict create \
-        common   [dict create drain {s da db s} gate {b ga gb b} left {da ga s b} right {db gb s b}] \
-        separate [dict create drain {b sa da db sb b} gate {b ga gb b} left {da ga sa b} right {db gb sb b}] \
+    # Tracks between the two gate tracks, listed from the top. The list maps
+    # onto itself when it is turned upside down and A and B are exchanged, as
+    # the row does, so both halves see the same neighbours.
+    variable stacks [dict create \
+        common   {db s da} \
+        separate {db sa sb da} \
+        common,cross   {s} \
+        separate,cross {sa sb} \
     ]
 }
 
-proc bm::route::track {side index w} {
-    variable width
-    variable pitch
-    variable drain_gap
-    variable gate_gap
-    if {$side eq "drain"} {
-        set top [expr {-$drain_gap - $index * $pitch}]
-        return [list [expr {$top - $width}] $top]
+# Gate tracks lie on the gate pads: A's above the row, B's below it.
+proc bm::route::gate_track {dev w side} {
+    set bottom [dict get [bm::leaf::gate_levels $dev] contact_bottom]
+    set y1 [expr {$w + $bottom - 40}]
+    set y2 [expr {$w + $bottom + 220}]
+    if {$side eq "top"} {
+        return [list $y1 $y2]
     }
-    set bottom [expr {$w + $gate_gap + $index * $pitch}]
-    return [list $bottom [expr {$bottom + $width}]]
+    return [list [expr {$w - $y2}] [expr {$w - $y1}]]
 }
 
-# Rows are stacked with one line pitch between the tap of a row and the tracks of the next.
-proc bm::route::row_height {source w} {
-    variable bundles
-    variable pitch
+# Tracks of one row: net -> {y1 y2}, in nm from the bottom of the diffusion.
+proc bm::route::tracks {dev w source cross} {
+    variable stacks
     variable width
-    set drain [dict get $bundles $source drain]
-    set gate [dict get $bundles $source gate]
-    set top [lindex [track gate [expr {[llength $gate] - 1}] $w] 1]
-    set bottom [lindex [track drain [expr {[llength $drain] - 1}] $w] 0]
-    return [expr {$top - $bottom + $pitch - $width}]
+    variable pitch
+    variable space
+    set key [expr {$cross ? "$source,cross" : $source}]
+    set stack [dict get $stacks $key]
+    set count [llength $stack]
+
+    lassign [gate_track $dev $w top] top_low top_high
+    lassign [gate_track $dev $w bottom] bottom_low bottom_high
+    set low [expr {$bottom_high + $space}]
+    set high [expr {$top_low - $space}]
+
+    # as many tracks over the diffusion as fit, the same parity as the stack
+    set inner [expr {($high - $low + $space) / $pitch}]
+    set inner [expr {min($inner, $count)}]
+    if {($count - $inner) % 2} {
+        incr inner -1
+    }
+    set outer [expr {($count - $inner) / 2}]
+
+    set result [dict create ga [list $top_low $top_high] gb [list $bottom_low $bottom_high]]
+    set span [expr {$inner * $pitch - $space}]
+    set first [expr {(($w - $span) / 2) / 5 * 5}]
+    for {set index 0} {$index < $inner / 2} {incr index} {
+        set y1 [expr {$first + $index * $pitch}]
+        set bottom_net [lindex $stack [expr {$outer + $inner - 1 - $index}]]
+        set top_net [lindex $stack [expr {$outer + $index}]]
+        dict set result $bottom_net [list $y1 [expr {$y1 + $width}]]
+        dict set result $top_net [list [expr {$w - $y1 - $width}] [expr {$w - $y1}]]
+    }
+    if {$inner % 2} {
+        set middle [expr {$w % 10 ? $width + 5 : $width}]
+        set y1 [expr {($w - $middle) / 2}]
+        dict set result [lindex $stack [expr {$count / 2}]] [list $y1 [expr {$y1 + $middle}]]
+    }
+    for {set index 0} {$index < $outer} {incr index} {
+        set y1 [expr {$top_high + $space + $index * $pitch}]
+        dict set result [lindex $stack [expr {$outer - 1 - $index}]] [list $y1 [expr {$y1 + $width}]]
+        dict set result [lindex $stack [expr {$count - $outer + $index}]] \
+            [list [expr {$w - $y1 - $width}] [expr {$w - $y1}]]
+    }
+    return $result
 }
 
-proc bm::route::via_at {x y net} {
-    variable via
-    set half [expr {$via / 2}]
-    return [list via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net]
+proc bm::route::via_at {layer x y size net} {
+    set half [expr {$size / 2}]
+    return [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net]
+}
+
+# A via as tall as the track it lands on, which is 5 nm wider in the middle of
+# a row of odd width.
+proc bm::route::via_on {x t1 t2 net} {
+    variable width
+    set half [expr {$width / 2}]
+    return [list via [expr {$x - $half}] $t1 [expr {$x + $half}] $t2 $net]
+}
+
+# The role whose track a column's strap reaches. Cross-coupled drains reach
+# the partner's gate track.
+proc bm::route::column_role {kind role letter cross} {
+    if {$cross && $kind eq "drain"} {
+        return [expr {$letter eq "A" ? "gb" : "ga"}]
+    }
+    return $role
 }
 
 # Whole plan of a pair: leaf instances, routing shapes with nets, labels and fingers.
-proc bm::route::plan {tiles source w} {
-    variable bundles
+proc bm::route::plan {tiles source dev w tap cross} {
     variable width
-    variable pitch
+    variable space
     variable end
-    variable via
-    set bundle [dict get $bundles $source]
-    set drain_tracks [dict get $bundle drain]
-    set gate_tracks [dict get $bundle gate]
+    variable pitch
+    variable poly_space
     set half [expr {$width / 2}]
-    set step [row_height $source $w]
+    set rows [llength $tiles]
+    set tracks [tracks $dev $w $source $cross]
+    set levels [bm::leaf::gate_levels $dev]
     set row_width [dict get [lindex $tiles 0] width]
+
+    # vertical extent of one row, metal and poly included
+    set top [expr {$w + [dict get $levels contact_bottom] + 250}]
+    dict for {net span} $tracks {
+        set top [expr {max($top, [lindex $span 1] + $end)}]
+    }
+    set bottom [expr {$w - $top}]
+    set bar_gap [expr {$top - $w - [dict get $levels bar_top]}]
+    set step [expr {$top - $bottom + max($space, $poly_space - 2 * $bar_gap)}]
 
     set instances {}
     set shapes {}
     set fingers {}
-    set tracks {}
-    set leftmost 0
-    set row_index 0
-    foreach tile $tiles {
-        set base [expr {$row_index * $step}]
+    set row_tracks {}
+    set taps {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set tile [lindex $tiles $row]
+        set base [expr {$row * $step}]
 
-        # leaves
+        # leaves, B flipped about the middle of the diffusion
         foreach instance [dict get $tile instances] {
             lassign $instance kind x letter
-            lappend instances [list $kind $x $base]
-        }
-        set slots [dict get $tile slots]
-        set tap_pitch [dict get $tile pitch]
-        set tap_start [expr {($row_width - $slots * $tap_pitch) / 2}]
-        set leftmost [expr {min($leftmost, $tap_start)}]
-        set tap_track [lindex [track gate [expr {[llength $gate_tracks] - 1}] $w] 0]
-        for {set slot 0} {$slot < $slots} {incr slot} {
-            lappend instances [list tap [expr {$tap_start + $slot * $tap_pitch}] \
-                                   [expr {$base + $tap_track - $bm::leaf::tap_metal_bottom}]]
-        }
-
-        # tracks of this row
-        set index 0
-        foreach net $drain_tracks {
-            lappend tracks [list $net {*}[lmap y [track drain $index $w] {expr {$base + $y}}]]
-            incr index
-        }
-        set index 0
-        foreach net $gate_tracks {
-            lappend tracks [list $net {*}[lmap y [track gate $index $w] {expr {$base + $y}}]]
-            incr index
-        }
-
-        # reach of each strap kind: the outermost track any of its nets uses
-        set reach [dict create]
-        foreach column [dict get $tile columns] {
-            lassign $column kind x net
-            set side [expr {$kind eq "gate" ? "gate" : "drain"}]
-            set order [expr {$side eq "gate" ? $gate_tracks : $drain_tracks}]
-            set last [lsearch -exact -all $order $net]
-            if {$last eq ""} {
-                error "bm::route::plan: net $net has no track"
-            }
-            set last [lindex $last end]
-            if {![dict exists $reach $kind] || [dict get $reach $kind] < $last} {
-                dict set reach $kind $last
-            }
-        }
-
-        # straps and their vias
-        foreach column [dict get $tile columns] {
-            lassign $column kind x net
-            set outer [dict get $reach $kind]
-            if {$kind eq "gate"} {
-                set y1 [expr {$base + $w + $bm::leaf::gate_pad_bottom}]
-                set y2 [expr {$base + [lindex [track gate $outer $w] 1] + $end}]
-                set order $gate_tracks
-                set side gate
+            if {$letter eq "B"} {
+                lappend instances [list $kind $x [expr {$base + $w}] v]
             } else {
-                set y1 [expr {$base + [lindex [track drain $outer $w] 0] - $end}]
-                set y2 [expr {$base + $w}]
-                set order $drain_tracks
-                set side drain
+                lappend instances [list $kind $x $base {}]
             }
-            lappend shapes [list m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $net]
-            foreach index [lsearch -exact -all $order $net] {
-                lassign [track $side $index $w] t1 t2
-                lappend shapes [via_at $x [expr {$base + ($t1 + $t2) / 2}] $net]
+        }
+
+        # straps and vias
+        set dummy_columns {}
+        foreach column [dict get $tile columns] {
+            lassign $column kind x role letter
+            set x1 [expr {$x - $half}]
+            set x2 [expr {$x + $half}]
+            if {$kind eq "tap"} {
+                lappend taps [list $x1 [expr {$base}] $x2 [expr {$base + $w}]]
+                continue
+            }
+            if {$kind eq "gate"} {
+                set side [expr {$letter eq "A" ? "top" : "bottom"}]
+                lassign [gate_track $dev $w $side] t1 t2
+                set p1 [expr {$t1 - $end}]
+                set p2 [expr {$t2 + $end}]
+                lappend shapes [list m1 $x1 [expr {$base + $p1}] $x2 [expr {$base + $p2}] $role]
+                lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
+                continue
+            }
+            set reach [column_role $kind $role $letter $cross]
+            if {![dict exists $tracks $reach]} {
+                if {$role ne "b"} {
+                    error "bm::route::plan: net $role has no track"
+                }
+                lappend dummy_columns $x
+                continue
+            }
+            lassign [dict get $tracks $reach] t1 t2
+            set s1 [expr {min(0, $t1 - $end)}]
+            set s2 [expr {max($w, $t2 + $end)}]
+            lappend shapes [list m1 $x1 [expr {$base + $s1}] $x2 [expr {$base + $s2}] $role]
+            lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
+        }
+
+        # dummies tied to the body by a bar to the taps
+        if {[llength $dummy_columns] > 0} {
+            set bar [expr {$w % 10 ? $width + 5 : $width}]
+            set y1 [expr {$base + ($w - $bar) / 2}]
+            set y2 [expr {$y1 + $bar}]
+            set columns [lsort -integer $dummy_columns]
+            set middle [expr {$row_width / 2}]
+            set left_group [lmap x $columns {if {$x < $middle} {set x} else continue}]
+            set right_group [lmap x $columns {if {$x > $middle} {set x} else continue}]
+            foreach group [list $left_group $right_group] edge [list 0 $row_width] {
+                if {[llength $group] == 0} {
+                    continue
+                }
+                if {$tap eq "none"} {
+                    set from [lindex $group [expr {$edge == 0 ? 0 : "end"}]]
+                } else {
+                    set from [expr {$edge == 0 ? $bm::tile::tap_width / 2 : $row_width - $bm::tile::tap_width / 2}]
+                }
+                set to [lindex $group [expr {$edge == 0 ? "end" : 0}]]
+                lappend shapes [list m1 [expr {min($from, $to) - $half}] $y1 [expr {max($from, $to) + $half}] $y2 b]
             }
         }
 
@@ -145,43 +205,79 @@ proc bm::route::plan {tiles source w} {
             lappend fingers [list $letter $role $x [expr {$base + $w / 2}] \
                                  [dict get $roles gate] [dict get $roles drain] [dict get $roles source]]
         }
-        incr row_index
+
+        dict for {net span} $tracks {
+            lappend row_tracks [list $net {*}[lmap y $span {expr {$base + $y}}]]
+        }
     }
 
-    # spines, mirrored about the centre line
-    set inner [expr {min($leftmost, $bm::leaf::contact_region / 2 - $half)}]
-    set bottom [expr {min(0, [lindex [lsort -integer [lmap t $tracks {lindex $t 1}]] 0]) - $end}]
-    set top [expr {[lindex [lsort -integer -decreasing [lmap t $tracks {lindex $t 2}]] 0] + $end}]
-    set labels {}
+    # Spines join the rows. The right side holds the partner of each net on
+    # the left, so the cell maps onto itself when A and B are exchanged.
+    set nets [lsort -unique [lmap track $row_tracks {lindex $track 0}]]
+    set partners [dict create da db db da ga gb gb ga sa sb sb sa s s]
+    set vias [lsearch -all -inline -index 0 $shapes via]
+    set left [expr {min(0, [tcl::mathfunc::min {*}[lmap via $vias {lindex $via 1}]] - $end)}]
+    set right [expr {$row_width - $left}]
     set spines {}
-    set index 0
-    foreach left [dict get $bundle left] right [dict get $bundle right] {
-        set x2 [expr {$inner - ($pitch - $width) - $index * $pitch}]
-        set x1 [expr {$x2 - $width}]
-        lappend spines [list $left $x1 $x2]
-        lappend spines [list $right [expr {$row_width - $x2}] [expr {$row_width - $x1}]]
-        incr index
+    if {$rows > 1} {
+        set index 0
+        foreach net $nets {
+            set x2 [expr {$left - $space - $index * $pitch}]
+            lappend spines [list $net [expr {$x2 - $width}] $x2]
+            lappend spines [list [dict get $partners $net] [expr {$row_width - $x2}] [expr {$row_width - $x2 + $width}]]
+            incr index
+        }
+        set left [expr {[lindex $spines end-1 1] - $end}]
+        set right [expr {$row_width - $left}]
     }
-    set outer_left [expr {[lindex $spines end-1 1] - $end}]
-    set outer_right [expr {$row_width - $outer_left}]
-    foreach spine $spines {
-        lassign $spine net x1 x2
-        lappend shapes [list m1 $x1 $bottom $x2 $top $net]
-        foreach track $tracks {
+    set low [expr {$bottom}]
+    set high [expr {($rows - 1) * $step + $top}]
+    foreach entry $spines {
+        lassign $entry net x1 x2
+        lappend shapes [list m1 $x1 $low $x2 $high $net]
+        foreach track $row_tracks {
             lassign $track track_net t1 t2
             if {$track_net eq $net} {
-                lappend shapes [via_at [expr {($x1 + $x2) / 2}] [expr {($t1 + $t2) / 2}] $net]
+                lappend shapes [via_on [expr {($x1 + $x2) / 2}] $t1 $t2 $net]
             }
         }
-        if {![dict exists $labels $net]} {
-            dict set labels $net [list m1 $x1 $bottom $x2 $top]
+    }
+    foreach track $row_tracks {
+        lassign $track net t1 t2
+        lappend shapes [list m2 $left $t1 $right $t2 $net]
+    }
+
+    # body: taps of each side joined on metal1
+    foreach tap $taps {
+        lappend shapes [list m1 {*}$tap b]
+    }
+    if {$rows > 1 && [llength $taps] > 0} {
+        foreach column [lsort -unique [lmap tap $taps {lindex $tap 0}]] {
+            lappend shapes [list m1 $column $bottom [expr {$column + $width}] $high b]
         }
     }
-    foreach track $tracks {
+
+    # labels: one a net, on a spine or at the left end of its track
+    set labels [dict create]
+    foreach entry $spines {
+        lassign $entry net x1 x2
+        if {![dict exists $labels $net]} {
+            dict set labels $net [list m1 $x1 $low $x2 $high]
+        }
+    }
+    foreach track $row_tracks {
         lassign $track net t1 t2
-        lappend shapes [list m2 $outer_left $t1 $outer_right $t2 $net]
+        if {![dict exists $labels $net]} {
+            dict set labels $net [list m2 $left $t1 [expr {$left + $width}] $t2]
+        }
+    }
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$net eq "b" && ![dict exists $labels b]} {
+            dict set labels b [list $layer $x1 $y1 $x2 $y2]
+        }
     }
 
     return [dict create instances $instances shapes $shapes labels $labels fingers $fingers \
-                bbox [list $outer_left $bottom $outer_right $top] tap_pitch $tap_pitch]
+                bbox [list $left $low $right $high] tap_height $w]
 }

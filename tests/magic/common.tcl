@@ -31,6 +31,12 @@ proc drc_errors {cell} {
     return $result
 }
 
+# Errors of a cell drawn with -tap none, whose body tie and latch-up rules
+# (LU.2, LU.3) are the guard ring's.
+proc drc_errors_without_taps {cell} {
+    lsearch -all -inline -not -regexp [drc_errors $cell] {\((LU\.2|LU\.3)\)}
+}
+
 # Flat extraction of a cell into folder; returns the netlist path.
 proc extract_flat {cell folder} {
     load $cell

@@ -54,7 +54,7 @@ test draw-1.9 {a wide long device is clean} {
 
 test draw-1.10 {leaves of a new size are drawn on demand into the build folder} {
     bm::pair pair_demand -dev nfet_01v8 -w 0.45 -l 0.16 -nf 2 -pattern AB
-    lmap leaf {nfet_01v8_w0p45_l0p16 nfet_01v8_w0p45_l0p16_end ptap_0p88} {
+    lmap leaf {nfet_01v8_w0p45_l0p16 nfet_01v8_w0p45_l0p16_end ptap_h0p45} {
         file exists [file join $drawn $leaf.mag]
     }
 } {1 1 1}
@@ -72,24 +72,32 @@ test draw-1.12 {sizes off the 10 nm grid are clean} {
     drc_errors pair_odd
 } {}
 
-test draw-1.13 {w and l at their upper limits are clean} {
-    bm::pair pair_largest -dev nfet_01v8 -w 13 -l 20 -nf 4 -pattern ABBA -dummies 1
-    drc_errors pair_largest
+test draw-1.13 {w at its upper limit, and l at its upper limit without taps, are clean} {
+    bm::pair pair_widest -dev nfet_01v8 -w 100 -l 0.5 -nf 4 -pattern ABBA -dummies 1
+    bm::pair pair_largest -dev nfet_01v8 -w 13 -l 20 -nf 4 -pattern ABBA -dummies 1 -tap none
+    concat [drc_errors pair_widest] [drc_errors_without_taps pair_largest]
 } {}
 
 test draw-1.14 {nf and dummies at their upper limits are clean} {
-    bm::pair pair_longest -dev nfet_01v8 -w 0.42 -l 0.15 -nf 128 -pattern [string repeat ABBA 32] -dummies 8
+    set rows [lrepeat 4 ABBAABBAABBAABBA BAABBAABBAABBAAB]
+    bm::pair pair_longest -dev nfet_01v8 -w 0.42 -l 0.15 -nf 128 -pattern [join $rows /] -dummies 8
     drc_errors pair_longest
 } {}
 
-# The plan is drawn without its settings check, to show why w stops at 13 um.
-test draw-1.15 {w of 13.03 um, past the limit, breaks LU.2} {
-    set settings [bm::pair_settings pair_breaking {-dev nfet_01v8 -w 13 -l 0.15 -nf 2 -pattern AB}]
-    dict set settings w 13030
+test draw-1.15 {the longest row the end taps reach is clean} {
+    bm::pair pair_reach -dev nfet_01v8 -w 1.0 -l 0.515 -nf 18 -pattern [string repeat AB 9]
+    drc_errors pair_reach
+} {}
+
+# The plan is drawn without its settings check, to show why the row stops there.
+test draw-1.16 {a row one grid step longer in l breaks LU.2} {
+    set settings [bm::pair_settings pair_breaking {-dev nfet_01v8 -w 1.0 -l 0.515 -nf 18 -pattern ABABABABABABABABAB -tap none}]
+    dict set settings l 520
+    dict set settings tap ends
     set plan [bm::pair_plan $settings]
-    set leaves [bm::draw::pair_leaves bm::pair nfet_01v8 13030 150 [dict get $plan tap_pitch] $drawn]
+    set leaves [bm::draw::pair_leaves bm::pair nfet_01v8 1000 520 $drawn]
     bm::draw::planned_cell pair_breaking $plan $leaves [dict get $settings nets] $drawn
-    llength [lsearch -all -glob [drc_errors pair_breaking] {*(LU.2)*}]
+    expr {[llength [lsearch -all -glob [drc_errors pair_breaking] {*(LU.2)*}]] > 0}
 } 1
 
 # refusals leave nothing behind
@@ -103,7 +111,8 @@ set refused {
     dummies    {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -dummies -1}
     narrow     {-dev nfet_01v8 -w 0.41 -l 0.5 -nf 2 -pattern AB}
     device     {-dev nokit -w 1.0 -l 0.5 -nf 2 -pattern AB}
-    wide       {-dev nfet_01v8 -w 13.005 -l 0.5 -nf 2 -pattern AB}
+    wide       {-dev nfet_01v8 -w 100.005 -l 0.5 -nf 2 -pattern AB}
+    reach      {-dev nfet_01v8 -w 1.0 -l 0.52 -nf 18 -pattern ABABABABABABABABAB}
     huge       {-dev nfet_01v8 -w 1e9 -l 0.5 -nf 2 -pattern AB}
     long       {-dev nfet_01v8 -w 1.0 -l 20.005 -nf 2 -pattern AB}
     fingers    {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 130 -pattern ABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABABAB}
@@ -119,7 +128,7 @@ foreach {case arguments} $refused {
     } {1 0 0}
 }
 
-test draw-2.14 {the fingers case is refused for its count, not its pattern} {
+test draw-2.16 {the fingers case is refused for its count, not its pattern} {
     string match {bm::pair: -nf accepts a whole number from 2 to 128*} \
         [refusal {bm::pair refused_fingers {*}[dict get $refused fingers]}]
 } 1

@@ -58,7 +58,7 @@ proc failing_save {name args} {
 }
 
 test replace-2.1 {a failed second call puts every file and the old cell back} {
-    set leaves [lmap leaf {nfet_01v8_w0p6_l0p2 nfet_01v8_w0p6_l0p2_dummy nfet_01v8_w0p6_l0p2_end ptap_0p96} {
+    set leaves [lmap leaf {nfet_01v8_w0p6_l0p2 nfet_01v8_w0p6_l0p2_dummy nfet_01v8_w0p6_l0p2_end ptap_h0p6} {
         file join $folder $leaf.mag
     }]
     bm::pair solo -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA
@@ -68,7 +68,7 @@ test replace-2.1 {a failed second call puts every file and the old cell back} {
     after 1100
     set outcome [failing_save solo -dev nfet_01v8 -w 0.6 -l 0.2 -nf 4 -pattern ABBA -dummies 1]
     list $outcome [expr {[state_of $paths] eq $before}] [expr {[memory_bbox solo] eq $box}] \
-        [lmap leaf {nfet_01v8_w0p6_l0p2 ptap_0p96} {bm::draw::exists $leaf}]
+        [lmap leaf {nfet_01v8_w0p6_l0p2 ptap_h0p6} {bm::draw::exists $leaf}]
 } {{1 {planted save failure}} 1 1 {0 0}}
 
 test replace-2.2 {after the failure the same call succeeds} {

@@ -64,7 +64,7 @@ test plan-1.3 {equal vias on each side} {
         lappend count [llength [lsearch -all -index 0 [pieces $plan $net] via]]
     }
     set count
-} {5 5 5 5}
+} {4 4 4 4}
 
 test plan-1.4 {metal is mirror-symmetric about the centre line} {
     set plan [plan_of {*}$sa_in]
@@ -155,7 +155,7 @@ test plan-3.3 {separate sources leave no common source net} {
 test plan-3.4 {each island brings two source strips, so A and B have equal counts} {
     set plan [plan_of -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 -source separate]
     list [llength [lsearch -all -index 0 [pieces $plan sa] m1]] [llength [lsearch -all -index 0 [pieces $plan sb] m1]]
-} {5 5}
+} {4 4}
 
 test plan-3.5 {separate metal is mirror-symmetric} {
     set plan [plan_of {*}$sa_in -source separate]
@@ -171,7 +171,7 @@ test plan-4.1 {no contact crosses a leaf edge} {
         unit 1560 [bm::leaf::unit_shapes unit nfet_01v8 1000 500] \
         dummy 1560 [bm::leaf::unit_shapes dummy nfet_01v8 1000 500] \
         end 280 [bm::leaf::end_shapes nfet_01v8 1000] \
-        tap 1560 [bm::leaf::tap_shapes ptap 1560] \
+        tap 410 [bm::leaf::tap_shapes ptap 1000] \
         small 860 [bm::leaf::unit_shapes unit nfet_01v8 420 150]] {
         foreach shape $shapes {
             lassign $shape layer x1 y1 x2 y2
@@ -186,7 +186,7 @@ test plan-4.1 {no contact crosses a leaf edge} {
 test plan-4.2 {leaf names carry the point as p} {
     list [bm::leaf::name unit nfet_01v8 1000 500] [bm::leaf::name dummy nfet_01v8 420 150] \
         [bm::leaf::name end nfet_01v8 2005 1000] [bm::leaf::tap_name ptap 1560]
-} {nfet_01v8_w1p0_l0p5 nfet_01v8_w0p42_l0p15_dummy nfet_01v8_w2p005_l1p0_end ptap_1p56}
+} {nfet_01v8_w1p0_l0p5 nfet_01v8_w0p42_l0p15_dummy nfet_01v8_w2p005_l1p0_end ptap_h1p56}
 
 # Shapes with a corner off the 5 nm grid.
 proc off_grid {shapes} {
@@ -209,7 +209,7 @@ test plan-4.3 {every shape lies on the 5 nm grid for odd sizes} {
         set w [expr {round($w * 1000)}]
         set l [expr {round($l * 1000)}]
         lappend off {*}[off_grid [concat [dict get $plan shapes] [bm::leaf::unit_shapes unit nfet_01v8 $w $l] \
-                                        [bm::leaf::tap_shapes ptap [bm::leaf::unit_pitch $l]]]]
+                                        [bm::leaf::tap_shapes ptap $w]]]
     }
     set off
 } {}

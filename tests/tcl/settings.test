@@ -50,7 +50,7 @@ test settings-2.1 {w at the kit minimum} {
 
 test settings-2.2 {w one grid step below the kit minimum} {
     refusal {bm::pair_settings p [with -w 0.415]}
-} {bm::pair: -w accepts a length in um from 0.42 to 13 on the 0.005 um grid, not '0.415'}
+} {bm::pair: -w accepts a length in um from 0.42 to 100 on the 0.005 um grid, not '0.415'}
 
 test settings-2.3 {w below the kit minimum} {
     string match {bm::pair: -w accepts*'0.41'} [refusal {bm::pair_settings p [with -w 0.41]}]
@@ -103,19 +103,19 @@ proc pattern_of {units} {
 }
 
 test settings-2.14 {w at its upper limit} {
-    dict get [bm::pair_settings p [with -w 13]] w
-} 13000
+    dict get [bm::pair_settings p [with -w 100]] w
+} 100000
 
 test settings-2.15 {w one grid step past its upper limit} {
-    refusal {bm::pair_settings p [with -w 13.005]}
-} {bm::pair: -w accepts a length in um from 0.42 to 13 on the 0.005 um grid, not '13.005'}
+    refusal {bm::pair_settings p [with -w 100.005]}
+} {bm::pair: -w accepts a length in um from 0.42 to 100 on the 0.005 um grid, not '100.005'}
 
 test settings-2.16 {w far past any limit, which once crashed Magic} {
     string match {bm::pair: -w accepts*'1e9'} [refusal {bm::pair_settings p [with -w 1e9]}]
 } 1
 
 test settings-2.17 {l at its upper limit} {
-    dict get [bm::pair_settings p [with -l 20]] l
+    dict get [bm::pair_settings p [with -l 20 -tap none]] l
 } 20000
 
 test settings-2.18 {l one grid step past its upper limit} {
@@ -123,7 +123,7 @@ test settings-2.18 {l one grid step past its upper limit} {
 } {bm::pair: -l accepts a length in um from 0.15 to 20 on the 0.005 um grid, not '20.005'}
 
 test settings-2.19 {nf at its upper limit} {
-    dict get [bm::pair_settings p [with -nf 128 -pattern [pattern_of 64]]] nf
+    dict get [bm::pair_settings p [with -nf 128 -pattern [pattern_of 64] -tap none]] nf
 } 128
 
 test settings-2.20 {nf one pair of fingers past its upper limit} {
@@ -131,7 +131,7 @@ test settings-2.20 {nf one pair of fingers past its upper limit} {
 } {bm::pair: -nf accepts a whole number from 2 to 128, not '130'}
 
 test settings-2.21 {dummies at their upper limit} {
-    dict get [bm::pair_settings p [with -dummies 8]] dummies
+    dict get [bm::pair_settings p [with -dummies 8 -tap none]] dummies
 } 8
 
 test settings-2.22 {dummies one past their upper limit} {
@@ -174,10 +174,10 @@ test settings-3.4 {letter other than A or B} {
 
 test settings-4.1 {unknown device} {
     refusal {bm::pair_settings p [with -dev nokit]}
-} {bm::pair: -dev accepts nfet_01v8, not 'nokit'}
+} {bm::pair: -dev accepts nfet_01v8, pfet_01v8, not 'nokit'}
 
 test settings-4.2 {a kit device with no leaves yet} {
-    string match {bm::pair: -dev accepts nfet_01v8, not 'pfet_01v8'} [refusal {bm::pair_settings p [with -dev pfet_01v8]}]
+    string match {bm::pair: -dev accepts nfet_01v8, pfet_01v8, not 'nfet_01v8_lvt'} [refusal {bm::pair_settings p [with -dev nfet_01v8_lvt]}]
 } 1
 
 test settings-4.3 {unknown option} {
@@ -197,7 +197,7 @@ test settings-4.6 {cell name that starts with a digit} {
 } 1
 
 test settings-4.7 {five nets where six are needed} {
-    string match {bm::pair: -nets accepts 6 distinct*} [refusal {bm::pair_settings p [with -nets {a b c d e}]}]
+    string match {bm::pair: -nets accepts 6 net names*} [refusal {bm::pair_settings p [with -nets {a b c d e}]}]
 } 1
 
 test settings-4.8 {a net named twice} {
@@ -209,7 +209,7 @@ test settings-4.9 {a net name with a bracket} {
 } 1
 
 test settings-4.10 {six nets given for separate sources} {
-    string match {bm::pair: -nets accepts 7 distinct*} [refusal {bm::pair_settings p [with -source separate -nets {a b c d e f}]}]
+    string match {bm::pair: -nets accepts 7 net names*} [refusal {bm::pair_settings p [with -source separate -nets {a b c d e f}]}]
 } 1
 
 test settings-4.11 {unknown source mode} {
@@ -222,13 +222,50 @@ test settings-4.12 {unbalanced braces in nets} {
 
 test settings-4.13 {a pair named after its own unit leaf} {
     refusal {bm::pair_settings nfet_01v8_w0p42_l0p15 [with -w 0.42 -l 0.15]}
-} {bm::pair: NAME must differ from the names of its leaves (nfet_01v8_w0p42_l0p15, nfet_01v8_w0p42_l0p15_dummy, nfet_01v8_w0p42_l0p15_end, ptap_0p86), not 'nfet_01v8_w0p42_l0p15'}
+} {bm::pair: NAME must differ from the names of its leaves (nfet_01v8_w0p42_l0p15, nfet_01v8_w0p42_l0p15_dummy, nfet_01v8_w0p42_l0p15_end, ptap_h0p42), not 'nfet_01v8_w0p42_l0p15'}
 
 test settings-4.14 {a pair named after its own tap leaf} {
-    string match {bm::pair: NAME must differ from the names of its leaves*not 'ptap_1p56'} \
-        [refusal {bm::pair_settings ptap_1p56 $good}]
+    string match {bm::pair: NAME must differ from the names of its leaves*not 'ptap_h1p0'} \
+        [refusal {bm::pair_settings ptap_h1p0 $good}]
 } 1
 
 test settings-4.15 {a pair named after a committed leaf of another size} {
     refusal {bm::pair_settings nfet_01v8_w1p0_l0p5_end [with -w 0.42 -l 0.15]}
 } "bm::pair: NAME must differ from the leaves in [file join $::bm_test_root leaf], not 'nfet_01v8_w1p0_l0p5_end'"
+
+# taps at the row ends
+
+test settings-5.1 {the longest row the end taps reach, 14.84 um either way} {
+    dict get [bm::pair_settings p [with -l 0.515 -nf 18 -pattern [pattern_of 9] -dummies 0]] tap
+} ends
+
+test settings-5.2 {a row one grid step longer in l} {
+    refusal {bm::pair_settings p [with -l 0.52 -nf 18 -pattern [pattern_of 9] -dummies 0]}
+} {bm::pair: -tap ends would reach 14.93 um into a row of 'ABABABABABABABABAB', more than the 14.85 um that LU.2 allows; use more rows or -tap none inside a guard ring}
+
+test settings-5.3 {the same row with no taps} {
+    dict get [bm::pair_settings p [with -l 0.52 -nf 18 -pattern [pattern_of 9] -dummies 0 -tap none]] tap
+} none
+
+test settings-5.4 {unknown tap mode} {
+    refusal {bm::pair_settings p [with -tap strip]}
+} {bm::pair: -tap accepts ends or none, not 'strip'}
+
+# cross-coupled pairs
+
+test settings-6.1 {each gate on the other side's drain makes a cross-coupled pair} {
+    set s [bm::pair_settings p [with -nets {X Y Y X VDD VDD_B}]]
+    list [dict get $s cross] [dict get $s nets]
+} {1 {da X ga Y db Y gb X s VDD b VDD_B}}
+
+test settings-6.2 {a repeated net that is not the cross connection} {
+    string match {bm::pair: -nets accepts 6 net names*} [refusal {bm::pair_settings p [with -nets {X X Y Y S B}]}]
+} 1
+
+test settings-6.3 {only one half of the cross connection} {
+    string match {bm::pair: -nets accepts 6 net names*} [refusal {bm::pair_settings p [with -nets {X Y Y Z S B}]}]
+} 1
+
+test settings-6.4 {cross-coupled with separate sources} {
+    dict get [bm::pair_settings p [with -source separate -nets {X Y Y X XS YS B}]] cross
+} 1
