@@ -11,3 +11,6 @@ set folder [bm::leaf_dir]
 set w 1000
 set l 500
 bm::draw::pair_leaves "make leaves" nfet_01v8 $w $l $folder 1
+
+# pfet_01v8 at the latch's size
+bm::draw::pair_leaves "make leaves" pfet_01v8 2000 150 $folder 1

@@ -67,7 +67,7 @@ namespace eval bm::check {
 
     # layers whose area and perimeter are compared, in print order
     variable wire_layers {locali metal1 metal2 metal3 metal4 metal5}
-    variable lambda_nm 10
+    variable lambda_nm 10                 ;# nm, the scalefactor of sky130A.tech
 }
 
 # commands
@@ -115,8 +115,7 @@ proc bm::check::mirror {cell} {
 
 proc bm::check::wire {cell} {
     set inputs [inputs $cell]
-    set folder [scratch $cell]
-    set path [in_flat $cell [dict get $inputs layout] $folder layout]
+    set path [in_flat $cell [dict get $inputs layout] [scratch $cell layout] layout]
     set layout [read_mag $path]
     set nets [nets $layout]
     dict for {group fingers} [dict get $inputs groups] {
@@ -127,8 +126,7 @@ proc bm::check::wire {cell} {
 
 proc bm::check::devices {cell} {
     set inputs [inputs $cell]
-    set folder [scratch $cell]
-    set netlist [in_flat $cell [dict get $inputs layout] $folder plain]
+    set netlist [in_flat $cell [dict get $inputs layout] [scratch $cell plain] plain]
     set devices [bm::netlist::read $netlist]
     dict for {group fingers} [dict get $inputs groups] {
         report [device_figures $group [net_pairs $fingers] $devices]
@@ -138,8 +136,7 @@ proc bm::check::devices {cell} {
 
 proc bm::check::capacitance {cell} {
     set inputs [inputs $cell]
-    set folder [scratch $cell]
-    set netlist [in_flat $cell [dict get $inputs layout] $folder coupling]
+    set netlist [in_flat $cell [dict get $inputs layout] [scratch $cell coupling] coupling]
     set capacitances [bm::netlist::capacitances $netlist]
     dict for {group fingers} [dict get $inputs groups] {
         report [capacitance_figures $group [mirror_map $group $fingers] $capacitances]
@@ -150,7 +147,8 @@ proc bm::check::capacitance {cell} {
 # inputs
 
 # Layout and position log of a cell in the build folder, checked: a dict of
-# cell, layout, log, fingers and groups (group name to its fingers).
+# cell, layout, log, fingers and groups (group name to its fingers). A log
+# whose mirror map is not one to one is refused here, before any figure.
 proc bm::check::inputs {cell} {
     set command "bm::check symmetry"
     bm::check_name $command CELL $cell
@@ -171,7 +169,11 @@ proc bm::check::inputs {cell} {
     }
 
     set fingers [read_log $log $cell]
-    return [dict create cell $cell layout $layout log $log fingers $fingers groups [matched_groups $fingers]]
+    set groups [matched_groups $fingers]
+    dict for {group members} $groups {
+        mirror_map $group $members
+    }
+    return [dict create cell $cell layout $layout log $log fingers $fingers groups $groups]
 }
 
 proc bm::check::is_decimal {text} {
@@ -448,7 +450,6 @@ proc bm::check::wire_figures {group pairs nets scale} {
             }
             lappend sums [wire_sums [dict get $nets $net]]
         }
-        lassign $sums one two
         set count [llength $figures]
         foreach layer $wire_layers {
             set shapes [lmap sum $sums {expr {[dict exists $sum $layer] ? [dict get $sum $layer] : {0 0}}}]
@@ -763,7 +764,7 @@ proc bm::check::nets {layout} {
                 break
             }
             if {([lindex $masks $i] & [lindex $masks $j]) != 0 && [touch $one $two]} {
-                set parent [join_sets $parent $i $j]
+                join_sets parent $i $j
             }
         }
     }
@@ -831,13 +832,14 @@ proc bm::check::root {parent i} {
     return $i
 }
 
-proc bm::check::join_sets {parent i j} {
+# joins the sets of i and j in the caller's list of parents, in place
+proc bm::check::join_sets {name i j} {
+    upvar 1 $name parent
     set a [root $parent $i]
     set b [root $parent $j]
     if {$a != $b} {
         lset parent [expr {max($a, $b)}] [expr {min($a, $b)}]
     }
-    return $parent
 }
 
 proc bm::check::overlap {one two} {
@@ -960,7 +962,7 @@ proc bm::check::regions {boxes} {
     for {set i 0} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             if {[touch [lindex $boxes $i] [lindex $boxes $j]]} {
-                set parent [join_sets $parent $i $j]
+                join_sets parent $i $j
             }
         }
     }
@@ -969,8 +971,10 @@ proc bm::check::regions {boxes} {
 
 # Magic
 
-proc bm::check::scratch {cell} {
-    file join [bm::build_dir] symmetry $cell
+# Each kind of run has a folder of its own, so the files of a full check can
+# all be read afterwards.
+proc bm::check::scratch {cell kind} {
+    file join [bm::build_dir] symmetry $cell $kind
 }
 
 # A copy of a saved cell, named ${cell}_saved, in folder with every use path
@@ -1033,7 +1037,7 @@ proc bm::check::in_flat {cell layout folder kind} {
         }
         return [extract_netlist $flat $folder $kind]
     } finally {
-        if {$shown ni [list $flat $copy] && [bm::draw::exists $shown]} {
+        if {$shown ni [list "" "(UNNAMED)" $flat $copy] && [bm::draw::exists $shown]} {
             load $shown
         }
         foreach name [list $flat $copy] {

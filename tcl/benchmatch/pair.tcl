@@ -53,7 +53,7 @@ proc bm::pair_settings {name arguments} {
     if {$names eq ""} {
         set names $roles
     }
-    set accepts "accepts [llength $roles] net names in the order $roles, distinct but for a cross-coupled pair (ga the same as db and gb the same as da), not '$names'"
+    set accepts "accepts [llength $roles] net names in the order $roles, distinct but for a cross-coupled pair (ga the same as db and gb the same as da) and a common source that is the body, not '$names'"
     if {[catch {llength $names}] || [llength $names] != [llength $roles]} {
         bm::refuse $command -nets $accepts
     }
@@ -67,7 +67,8 @@ proc bm::pair_settings {name arguments} {
         dict set nets $role $net
     }
     set cross [expr {[dict get $nets ga] eq [dict get $nets db] && [dict get $nets gb] eq [dict get $nets da]}]
-    set expected [expr {$cross ? [llength $roles] - 2 : [llength $roles]}]
+    set tied [expr {$source eq "common" && [dict get $nets s] eq [dict get $nets b]}]
+    set expected [expr {[llength $roles] - ($cross ? 2 : 0) - $tied}]
     if {[llength [lsort -unique $names]] != $expected} {
         bm::refuse $command -nets $accepts
     }
@@ -87,7 +88,7 @@ proc bm::pair_settings {name arguments} {
     }
 
     set settings [dict create name $name dev $dev w $w l $l nf $nf dummies $dummies \
-                      source $source tap $tap cross $cross rows $rows nets $nets leaves $leaves]
+                      source $source tap $tap cross $cross tied $tied rows $rows nets $nets leaves $leaves]
 
     # A row is reached by the taps at its two ends only.
     if {$tap eq "ends"} {
@@ -112,8 +113,27 @@ proc bm::pair_tiles {settings} {
 proc bm::pair_plan {settings} {
     set tiles [bm::pair_tiles $settings]
     dict with settings {
-        return [bm::route::plan $tiles $source $dev $w $tap $cross]
+        return [bm::route::plan $tiles $source $dev $w $tap $cross $tied]
     }
+}
+
+# Position log: one line a transistor, dummies included, in the cell's nets.
+proc bm::pair_log {settings plan} {
+    set lines [list "# cell group device role model w l x y gate drain source"]
+    set model [dict get [bm::leaf::device bm::pair [dict get $settings dev]] model]
+    set nets [dict get $settings nets]
+    set counts [dict create A 0 B 0 D 0]
+    set um {value {format %.3f [expr {$value / 1000.0}]}}
+    foreach finger [dict get $plan fingers] {
+        lassign $finger letter role x y gate drain source
+        dict incr counts $letter
+        set names [lmap net [list $gate $drain $source] {dict get $nets $net}]
+        lappend lines [join [list [dict get $settings name] [dict get $settings name] \
+            $letter[dict get $counts $letter] $role $model \
+            [apply $um [dict get $settings w]] [apply $um [dict get $settings l]] \
+            [apply $um $x] [apply $um $y] {*}$names] " "]
+    }
+    return [join $lines \n]\n
 }
 
 proc bm::pair {name args} {
@@ -129,7 +149,8 @@ proc bm::pair {name args} {
     }
 
     set folder [bm::build_dir]
-    set paths [list [file join $folder $name.mag]]
+    set log [file join $folder $name.positions]
+    set paths [list [file join $folder $name.mag] $log]
     foreach leaf [dict values [dict get $settings leaves]] {
         lappend paths [file join $folder $leaf.mag]
     }
@@ -137,6 +158,7 @@ proc bm::pair {name args} {
         set leaves [bm::draw::pair_leaves $command [dict get $settings dev] [dict get $settings w] \
                         [dict get $settings l] $folder]
         bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder
+        bm::draw::write_text $log [bm::pair_log $settings $plan]
     }
     return $name
 }

@@ -101,7 +101,7 @@ proc bm::route::column_role {kind role letter cross} {
 }
 
 # Whole plan of a pair: leaf instances, routing shapes with nets, labels and fingers.
-proc bm::route::plan {tiles source dev w tap cross} {
+proc bm::route::plan {tiles source dev w tap cross {tied 0}} {
     variable width
     variable space
     variable end
@@ -149,6 +149,10 @@ proc bm::route::plan {tiles source dev w tap cross} {
             set x2 [expr {$x + $half}]
             if {$kind eq "tap"} {
                 lappend taps [list $x1 [expr {$base}] $x2 [expr {$base + $w}]]
+                if {$tied} {
+                    lassign [dict get $tracks s] t1 t2
+                    lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] s]
+                }
                 continue
             }
             if {$kind eq "gate"} {
@@ -255,6 +259,13 @@ proc bm::route::plan {tiles source dev w tap cross} {
         foreach column [lsort -unique [lmap tap $taps {lindex $tap 0}]] {
             lappend shapes [list m1 $column $bottom [expr {$column + $width}] $high b]
         }
+    }
+
+    # nwell of a pfet pair, over every row
+    if {[dict get [bm::leaf::device bm::route $dev] diff] eq "pdiff"} {
+        set margin [dict get $bm::leaf::rule nwell.5a]
+        lappend shapes [list nwell [expr {-$margin}] [expr {-$margin}] [expr {$row_width + $margin}] \
+                            [expr {($rows - 1) * $step + $w + $margin}] {}]
     }
 
     # labels: one a net, on a spine or at the left end of its track

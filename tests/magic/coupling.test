@@ -25,6 +25,16 @@ proc coupling_of {cell} {
             bm::pair coupling_separate -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 \
                 -source separate
         }
+        coupling_mixed {
+            bm::pair coupling_mixed -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBABAAB -dummies 2
+        }
+        coupling_rows {
+            bm::pair coupling_rows -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBA/BAAB -dummies 1
+        }
+        coupling_mixed_separate {
+            bm::pair coupling_mixed_separate -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBABAAB -dummies 2 \
+                -source separate
+        }
         default {
             error "coupling_of: no drawing for $cell"
         }
@@ -113,5 +123,28 @@ test coupling-3.2 {A and B sides of separate-source ABBA see the same coupling} 
     set capacitances [coupling_of coupling_separate]
     set differences [bm::netlist::coupling_balance $capacitances $mirror_separate $tolerance]
     print_table "separate-source ABBA" $capacitances $mirror_separate
+    set differences
+} {}
+
+# patterns whose rows end in A on one side and B on the other
+
+test coupling-4.1 {A and B sides of ABBABAAB see the same coupling} {
+    set capacitances [coupling_of coupling_mixed]
+    set differences [bm::netlist::coupling_balance $capacitances $mirror $tolerance]
+    print_table ABBABAAB $capacitances $mirror
+    set differences
+} {}
+
+test coupling-4.2 {A and B sides of ABBA/BAAB see the same coupling} {
+    set capacitances [coupling_of coupling_rows]
+    set differences [bm::netlist::coupling_balance $capacitances $mirror $tolerance]
+    print_table ABBA/BAAB $capacitances $mirror
+    set differences
+} {}
+
+test coupling-4.3 {A and B sides of separate-source ABBABAAB see the same coupling} {
+    set capacitances [coupling_of coupling_mixed_separate]
+    set differences [bm::netlist::coupling_balance $capacitances $mirror_separate $tolerance]
+    print_table "separate-source ABBABAAB" $capacitances $mirror_separate
     set differences
 } {}

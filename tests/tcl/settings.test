@@ -269,3 +269,11 @@ test settings-6.3 {only one half of the cross connection} {
 test settings-6.4 {cross-coupled with separate sources} {
     dict get [bm::pair_settings p [with -source separate -nets {X Y Y X XS YS B}]] cross
 } 1
+
+test settings-6.5 {a common source that is the body, as a pfet pair at VDD has} {
+    dict get [bm::pair_settings p [with -nets {X Y Y X VDD VDD}]] tied
+} 1
+
+test settings-6.6 {separate sources cannot be the body} {
+    string match {bm::pair: -nets accepts 7 net names*} [refusal {bm::pair_settings p [with -source separate -nets {da ga db gb B sb B}]}]
+} 1
