@@ -44,16 +44,16 @@ build/mag/%.mag: layout/%.tcl $(PACKAGE) $(LEAVES)
 unit-tests:
 	tclsh tests/all.tcl tests/tcl
 
-drawing-tests:
+drawing-tests: layout
 	@mkdir -p $(LOGS)
 	BM_SCRIPT=tests/all.tcl BM_TESTS=tests/magic $(MAGIC) tcl/run.tcl < /dev/null
 
 signoff: layout
 	signoff run signoff/benchmatch.toml
 
-test: unit-tests drawing-tests
-	rm -f $(CELLS:%=build/mag/%.mag)
-	$(MAKE) layout
+test: unit-tests
+	rm -f $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/mag/%.positions)
+	$(MAKE) drawing-tests
 	signoff run signoff/benchmatch.toml
 
 # views

@@ -29,9 +29,11 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
        drains get the same strips.
      - magic/extract-1.1 and 2.1 to 2.3 compare AD, PD and terminal counts of the extracted da and db for
        ABBAABBA, ABAB, ABBA/BAAB and separate sources. Planted fault dummy_drain_on_da must fail extract-1.1.
-       magic/coupling-1.2 to 3.2 compare the coupling of each matched net to every other net.
-     - covered for the drains of bm::pair. The coupling test is a listed miss for every pair drawn today
-       (api:bm::pair), and BAB waits for bm::mirror (api:bm::mirror).
+       magic/coupling-1.2 to 4.3 compare the coupling of each matched net to every other net, and
+       magic/symmetry-1.1 to 2.4 run bm::check symmetry.
+     - covered for the drains of bm::pair, which agree within 0.002 fF with the tracks over the devices. The
+       coupling of rows that end in A at both ends is a listed miss (api:bm::pair), and BAB waits for
+       bm::mirror (api:bm::mirror).
    * - O2
      - The user's session, run in build/mag, replaced the budget-sized sa_in, and bm::check read a stale log.
        The first landing still wrote an interactive bm::pair into build/mag, which make then kept because it
@@ -40,16 +42,21 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - A command writes into BM_BUILD or, when that is unset, into the folder where Magic was started. make
        sets BM_BUILD to build/mag. The session runs in build/session, and bm::check refuses a log older than
        its layout.
-     - magic/folders-1.1 (an interactive call leaves build/mag/sa_in.mag as it was) and folders-1.2. The
-       session test and the log check are not built yet.
-     - covered for the build folder. The session and the log check are open (api:bm::check-symmetry,
-       cell:sa_top).
+     - magic/folders-1.1 (an interactive call leaves build/mag/sa_in.mag as it was) and folders-1.2.
+       magic/session-1.1 to 2.1 run the user's lines in build/session, and magic/symmetry-4.1 shows a log
+       older than its layout refused.
+     - covered for the build folder, the lines that exist and the log check. The lines of bm::mirror,
+       bm::guardring, bm::array and the checks of sa_top are listed misses (api:bm::mirror, api:bm::guardring,
+       api:bm::array, cell:sa_top).
    * - O3
      - The position log held only tiled fingers with local names, so the gradient testbench could not map them.
      - high
      - Every transistor is logged with top-level net names and placed w and l.
-     - An extracted sa_top and its log as a fixture, and the narrowed-finger fault failing gradient_offset.
-     - not built yet (api:bm::pair, benchmatch:spec:gradient_offset, fault:narrow_input_finger)
+     - magic/pairs-5.1 and 5.2 compare the logs of sa_in and of a cross-coupled pair with their extracted
+       transistors (count, w, l, nets). An extracted sa_top and its log as a fixture, and the narrowed-finger
+       fault failing gradient_offset, are not built yet.
+     - covered for bm::pair. A parent's log and the gradient testbench are open (api:bm::check-symmetry,
+       benchmatch:spec:gradient_offset, fault:narrow_input_finger)
    * - O4
      - The specification's faults were missing or could not be drawn (ABBABABA).
      - high
@@ -86,7 +93,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - high
      - Faults are sized to twice their limit and the testbenches finish under them.
      - The faults check of the signoff run.
-     - covered for dummy_drain_on_da. The specification's faults come with their parts (fault rows).
+     - covered for dummy_drain_on_da and pattern_aabbaabb. The specification's other faults come with their
+       parts (fault rows).
    * - L5
      - Interpolated trnoise has about 0.82 of its set rms, so a 10 % window failed often.
      - medium
@@ -141,9 +149,11 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - The plan's area estimate of sa_top was 150 to 260 um2 against 200 um2.
      - medium
      - The floorplan is set before the sizes are final, and the pair routes over its devices.
-     - The signoff run of this landing measured sa_in alone at 115.34 um2 at the example sizes, with its
-       tracks beside the devices.
-     - open (api:bm::pair, benchmatch:spec:area)
+     - The signoff run of the first landing measured sa_in at 115.34 um2 at the example sizes, with its
+       tracks beside the devices. With the tracks over the devices the signoff run of this landing measured
+       40.40 um2, against 36.19 um2 for the kit generator's unrouted transistor of the same fingers (Layout
+       area, section 1).
+     - open for sa_top (benchmatch:spec:area)
 
 2. Findings of the second review of the plan
 ============================================
@@ -183,24 +193,29 @@ faults. They are listed below in the same form.
        shared A|A strips give X 7 strips to Y's 6 (0.55 fF each at w 2.0).
      - high
      - With separate sources each unit is its own island and the dummies tie to the body, never to X or Y.
-     - magic/extract-2.3 and 2.4 show equal sa and sb AD, PD and terminal counts and dummies on b for ABBA. The
-       cross-coupled pair and its ABBAABBA case are not built yet.
-     - covered for separate-source pairs. The cross-coupled pair is open (api:bm::pair).
+     - magic/extract-2.3 and 2.4 show equal sa and sb AD, PD and terminal counts and dummies on b for ABBA.
+       magic/pairs-3.1 and 3.2 show equal X and Y AD, PD and terminals and dummies on VSS for cross-coupled
+       ABBA and ABBAABBA, and pairs-2.1 to 2.4 match the cross-coupled pairs with their schematics. The
+       coupling of a separate-source ABBA is not equal (sa to b 0.846 fF against sb to b 0.569 fF,
+       coupling-3.2), while ABBABAAB is (coupling-4.3, symmetry-2.3).
+     - covered. The latch pairs of sa_top must use a pattern that ends in A on one side and B on the other, or
+       two rows.
    * - C4
      - Three units a side in one row cannot share a centroid (a third of a unit apart, about 0.45 mV under the
        stated gradient), so six fingers a side is no common centroid.
      - medium
      - The sizing chooses even unit counts a side, or a two-row pattern whose centroids coincide.
-     - bm::check symmetry on every pair of sa_top.
-     - not built yet (api:bm::check-symmetry, api:bm::budget)
+     - bm::check symmetry on every pair of sa_top. magic/symmetry-3.1 shows AABBAABB failing its centroid.
+     - open until sa_top is sized and drawn (api:bm::budget, cell:sa_top)
    * - C5
      - The order of work used parts before they existed: pfet leaves for the pfet latch pair, a body tie for a
        pair drawn without taps, and the gradient testbench for the AABBAABB fault.
      - medium
      - pfet and ntap leaves come with the dense pair, sa_in keeps its tap strip until its ring is drawn, and
        the fault's gradient half comes with the gradient testbench.
-     - The order of the issues and each issue's done condition.
-     - not built yet (leaf:pfet_01v8, leaf:taps, fault:pattern_aabbaabb)
+     - The order of the issues and each issue's done condition. magic/leaves-1.4 lists the committed pfet and
+       ntap leaves.
+     - covered for the leaves. The fault's gradient half is open (fault:pattern_aabbaabb).
 
 3. Findings of the project's own reviews
 ========================================
@@ -224,11 +239,12 @@ output latch (S1). They are listed below in the same form.
        source strips and B with three.
      - high
      - bm::pair -source separate draws each unit as its own island with its own row end, routes sa and sb on
-       congruent tracks, and ties the dummies to the body. X and Y join the matched nets of bm::check symmetry.
+       tracks that are each other's image, and ties the dummies to the body. X and Y join the matched nets of
+       bm::check symmetry.
      - tcl/plan-3.1 to 3.5 (own source nets, congruent routes, equal strip counts, mirror symmetry),
        magic/draw-1.7, 1.8 and 1.12 (clean under Magic's full rules), magic/extract-2.3 and 2.4 (AD, PD and
        terminals of da, db, sa and sb balance, and X and Y stay apart in the extracted netlist).
-     - fixed in bm::pair. The check is open (api:bm::check-symmetry).
+     - fixed in bm::pair and checked: magic/symmetry-2.3 passes a cross-coupled latch with X and Y.
    * - R2
      - The puf testbench solves each side as an operating point, so a step coupled onto the held input (for
        example 0.2 fF onto 20 fF gives -10 mV) is never seen, yet it would move the ones from 50 % to 45 %.
@@ -350,11 +366,12 @@ the same form, except for the text corrections, which have no test.
      - The package said that da and db see the same neighbours, but the extracted couplings differ (ga-b
        4.475 fF against gb-b 4.588 fF, da-gb 0.066 fF against db-ga 0.081 fF).
      - high
-     - The text is corrected. The coupling test compares every pair within 0.01 fF, and the routing is to be
-       changed so that both sides see the same coupling.
-     - magic/coupling-1.2, 2.2 and 3.2, listed misses for sa_in, a common-source ABBA and a separate-source
-       ABBA.
-     - open (api:bm::pair)
+     - The text is corrected. The coupling test compares every pair within 0.01 fF. The tracks now run over
+       the devices, with B flipped, so the row maps onto itself upside down with A and B exchanged.
+     - magic/coupling-1.2 to 4.3. The drains of sa_in agree within 0.002 fF, and ABBABAAB and ABBA/BAAB agree
+       on every pair. sa_in, a common-source ABBA and a separate-source ABBA remain listed misses, because
+       they end in A at both row ends (D1 below).
+     - open for rows that end in the same letter (api:bm::pair)
    * - P10
      - Rules that were never read, licon.14 given as 210 nm where the kit's deck has 190 nm, unused parameters,
        a Makefile recipe written twice, tests that depended on earlier tests' state.
@@ -374,3 +391,48 @@ While these repairs were tested, Magic 8.3.629 crashed with signal 11 in a drc c
 gdb showed the cell refused_folder, deleted after the failed call of magic/draw-2.10, still on Magic's pending
 DRC list. bm::draw::forget and the suites' forget_all now finish pending DRC work before they delete a cell,
 and the suite passes. A smaller script of the same calls did not crash, so the case has no test of its own.
+
+5. Findings of the dense pair
+=============================
+
+Drawing the pair over its devices, in pfet and cross-coupled forms, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 30 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - D1
+     - A row that ends in A at both ends (ABBAABBA, ABBA) puts only A's gates beside the dummies and taps.
+       sa_in has ga to s 0.560 fF against gb to s 0.486 fF, and a separate-source ABBA has sa to b 0.846 fF
+       against sb to b 0.569 fF, which on the latch's X and Y would be several mV by the 25 mV per fF of O1.
+     - high
+     - No drawing of such a row maps A onto B. Three dummy forms were tried on sa_in, in trial copies of the
+       package that were not kept: bars at both ends
+       (ga to s 0.074 fF over gb to s, b to ga 0.010 fF over b to gb), the dummy next to the pattern
+       with its bar below the row only (0.003 and 0.051 fF), and dummies tied to the gates on islands of their own (0 and 0.027 fF).
+       None met 0.01 fF on every pair, so the dummies stay on the source net. Rows that end in A on one side
+       and B on the other, or two rows such as ABBA/BAAB, map onto themselves and balance exactly.
+     - magic/coupling-1.2 to 3.2 (listed misses), coupling-4.1 to 4.3 and symmetry-2.1 to 2.4 (pass).
+     - open (api:bm::pair). The sizing of sa_top chooses balanced patterns.
+   * - D2
+     - Taps at the row ends reach only so far, and Magic's LU.2 check failed a row whose middle lay 14.93 um
+       from a tap contact.
+     - medium
+     - -tap ends refuses a row that would reach more than 14.85 um (LU.2 passed at 14.84 um), and names more
+       rows or -tap none inside a ring.
+     - tcl/settings-5.1 to 5.4, magic/draw-1.15 and 1.16.
+     - fixed
+   * - D3
+     - The mirrored-finger figure required every A to land on an A, which a balanced pattern such as ABBABAAB
+       does not do (its mirror maps A onto B).
+     - medium
+     - The figure accepts either mapping, every A onto an A or every A onto a B, so long as one holds for every
+       finger. AABBAABB maps A onto B too, and fails its centroid instead.
+     - tcl/check-6.1 to 6.10, magic/symmetry-2.2 and 3.1.
+     - fixed

@@ -405,9 +405,23 @@ proc bm::check::centroid_figures {group fingers} {
     return $figures
 }
 
-# Each finger against the finger of its letter nearest its mirror image about
-# the group's centre line.
+# Each finger against the finger nearest its mirror image about the group's
+# centre line. Every A must land on an A and every B on a B (ABBA), or every A
+# on a B and every B on an A (ABBABAAB). The figures of the first mapping that
+# holds are returned, or those of the first when neither holds.
 proc bm::check::mirror_figures {group fingers} {
+    set same [mirror_mapping $group $fingers {A A B B}]
+    if {[disagreement $same] eq ""} {
+        return $same
+    }
+    set crossed [mirror_mapping $group $fingers {A B B A}]
+    if {[disagreement $crossed] eq ""} {
+        return $crossed
+    }
+    return $same
+}
+
+proc bm::check::mirror_mapping {group fingers images} {
     variable position_tolerance
     set limit "more than $position_tolerance um apart"
     set matched [concat [fingers_of $fingers A] [fingers_of $fingers B]]
@@ -417,7 +431,7 @@ proc bm::check::mirror_figures {group fingers} {
         set x [expr {2 * $centre - [dict get $finger x]}]
         set y [dict get $finger y]
         set nearest ""
-        foreach other [fingers_of $matched [dict get $finger letter]] {
+        foreach other [fingers_of $matched [dict get $images [dict get $finger letter]]] {
             set distance [expr {hypot([dict get $other x] - $x, [dict get $other y] - $y)}]
             if {$nearest eq "" || $distance < $best} {
                 set nearest $other
@@ -527,8 +541,14 @@ proc bm::check::device_figures {group pairs devices} {
 # bm::netlist::coupling_balance. Nets outside the group's map are their own image.
 proc bm::check::capacitance_figures {group map capacitances} {
     variable capacitance_tolerance
+    set coupled [lsort -unique [concat {*}[dict keys $capacitances]]]
+    dict for {net image} $map {
+        if {$net ne $image && $net ni $coupled} {
+            error "bm::check symmetry: $group net $net has no capacitor in the extracted netlist"
+        }
+    }
     set mirror $map
-    foreach net [lsort -unique [concat {*}[dict keys $capacitances]]] {
+    foreach net $coupled {
         if {![dict exists $mirror $net]} {
             dict set mirror $net $net
         }

@@ -7,75 +7,113 @@ source [file join [file dirname [info script]] common.tcl]
 set symmetry_build [use_build symmetry]
 set abba {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1}
 
-# Writes the position log of a pair from its plan until bm::pair writes its own.
-proc write_log {cell arguments} {
-    set settings [bm::pair_settings $cell $arguments]
-    set plan [bm::pair_plan $settings]
-    set nets [dict get $settings nets]
-    set model [dict get [bm::leaf::device write_log [dict get $settings dev]] model]
-    set w [expr {[dict get $settings w] / 1000.0}]
-    set l [expr {[dict get $settings l] / 1000.0}]
-    set lines [list "# cell group device role model w l x y gate drain source"]
-    set counts [dict create]
-    foreach finger [dict get $plan fingers] {
-        lassign $finger letter role x y gate drain source
-        dict incr counts $letter
-        lappend lines [join [list $cell $cell $letter[dict get $counts $letter] $role $model $w $l \
-                                 [expr {$x / 1000.0}] [expr {$y / 1000.0}] \
-                                 {*}[lmap role [list $gate $drain $source] {dict get $nets $role}]]]
-    }
-    bm::draw::write_text [file join [bm::build_dir] $cell.positions] "[join $lines \n]\n"
-}
-
-proc pair_with_log {cell arguments} {
-    bm::pair $cell {*}$arguments
-    write_log $cell $arguments
-}
-
 # ABBA as drawn
 
 test symmetry-1.1 {centroids and mirror images of ABBA agree} {
-    pair_with_log sym_abba $abba
+    bm::pair sym_abba {*}$abba
     list [bm::check::centroid sym_abba] [bm::check::mirror sym_abba]
 } {{} {}}
 
 test symmetry-1.2 {wire of ABBA agrees, and the check leaves no cell of its own in memory} {
-    pair_with_log sym_abba $abba
+    bm::pair sym_abba {*}$abba
     list [bm::check::wire sym_abba] [bm::draw::exists sym_abba_flat] [bm::draw::exists sym_abba_saved]
 } {{} 0 0}
 
 test symmetry-1.3 {extracted devices of ABBA agree} {
-    pair_with_log sym_abba $abba
+    bm::pair sym_abba {*}$abba
     bm::check::devices sym_abba
 } {}
 
-test symmetry-1.4 {the full check of ABBA stops at a capacitance figure} -body {
-    pair_with_log sym_abba $abba
+test symmetry-1.4 {the full check of ABBA passes} {
+    bm::pair sym_abba {*}$abba
     refusal {bm::check symmetry sym_abba}
-} -match glob -result {bm::check symmetry: sym_abba capacitance of * and * is * fF against * fF, more than 0.01 fF apart}
+} {accepted: }
 
-test symmetry-1.5 {a longer A drain spine fails the wire figure} -body {
-    set arguments $abba
-    bm::pair sym_wire {*}$arguments
-    lassign [dict get [bm::pair_plan [bm::pair_settings sym_wire $arguments]] labels da] - x1 - x2 y2
-    load sym_wire
-    bm::draw::box_at $x1 $y2 $x2 [expr {$y2 + 400}]
-    paint metal1
-    bm::draw::save_cell sym_wire $::symmetry_build
-    write_log sym_wire $arguments
-    refusal {bm::check::wire sym_wire}
-} -match glob -result {bm::check symmetry: sym_wire wire metal1 area of da and db is * um2 against * um2, not equal}
+# patterns that balance
+
+set index 0
+foreach {cell options} {
+    sym_rows    {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBA/BAAB -dummies 1}
+    sym_mixed   {-dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBABAAB -dummies 2}
+    sym_latch_n {-dev nfet_01v8 -w 2.0 -l 0.3 -nf 8 -pattern ABBABAAB -dummies 2 -source separate -nets {OUTN OUTP OUTP OUTN X Y VSS}}
+    sym_latch_p {-dev pfet_01v8 -w 2.0 -l 0.15 -nf 8 -pattern ABBABAAB -dummies 2 -nets {OUTN OUTP OUTP OUTN VDD VDD}}
+} {
+    incr index
+    test symmetry-2.$index "the full check of [dict get $options -pattern] ([dict get $options -dev]) passes" {
+        bm::pair $cell {*}$options
+        refusal {bm::check symmetry $cell}
+    } {accepted: }
+}
+
+# patterns and wires that must fail
+
+test symmetry-3.1 {AABBAABB fails its centroid} -body {
+    bm::pair sym_split -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern AABBAABB -dummies 2
+    refusal {bm::check symmetry sym_split}
+} -match glob -result {bm::check symmetry: sym_split centroid x of A and B is * um against * um, more than 0.001 um apart}
+
+# The package is copied and patched, and the copy draws in a Magic of its own.
+test symmetry-3.2 {a copy of the package with one drain wire lengthened fails the wire figure} -body {
+    set copy [file join $::bm_work patched]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::bm_test_root tcl] [file join $::bm_test_root leaf] $copy
+    exec patch -s -p1 -d $copy < [file join $::bm_test_root tests faults drain_wire_lengthened.patch]
+    set script [file join $copy wire.tcl]
+    set handle [open $script w]
+    puts $handle "package require benchmatch"
+    puts $handle "bm::pair sym_wire $abba"
+    puts $handle {catch {bm::check::wire sym_wire} message}
+    puts $handle {puts "RESULT: $message"}
+    puts $handle exit
+    close $handle
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set output [exec env TCLLIBPATH=[file join $copy tcl] BM_BUILD=[file join $copy build] \
+                    magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
+    regexp -line {^RESULT: (.*)$} $output -> message
+    set message
+} -match glob -result {bm::check symmetry: sym_wire wire metal1 * of da and db is * against *}
 
 # refused inputs
 
-test symmetry-2.1 {a log older than its layout is refused} {
-    pair_with_log sym_stale $abba
+test symmetry-4.1 {a log older than its layout is refused} {
+    bm::pair sym_stale {*}$abba
     set log [file join $symmetry_build sym_stale.positions]
     file mtime [file join $symmetry_build sym_stale.mag] [expr {[file mtime $log] + 1}]
     string match {bm::check symmetry: position log * is older than its layout *} [refusal {bm::check symmetry sym_stale}]
 } 1
 
-test symmetry-2.2 {a pair without a log is refused} {
+test symmetry-4.2 {a pair without a log is refused} {
     bm::pair sym_unlogged {*}$abba
+    file delete [file join $symmetry_build sym_unlogged.positions]
     string match {bm::check symmetry: no position log of sym_unlogged at *} [refusal {bm::check symmetry sym_unlogged}]
+} 1
+
+test symmetry-4.3 {a garbled log is refused} {
+    bm::pair sym_garbled {*}$abba
+    set log [file join $symmetry_build sym_garbled.positions]
+    set handle [open $log a]
+    puts $handle "sym_garbled sym_garbled A9 finger sky130_fd_pr__nfet_01v8 1.0 0.5 wide 0.5 ga da s"
+    close $handle
+    string match {bm::check symmetry: *} [refusal {bm::check symmetry sym_garbled}]
+} 1
+
+# every matched cell of the layout build
+
+set built [file join $::bm_test_root build mag]
+foreach log [lsort [glob -nocomplain -directory $built *.positions]] {
+    set cell [file rootname [file tail $log]]
+    set saved $::env(BM_BUILD)
+    set ::env(BM_BUILD) $built
+    test symmetry-5.$cell "$cell as built passes its centroid, mirror, wire and device figures" {
+        list [bm::check::centroid $cell] [bm::check::mirror $cell] [bm::check::wire $cell] [bm::check::devices $cell]
+    } {{} {} {} {}}
+    test symmetry-6.$cell "$cell as built passes the full check" {
+        refusal {bm::check symmetry $cell}
+    } {accepted: }
+    set ::env(BM_BUILD) $saved
+}
+
+test symmetry-7.1 {the layout build has a matched cell to check} {
+    expr {[llength [glob -nocomplain -directory $built *.positions]] > 0}
 } 1

@@ -252,9 +252,10 @@ test check-6.1 {ABBA is mirrored, each finger onto its partner} {
     list [bm::check::disagreement $figures] [lmap figure $figures {dict get $figure second}]
 } {{} {A4 A3 A2 A1 B4 B3 B2 B1}}
 
-test check-6.2 {AABB puts the image of each A on a B} {
-    mirror_of {{A1 2.09 0.5} {A2 2.87 0.5} {B1 3.65 0.5} {B2 4.43 0.5}}
-} {bm::check symmetry: sym mirror image of A1 and A2 is 4.4300,0.5000 um against 2.8700,0.5000 um, more than 0.001 um apart}
+test check-6.2 {AABB is mirrored with every A onto a B, so only its centroid fails} {
+    set specs {{A1 2.09 0.5} {A2 2.87 0.5} {B1 3.65 0.5} {B2 4.43 0.5}}
+    list [mirror_of $specs] [string match {*centroid x of A and B*} [centroid_of $specs]]
+} {{} 1}
 
 test check-6.3 {partner 0.0011 um above the image fails} {
     mirror_of [lreplace $::abba end end {A4 7.55 0.5011}]
@@ -364,7 +365,7 @@ test check-9.3 {a net pair without transistors cannot be compared} {
 
 test check-9.4 {unequal coupling to the body names both pairs} {
     set capacitances [bm::netlist::capacitances [case coupling_a_larger.spice]]
-    bm::check::disagreement [bm::check::capacitance_figures sym {da db db da ga gb gb ga} $capacitances]
+    bm::check::disagreement [bm::check::capacitance_figures sym {ga gb gb ga} $capacitances]
 } {bm::check symmetry: sym capacitance of b-ga and b-gb is 4.58600 fF against 4.47400 fF, more than 0.01 fF apart}
 
 test check-9.5 {balanced coupling agrees, nets outside the group are their own image} {
@@ -372,3 +373,16 @@ test check-9.5 {balanced coupling agrees, nets outside the group are their own i
     set figures [bm::check::capacitance_figures sym {da db db da ga gb gb ga} $capacitances]
     list [bm::check::disagreement $figures] [expr {[llength $figures] > 0}]
 } {{} 1}
+
+test check-9.6 {a matched net without a capacitor cannot be compared} {
+    set capacitances [bm::netlist::capacitances [case coupling_balanced.spice]]
+    refusal {bm::check::capacitance_figures sym {da dx dx da} $capacitances}
+} {bm::check symmetry: sym net dx has no capacitor in the extracted netlist}
+
+test check-6.9 {ABBABAAB is mirrored with every A onto a B} {
+    mirror_of {{A1 0.5 0.5} {B1 1.5 0.5} {B2 2.5 0.5} {A2 3.5 0.5} {B3 4.5 0.5} {A3 5.5 0.5} {A4 6.5 0.5} {B4 7.5 0.5}}
+} {}
+
+test check-6.10 {a pattern mirrored in neither way fails} {
+    string match {*mirror image of A1 and *} [mirror_of {{A1 0.5 0.5} {B1 1.5 0.5} {A2 2.5 0.5} {A3 3.5 0.5} {B2 4.5 0.5} {B3 5.5 0.5}}]
+} 1

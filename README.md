@@ -4,10 +4,10 @@ benchmatch is a Tcl package for Magic 8.3 on sky130A that draws matched layout i
 carry two designs proved with it, a low-offset StrongARM sense amplifier (sa_top) and an 8x8 tile of 6T cells
 whose access transistors are read as sub-threshold Vth sensors (puf_macro). The supply is 1.8 V.
 
-What is built today is bm::pair, which draws a matched pair of nfet_01v8 devices from a placement pattern, and
-sa_in, the sense amplifier's input pair drawn by it, which passes drc, lvs and pex in sign-off. Mirrors, guard
-rings, arrays, the symmetry and ring checks, the budgets, sa_top and puf_macro are not built yet. Each of them
-is a row of signoff/pending, which lists everything that is not built or not met.
+What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
+from a placement pattern, `bm::check symmetry`, and sa_in, the sense amplifier's input pair drawn by bm::pair,
+which passes drc, lvs and pex in sign-off at 40.4 um2. Mirrors, guard rings, arrays, the ring check, the
+budgets, sa_top and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists everything that is not built or not met.
 
 ## 1. Set-up
 
@@ -46,34 +46,80 @@ The options of bm::pair are listed below with their limits.
 
 | Option    | Value                                                                                   | Limits          |
 |-----------|-----------------------------------------------------------------------------------------|-----------------|
-| -dev      | nfet_01v8                                                                               |                 |
-| -w        | finger width in um, on the 0.005 um grid                                                | 0.42 to 13      |
+| -dev      | nfet_01v8 or pfet_01v8                                                                  |                 |
+| -w        | finger width in um, on the 0.005 um grid                                                | 0.42 to 100     |
 | -l        | finger length in um, on the 0.005 um grid                                               | 0.15 to 20      |
 | -nf       | fingers of each device, twice the units of each letter                                  | 2 to 128        |
 | -pattern  | rows of A and B separated by '/', one letter a two-finger unit, as many A as B          |                 |
 | -dummies  | dummy units at each row end, 0 by default                                               | 0 to 8          |
 | -source   | common (every unit boundary is a shared source strip) or separate (one island a unit)   |                 |
+| -tap      | ends (a tap column at each row end, the default) or none (the body is tied by a ring)   | row reach 14.85 |
 | -nets     | net names in the order da ga db gb s b, or da ga db gb sa sb b for separate sources     |                 |
 
-The lower limits of -w and -l are the kit's minimum device. The upper limits have these reasons.
+The lower limits of -w and -l are the kit's minimum device. The other limits have these reasons.
 
-- -w stops at 13 um because each row has one tap strip, above its gates. Magic's LU.2 check (every
-  n-diffusion within 15 um of a p-tap) fails from 13.03 um (test draw-1.15).
+- -w stops at 100 um because each gate is contacted at one end only. At 100 um and l 0.15 um the finger's
+  distributed poly delay is about 2 ns by estimate (48.2 ohm/sq over 667 squares against about 125 fF of
+  gate), the decision-time limit of the sense amplifier. The kit's model bins would serve 1000 um.
 - -l stops at 20 um, where the kit's nfet_01v8 model bins end (lmax 20.2 um).
 - -nf stops at 128 and -dummies at 8 so that no pattern builds a cell that Magic cannot hold. 128 fingers a
-  side with 8 dummy units at each end, the largest cell accepted, drew and passed Magic's full rules in under
-  a second (draw-1.14). Eight dummy units cover 6.9 um at the kit's minimum length, more than the reach of
-  the edge effects that dummies guard against.
+  side with 8 dummy units at each end, the largest cell accepted, drew and passed Magic's full rules in eight
+  rows (draw-1.14). Eight dummy units cover 6.9 um at the kit's minimum length, more than the reach of the
+  edge effects that dummies guard against.
+- With -tap ends, a row is refused when the middle of its diffusion lies more than 14.85 um from the edge of a
+  tap contact. Magic's LU.2 check passed at 14.84 um and failed at 14.93 um (draw-1.15, draw-1.16). Longer
+  rows need more rows or -tap none inside a guard ring.
 
 A unit is source, gate, drain, gate, source, so every unit boundary and row end is a source and both halves
-have the same drain strips. With a common source the dummies are shorted to the source net, and with separate
-sources they are tied to the body. Both drains, both gates and each source have a metal2 track of their own
-beside the row, and every labelled port sits on a vertical metal1 spine at the row ends. The partner tracks are
-adjacent, so da lies between s and db and db between da and s. The A and B sides therefore do not see the same
-coupling. Extracted sa_in has 4.475 fF from ga to b against 4.588 fF from gb to b, and 0.066 fF from da to gb
-against 0.081 fF from db to ga. The coupling test compares every such pair within 0.01 fF, which is 0.25 mV
-of offset at the sensitivity of one input-pair drain (about 25 mV per fF). sa_in misses it today, and the
-case is a listed miss in tests/misses until the routing is changed.
+have the same drain strips. A units are placed as drawn, with their gate contacts above the row, and B units
+are flipped about the middle of the diffusion, with their gate contacts below it. Every net has one metal2
+track across the whole row, over the devices, from one cell edge to the other. The tracks are listed below
+from the top of a row.
+
+| Track       | Common source      | Separate sources            | Reached by                            |
+|-------------|--------------------|-----------------------------|---------------------------------------|
+| over A's gate contacts | ga      | ga                          | A's gate pads                         |
+| over the diffusion, or above the gate track when it does not fit | db, s, da | db, sa, sb, da | metal1 straps on each strip |
+| over B's gate contacts | gb      | gb                          | B's gate pads                         |
+
+Turned upside down with A and B exchanged, the row maps onto itself, so da and db, ga and gb, and sa and sb
+see the same neighbours. The ports are labelled at the left end of each track, and at a tap column for the
+body. A pattern of several rows joins each net's tracks with metal1 spines at both row ends, each side holding
+the partners of the other side's nets. With a common source the dummies are shorted to the source net. With
+separate sources they are tied to the body by a metal1 bar to the taps, never to a source.
+
+A cross-coupled pair, in which A's gate is B's drain and B's gate is A's drain, is asked for by the nets
+alone: `-nets {OUTN OUTP OUTP OUTN X Y VSS}` gives ga the same net as db and gb the same as da. B's drain
+straps then reach A's gate track above the row and A's drain straps reach B's gate track below it, so the
+cross connection is two equal sets of straps. A common source may also be the body (`-nets {OUTN OUTP OUTP
+OUTN VDD VDD}` for a pfet latch at VDD), and the taps are then joined to the source track. A pfet pair is
+drawn in an nwell with ntap columns.
+
+The coupling test compares each matched net's capacitance to every other net, A side against B side, within
+0.01 fF. That is 0.25 mV of offset at the sensitivity of one input-pair drain (about 25 mV per fF). With the
+tracks over the devices, the drains of sa_in agree within 0.002 fF. Its gates do not, because ABBAABBA ends in
+A at both row ends, so only A's gates face the dummies and taps (ga to s 0.560 fF against gb to s 0.486 fF).
+A pattern that ends in A on one side and B on the other (ABBABAAB), or two rows such as ABBA/BAAB, passes the
+test, as the coupling suite shows. The sa_in case stays a listed miss in tests/misses.
+
+Every transistor, dummies included, has one line in the position log NAME.positions beside the cell, with
+the columns cell, group, device, role, model, w, l, x and y of the gate centre in um, and the gate, drain and
+source nets by their port names.
+
+`bm::check symmetry CELL` reads the cell and its log from the build folder and compares the two halves of
+every matched group. It prints each figure it compares and returns quietly when all agree, and it raises one
+line naming the group, the net pair and the figure at the first that does not. The figures are listed below
+in the order they are checked.
+
+| Figure        | Compared                                                                           | Within    |
+|---------------|------------------------------------------------------------------------------------|-----------|
+| centroid      | mean x and y of the A fingers against the B fingers, from the log                  | 0.001 um  |
+| mirror image  | each finger against the finger at its mirror image, every A onto an A or every A onto a B | 0.001 um |
+| wire          | area and perimeter of li and each metal, and the count of each contact and via, on each matched net pair | equal |
+| devices       | extracted AD, PD and terminal count on each matched net pair                       | 1e-6      |
+| capacitance   | extracted coupling of each matched net to every other net                          | 0.01 fF   |
+
+A missing, garbled or stale log (older than the layout) is refused. `bm::check ring` is not built yet.
 
 A second call with the name of an existing cell replaces it on disk and in memory. A cell that is placed in
 another cell is refused instead, because replacing it would change that cell. Any argument that cannot be
@@ -92,6 +138,6 @@ The folders follow the flow, so a block is found by its name in each.
 | spice           | schematics written by hand                                            |
 | benches         | ngspice decks, and studies run outside CI under benches/studies       |
 | signoff         | benchmatch.toml, the locked limits and the pending list               |
-| doc             | design review table, CI budget and study records                      |
+| doc             | design review table, CI budget, layout area and study records         |
 | tests           | tcltest suites (tcl in tclsh, magic in Magic), cases and misses        |
 | build           | everything made, never committed                                      |
