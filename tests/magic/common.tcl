@@ -28,6 +28,9 @@ proc drc_errors {cell} {
         lappend result "$why: [llength $boxes]"
     }
     drc off
+    lassign [box values] x1 y1 x2 y2
+    puts [tcltest::outputChannel] [format "area of %s: %.2f x %.2f um, %.2f um2" $cell \
+        [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] [expr {($x2 - $x1) * ($y2 - $y1) * 25e-6}]]
     return $result
 }
 

@@ -7,14 +7,6 @@ source [file join [file dirname [info script]] common.tcl]
 set folder [use_build pairs]
 set cases [file join $::bm_test_root tests cases pairs]
 
-# Area of a drawn cell in um2, printed with the test's output.
-proc area_of {cell} {
-    lassign [memory_bbox $cell] x1 y1 x2 y2
-    set area [expr {($x2 - $x1) * ($y2 - $y1) * 25e-6}]
-    puts [tcltest::outputChannel] [format "area of %s: %.2f um2" $cell $area]
-    return $area
-}
-
 # The match of a cell against its hand schematic by signoff's extraction.
 proc matches {cell} {
     set status [catch {exec signoff extract [file join tests cases pairs pairs.toml] $cell 2>@1} output]
@@ -31,7 +23,6 @@ proc matches {cell} {
 
 test pairs-1.1 {a pfet pair in its nwell is clean} {
     bm::pair pair_p -dev pfet_01v8 -w 2.0 -l 0.15 -nf 4 -pattern ABBA -dummies 1
-    area_of pair_p
     drc_errors pair_p
 } {}
 
@@ -43,7 +34,6 @@ test pairs-1.2 {the pfet pair matches its schematic} {
 test pairs-1.3 {pfet pairs in two rows, with separate sources and at the kit minimum are clean} {
     bm::pair pair_p_rows -dev pfet_01v8 -w 0.42 -l 0.15 -nf 8 -pattern ABBA/BAAB -dummies 2
     bm::pair pair_p_separate -dev pfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 -source separate
-    area_of pair_p_rows
     concat [drc_errors pair_p_rows] [drc_errors pair_p_separate]
 } {}
 
@@ -58,7 +48,6 @@ foreach {kind options} [list n $latch_n p $latch_p] {
         incr index
         test pairs-2.$index "cross-coupled $kind pair at l $l is clean and matches its schematic" {
             bm::pair latch_${kind}_$tag {*}$options -l $l
-            area_of latch_${kind}_$tag
             list [drc_errors latch_${kind}_$tag] [matches latch_${kind}_$tag]
         } {{} match}
     }
@@ -87,7 +76,6 @@ foreach {pattern nf number} {ABBA 4 1 ABBAABBA 8 2} {
 
 test pairs-4.1 {a pair with no taps is clean but for the latch-up rules the ring meets} {
     bm::pair pair_ringed -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2 -tap none
-    area_of pair_ringed
     drc_errors_without_taps pair_ringed
 } {}
 
