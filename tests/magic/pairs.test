@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# pairs.test   pfet, cross-coupled and tapless pairs, area, log
+# pairs.test   pfet, cross-coupled and tapless pairs, and their logs
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]
