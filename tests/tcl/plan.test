@@ -213,3 +213,59 @@ test plan-4.3 {every shape lies on the 5 nm grid for odd sizes} {
     }
     set off
 } {}
+
+# the row's own symmetry
+
+set partners {da db db da ga gb gb ga sa sb sb sa s s b b}
+
+# Metal and via shapes with their nets, turned about the cell's middle: upside
+# down, and mirrored as well when mirror is 1, with A and B exchanged.
+proc turned {plan mirror} {
+    global partners
+    lassign [dict get $plan bbox] left bottom right top
+    set straight {}
+    set turned {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer ni {m1 m2 via}} {
+            continue
+        }
+        lappend straight [list $layer $x1 $y1 $x2 $y2 $net]
+        if {$mirror} {
+            lassign [list [expr {$left + $right - $x2}] [expr {$left + $right - $x1}]] x1 x2
+        }
+        lappend turned [list $layer $x1 [expr {$bottom + $top - $y2}] $x2 [expr {$bottom + $top - $y1}] \
+                            [dict get $partners $net]]
+    }
+    list [lsort $straight] [lsort $turned]
+}
+
+test plan-5.1 {ABBA/BAAB maps onto itself mirrored and upside down with A and B exchanged} {
+    lassign [turned [plan_of -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBA/BAAB -dummies 1] 1] straight turned
+    expr {$straight eq $turned}
+} 1
+
+test plan-5.2 {ABBABAAB maps onto itself mirrored and upside down with A and B exchanged} {
+    lassign [turned [plan_of -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBABAAB -dummies 2] 1] straight turned
+    expr {$straight eq $turned}
+} 1
+
+test plan-5.3 {separate sources and a cross-coupled pair keep that symmetry} {
+    set result {}
+    foreach options {
+        {-source separate -nets {da ga db gb sa sb b}}
+        {-source separate -nets {OUTN OUTP OUTP OUTN X Y VSS}}
+    } {
+        lassign [turned [plan_of -dev nfet_01v8 -w 2.0 -l 0.3 -nf 8 -pattern ABBABAAB -dummies 2 {*}$options] 1] straight turned
+        lappend result [expr {$straight eq $turned}]
+    }
+    set result
+} {1 1}
+
+test plan-5.4 {ABBAABBA does not map onto itself either way} {
+    set plan [plan_of -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2]
+    lmap mirror {0 1} {
+        lassign [turned $plan $mirror] straight turned
+        expr {$straight eq $turned}
+    }
+} {0 0}
