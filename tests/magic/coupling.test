@@ -148,3 +148,28 @@ test coupling-4.3 {A and B sides of separate-source ABBABAAB see the same coupli
     print_table "separate-source ABBABAAB" $capacitances $mirror_separate
     set differences
 } {}
+
+# reader against a hand figure
+
+# Two square metal2 plates of 10 and 20 um over the substrate. Their difference,
+# C20 - 2 C10, leaves 200 um2 of area and no perimeter, which by hand is 200 times
+# the tech's metal2 area capacitance of 17.5 aF/um2 (defaultareacap allm2), 3.5 fF.
+test coupling-5.1 {a metal2 plate's area capacitance agrees with the tech file's by hand} {
+    set plates [file join $coupling_build plates]
+    file mkdir $plates
+    set values {}
+    foreach side {10 20} {
+        bm::draw::fresh_cell plate_$side
+        bm::draw::box_at 0 0 [expr {$side * 1000}] [expr {$side * 1000}]
+        paint metal2
+        label p c metal2
+        port make 1
+        bm::draw::save_cell plate_$side $plates
+        set capacitances [bm::netlist::capacitances [extract_coupling plate_$side [file join $plates c$side]]]
+        lappend values [dict get $capacitances {VSUBS p}]
+    }
+    lassign $values small large
+    set area [expr {($large - 2 * $small) / 200.0 * 1000}]
+    puts [tcltest::outputChannel] [format "metal2 area capacitance %.2f aF/um2 against 17.5 by hand" $area]
+    expr {abs($area - 17.5) < 0.35}
+} 1
