@@ -111,8 +111,10 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - A static 1:2 mirror tail met neither the energy nor the decision time row.
      - high
      - The tail is chosen by a schematic sweep before layout, and sa_tail is signed off on its own.
-     - The tail sweep recorded in doc.
-     - not built yet (study:tail_sweep, cell:sa_tail)
+     - The tail sweep of sa_top sizing, section 4 (run T1): the clocked tail at 2 to 16 fingers took 1324 to
+       1710 ps and 433 to 533 fJ, the 1:2 mirror at 25 to 400 uA 1309 to 2016 ps or wrong decisions and 717
+       to 5946 fJ. The clocked tail is kept.
+     - covered for the choice. sa_tail is open (cell:sa_tail).
    * - B3
      - A sigma from 40 samples lies within 0.78 to 1.22 of the true one, so 4 mV had no margin.
      - high
@@ -176,9 +178,11 @@ faults. They are listed below in the same form.
        sets OUTP and OUTN high, so one sign of every decision never reaches the flip-flop.
      - high
      - Equal inverters on the latch outputs set a NOR2 SR latch, which holds through reset.
-     - The sizing's decision runs of the sa_top schematic, then the decision testbench checking that OUTP and
-       OUTN are never both high.
-     - not built yet (cell:sa_top, benchmatch:spec:decision_time)
+     - Run H1 of the schematic sizing (tt at 27 C and ss at -40 C, both ends of the common-mode range, 10
+       cycles each): OUTP and OUTN were never both above VDD/2 (highest min(OUTP, OUTN) 0.109 V) and every
+       cycle decided right. Run D1 decided right at every point with the latch preset to the opposite state.
+     - covered on the schematic. The decision testbench of the drawn sa_top is open
+       (benchmatch:spec:decision_time).
    * - C2
      - SRAM reads near VDD gave 11.9 mV of offset sigma and 374 fJ, and the sensor's spread moves the common mode
        at every corner, so one nominal common mode hides failures.
@@ -205,8 +209,10 @@ faults. They are listed below in the same form.
        stated gradient), so six fingers a side is no common centroid.
      - medium
      - The sizing chooses even unit counts a side, or a two-row pattern whose centroids coincide.
-     - bm::check symmetry on every pair of sa_top. magic/symmetry-3.1 shows AABBAABB failing its centroid.
-     - open until sa_top is sized and drawn (api:bm::budget, cell:sa_top)
+     - The sizes of sa_top sizing, section 1: 8 fingers a side (ABBABAAB) for the input pair and 4 (AB/BA)
+       for the latch pairs, each drawn by layout/area_budget.tcl. magic/symmetry-3.1 shows AABBAABB
+       failing its centroid, and symmetry-2.2 to 2.4 pass ABBABAAB pairs.
+     - covered for the sizes. bm::check symmetry on the drawn sa_top is open (cell:sa_top).
    * - C5
      - The order of work used parts before they existed: pfet leaves for the pfet latch pair, a body tie for a
        pair drawn without taps, and the gradient testbench for the AABBAABB fault.

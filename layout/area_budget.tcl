@@ -10,6 +10,15 @@ namespace eval area_budget {
     # one-row or two-row patterns that are common centroids ending in A and B
     variable patterns [dict create 4 AB/BA 8 ABBABAAB 16 ABBABAABBAABABBA]
     variable dummies [dict create input_pair 2 nfet_latch 1 pfet_latch 1]
+    variable schematic [file join $bm::root spice sa_top.spice]
+
+    # other dummies and another schematic, for the attempts of the sizing record
+    if {[info exists ::env(BM_AREA_DUMMIES)]} {
+        set dummies $::env(BM_AREA_DUMMIES)
+    }
+    if {[info exists ::env(BM_AREA_SCHEMATIC)]} {
+        set schematic [file normalize $::env(BM_AREA_SCHEMATIC)]
+    }
 
     # ring and well estimates, um
     variable ring_x 1.0
@@ -48,7 +57,8 @@ proc area_budget::run {} {
     set ::env(BM_BUILD) [file join $bm::root build area_budget]
     file mkdir $::env(BM_BUILD)
     set kit [bm::budget::kit tt]
-    set devices [dict get [bm::budget::schematic $kit [file join $bm::root spice $cell.spice]] devices]
+    variable schematic
+    set devices [dict get [bm::budget::schematic $kit $schematic] devices]
     set pairs [bm::budget::groups $devices]
 
     # matched pairs, drawn

@@ -5,9 +5,10 @@ carry two designs proved with it, a low-offset StrongARM sense amplifier (sa_top
 whose access transistors are read as sub-threshold Vth sensors (puf_macro). The supply is 1.8 V.
 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
-from a placement pattern, `bm::check symmetry`, and sa_in, the sense amplifier's input pair drawn by bm::pair,
-which passes drc, lvs and pex in sign-off at 40.4 um2. Mirrors, guard rings, arrays, the ring check, the
-budgets, sa_top and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists everything that is not built or not met.
+from a placement pattern, `bm::check symmetry`, `bm::budget`, sa_in, the sense amplifier's input pair drawn by
+bm::pair, which passes drc, lvs and pex in sign-off at 40.4 um2, and the sized schematic of sa_top
+(spice/sa_top.spice). Mirrors, guard rings, arrays, the ring check, the layout of sa_top and puf_macro are
+not built yet. Each of them is a row of signoff/pending, which lists everything that is not built or not met.
 
 ## 1. Set-up
 
@@ -121,6 +122,13 @@ in the order they are checked.
 
 A missing, garbled or stale log (older than the layout) is refused. `bm::check ring` is not built yet.
 
+`bm::budget CELL` reads the schematic spice/CELL.spice and the kit's model files and prints the offset,
+energy and decision-time budgets of each device group as `name = number` lines. The offset budget applies
+the kit's size factor of nfet_01v8 to each finger and refers the latch pairs to the input. Its figure for a
+pair is checked in CI against 200 fixed-seed samples of the extracted sa_in. The decision-time budget is
+still 3 times shorter than the schematic runs (pending row api:bm::budget). The sizes of sa_top, what they
+meet and what they miss are given in doc/sizing.md.
+
 A second call with the name of an existing cell replaces it on disk and in memory. A cell that is placed in
 another cell is refused instead, because replacing it would change that cell. Any argument that cannot be
 drawn is refused with one line that names it. A call that fails leaves every file as it was before the call,
@@ -134,10 +142,10 @@ The folders follow the flow, so a block is found by its name in each.
 |-----------------|-----------------------------------------------------------------------|
 | tcl/benchmatch  | the package                                                            |
 | leaf            | committed leaf cells and draw_leaves.tcl, which `make leaves` runs    |
-| layout          | one Magic script a block                                               |
+| layout          | one Magic script a block, and the area budget of sa_top               |
 | spice           | schematics written by hand                                            |
 | benches         | ngspice decks, and studies run outside CI under benches/studies       |
 | signoff         | benchmatch.toml, the locked limits and the pending list               |
-| doc             | design review table, CI budget, layout area and study records         |
+| doc             | design review table, CI budget, layout area, sizing and study records |
 | tests           | tcltest suites (tcl in tclsh, magic in Magic), cases and misses        |
 | build           | everything made, never committed                                      |
