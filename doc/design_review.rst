@@ -189,9 +189,12 @@ faults. They are listed below in the same form.
      - high
      - The amplifier never sees a common mode above the sensor's range, and every row holds over the whole
        range of each mode, with offset and energy measured at the high end and decision time at both ends.
-     - The common-mode study of the sizing, and the sram testbench printing its read common mode.
-     - not built yet (benchmatch:spec:offset_sigma, benchmatch:spec:energy, benchmatch:spec:decision_time,
-       benchmatch:spec:sram_pattern)
+     - The common-mode study of sa_top sizing, section 7 (runs C1 to C3 of the offset study): the high end
+       had the larger energy (by 55 to 58 fJ) and the larger offset sigma at all nine corners and
+       temperatures, and the sizing measured offset and energy there and decision time at both ends (runs
+       L1 to L4, MC4, MC6, E1 and D1). The sram testbench's read common mode is not built yet.
+     - covered on the schematic. The testbenches of the drawn sa_top are open (benchmatch:spec:offset_sigma,
+       benchmatch:spec:energy, benchmatch:spec:decision_time, benchmatch:spec:sram_pattern)
    * - C3
      - With dummies on the source net, ABBAABBA puts every end dummy on X of a cross-coupled nfet pair, and
        shared A|A strips give X 7 strips to Y's 6 (0.55 fF each at w 2.0).
