@@ -130,8 +130,7 @@ awk -v first="$first" -v last="$last" -v table="$work/samples.txt" '
             }
             if (state == "ok") {
                 vos = (up + down)/2
-                n++; sum += vos; squares += vos*vos
-                chatter += (extra > 0)
+                n++
                 printf "%6d %9.2f %9.2f %9.3f %9.2f %6d  %s\n", s, up, down, vos, up - down, extra, state > table
             } else {
                 errors++
@@ -139,18 +138,7 @@ awk -v first="$first" -v last="$last" -v table="$work/samples.txt" '
             }
         }
         if (n < 1) { print "offset: no sample decided" > "/dev/stderr"; exit 1 }
-        mean = sum/n
-        if (n == 1) {
-            printf "samples 1, errors %d\nmean %.3f mV\n", errors + 0, mean
-            exit errors ? 2 : 0
-        }
-        sigma = sqrt((squares - n*mean*mean)/(n - 1))
-        # chi-square quantiles of n-1 degrees by Wilson and Hilferty
-        f = n - 1
-        high = f*(1 - 2/(9*f) + 1.96*sqrt(2/(9*f)))^3
-        low = f*(1 - 2/(9*f) - 1.96*sqrt(2/(9*f)))^3
-        printf "samples %d, errors %d, chattering %d\n", n, errors + 0, chatter + 0
-        printf "mean %.3f mV, sigma %.3f mV, sigma 95 %% interval %.3f to %.3f mV\n",
-            mean, sigma, sigma*sqrt(f/high), sigma*sqrt(f/low)
-        if (errors) { print "offset: " errors " samples failed" > "/dev/stderr"; exit 2 }
     }' "$work/deck.log"
+
+# statistics
+sh "$here/offset_pool.sh" "$work/samples.txt"

@@ -21,8 +21,12 @@ awk '
     }
     END {
         if (failed) exit 1
-        if (n < 2) { print "offset_pool: fewer than two samples" > "/dev/stderr"; exit 1 }
+        if (n < 1) { print "offset_pool: no sample decided" > "/dev/stderr"; exit 1 }
         mean = sum/n
+        if (n == 1) {
+            printf "samples 1, errors %d\nmean %.3f mV\n", errors + 0, mean
+            exit errors ? 2 : 0
+        }
         sigma = sqrt((squares - n*mean*mean)/(n - 1))
         f = n - 1
         high = f*(1 - 2/(9*f) + 1.96*sqrt(2/(9*f)))^3
@@ -30,5 +34,5 @@ awk '
         printf "samples %d, errors %d, chattering %d\n", n, errors + 0, chatter + 0
         printf "mean %.3f mV, sigma %.3f mV, sigma 95 %% interval %.3f to %.3f mV\n",
             mean, sigma, sigma*sqrt(f/high), sigma*sqrt(f/low)
-        if (errors) exit 2
+        if (errors) { print "offset: " errors " samples failed" > "/dev/stderr"; exit 2 }
     }' "$@"

@@ -42,9 +42,7 @@ proc bm::budget::statements {path} {
     if {![file readable $path]} {
         error "bm::budget: no file at $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [bm::draw::read_text $path]
 
     set result {}
     set number 0

@@ -189,9 +189,7 @@ proc bm::check::read_log {path cell} {
     if {![file isfile $path]} {
         error "$command: no position log at $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [bm::draw::read_text $path]
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne $header} {
         error "$command: $path does not begin with the header '$header'"
@@ -594,9 +592,7 @@ proc bm::check::read_mag {path} {
     if {![file isfile $path]} {
         error "$command: no layout at $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [bm::draw::read_text $path]
 
     set lines [split $text \n]
     if {[string trim [lindex $lines 0]] ne "magic"} {

@@ -35,9 +35,7 @@ proc bm::netlist::read {path} {
     if {![file readable $path]} {
         error "bm::netlist::read: no netlist at $path"
     }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    set text [bm::draw::read_text $path]
 
     set devices {}
     foreach entry [lines $text] {
@@ -143,9 +141,7 @@ proc bm::netlist::capacitances {path} {
     if {![file readable $path]} {
         error "bm::netlist::capacitances: no netlist at $path"
     }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    set text [bm::draw::read_text $path]
 
     # SPICE scale factors up to micro, with or without the farad. Milli, meg and
     # larger are refused because no extracted capacitor has them and m is milli

@@ -40,8 +40,8 @@ proc drc_errors_without_taps {cell} {
     lsearch -all -inline -not -regexp [drc_errors $cell] {\((LU\.2|LU\.3)\)}
 }
 
-# Flat extraction of a cell into folder; returns the netlist path.
-proc extract_flat {cell folder} {
+# A flat copy of a cell, loaded, with extraction set to write into folder.
+proc flat_copy {cell folder} {
     load $cell
     select top cell
     set flat ${cell}_flat
@@ -50,6 +50,12 @@ proc extract_flat {cell folder} {
     load $flat
     file mkdir $folder
     extract path $folder
+    return $flat
+}
+
+# Flat extraction of a cell into folder; returns the netlist path.
+proc extract_flat {cell folder} {
+    set flat [flat_copy $cell $folder]
     extract all
     ext2spice lvs
     ext2spice -p $folder -o [file join $folder $flat.spice]
@@ -59,14 +65,7 @@ proc extract_flat {cell folder} {
 # Flat extraction of a cell into folder with every coupling capacitor kept;
 # returns the netlist path.
 proc extract_coupling {cell folder} {
-    load $cell
-    select top cell
-    set flat ${cell}_flat
-    bm::draw::forget $flat
-    flatten $flat
-    load $flat
-    file mkdir $folder
-    extract path $folder
+    set flat [flat_copy $cell $folder]
     extract do coupling
     extract all
 
