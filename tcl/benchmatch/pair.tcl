@@ -113,7 +113,9 @@ proc bm::pair_tiles {settings} {
 proc bm::pair_plan {settings} {
     set tiles [bm::pair_tiles $settings]
     dict with settings {
-        return [bm::route::plan $tiles $source $dev $w $tap $cross $tied]
+        set mode [expr {$cross ? "cross" : "pair"}]
+        set placement [bm::place::rows $tiles $source $dev $w $mode]
+        return [bm::route::plan $placement $source $dev $w $tap $mode $tied]
     }
 }
 

@@ -13,10 +13,11 @@ namespace eval bm::route {
     # onto itself when it is turned upside down and A and B are exchanged, as
     # the row does, so both halves see the same neighbours.
     variable stacks [dict create \
-        common   {db s da} \
-        separate {db sa sb da} \
-        common,cross   {s} \
-        separate,cross {sa sb} \
+        common,pair     {db s da} \
+        separate,pair   {db sa sb da} \
+        common,cross    {s} \
+        separate,cross  {sa sb} \
+        common,mirror   {db s} \
     ]
 }
 
@@ -32,13 +33,12 @@ proc bm::route::gate_track {dev w side} {
 }
 
 # Tracks of one row: net -> {y1 y2}, in nm from the bottom of the diffusion.
-proc bm::route::tracks {dev w source cross} {
+proc bm::route::tracks {dev w source mode} {
     variable stacks
     variable width
     variable pitch
     variable space
-    set key [expr {$cross ? "$source,cross" : $source}]
-    set stack [dict get $stacks $key]
+    set stack [dict get $stacks $source,$mode]
     set count [llength $stack]
 
     lassign [gate_track $dev $w top] top_low top_high
@@ -91,55 +91,51 @@ proc bm::route::via_on {x t1 t2 net} {
     return [list via [expr {$x - $half}] $t1 [expr {$x + $half}] $t2 $net]
 }
 
-# The role whose track a column's strap reaches. Cross-coupled drains reach
-# the partner's gate track.
-proc bm::route::column_role {kind role letter cross} {
-    if {$cross && $kind eq "drain"} {
+# The roles whose tracks a column's strap reaches. Cross-coupled drains reach
+# the partner's gate track, and a mirror's reference drains both gate tracks.
+proc bm::route::column_roles {kind role letter mode} {
+    if {$kind eq "drain" && $mode eq "cross"} {
         return [expr {$letter eq "A" ? "gb" : "ga"}]
     }
-    return $role
+    if {$kind eq "drain" && $mode eq "mirror" && $letter eq "A"} {
+        return {ga gb}
+    }
+    return [list $role]
 }
 
-# Whole plan of a pair: leaf instances, routing shapes with nets, labels and fingers.
-proc bm::route::plan {tiles source dev w tap cross {tied 0}} {
-    variable width
+# Vertical extent of one row, metal and poly included, and the row pitch.
+proc bm::route::row_extent {dev w source mode} {
     variable space
     variable end
-    variable pitch
     variable poly_space
-    set half [expr {$width / 2}]
-    set rows [llength $tiles]
-    set tracks [tracks $dev $w $source $cross]
     set levels [bm::leaf::gate_levels $dev]
-    set row_width [dict get [lindex $tiles 0] width]
-
-    # vertical extent of one row, metal and poly included
     set top [expr {$w + [dict get $levels contact_bottom] + 250}]
-    dict for {net span} $tracks {
+    dict for {net span} [tracks $dev $w $source $mode] {
         set top [expr {max($top, [lindex $span 1] + $end)}]
     }
     set bottom [expr {$w - $top}]
     set bar_gap [expr {$top - $w - [dict get $levels bar_top]}]
-    set step [expr {$top - $bottom + max($space, $poly_space - 2 * $bar_gap)}]
+    list $bottom $top [expr {$top - $bottom + max($space, $poly_space - 2 * $bar_gap)}]
+}
 
-    set instances {}
+# Routing of placed rows: straps, tracks, spines and labels, with the
+# placement's instances and fingers carried into the plan.
+proc bm::route::plan {placement source dev w tap mode {tied 0}} {
+    variable width
+    variable space
+    variable end
+    variable pitch
+    set half [expr {$width / 2}]
+    set tracks [tracks $dev $w $source $mode]
+    set row_width [dict get $placement width]
+    set rows [llength [dict get $placement rows]]
+    lassign [dict get $placement extent] bottom top step
+
     set shapes {}
-    set fingers {}
     set row_tracks {}
     set taps {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set tile [lindex $tiles $row]
-        set base [expr {$row * $step}]
-
-        # leaves, B flipped about the middle of the diffusion
-        foreach instance [dict get $tile instances] {
-            lassign $instance kind x letter
-            if {$letter eq "B"} {
-                lappend instances [list $kind $x [expr {$base + $w}] v]
-            } else {
-                lappend instances [list $kind $x $base {}]
-            }
-        }
+    foreach row [dict get $placement rows] {
+        lassign $row base tile
 
         # straps and vias
         set dummy_columns {}
@@ -164,19 +160,23 @@ proc bm::route::plan {tiles source dev w tap cross {tied 0}} {
                 lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
                 continue
             }
-            set reach [column_role $kind $role $letter $cross]
-            if {![dict exists $tracks $reach]} {
+            set reach [column_roles $kind $role $letter $mode]
+            if {![dict exists $tracks [lindex $reach 0]]} {
                 if {$role ne "b"} {
                     error "bm::route::plan: net $role has no track"
                 }
                 lappend dummy_columns $x
                 continue
             }
-            lassign [dict get $tracks $reach] t1 t2
-            set s1 [expr {min(0, $t1 - $end)}]
-            set s2 [expr {max($w, $t2 + $end)}]
+            set s1 0
+            set s2 $w
+            foreach target $reach {
+                lassign [dict get $tracks $target] t1 t2
+                set s1 [expr {min($s1, $t1 - $end)}]
+                set s2 [expr {max($s2, $t2 + $end)}]
+                lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
+            }
             lappend shapes [list m1 $x1 [expr {$base + $s1}] $x2 [expr {$base + $s2}] $role]
-            lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
         }
 
         # dummies tied to the body by a bar to the taps
@@ -200,14 +200,6 @@ proc bm::route::plan {tiles source dev w tap cross {tied 0}} {
                 set to [lindex $group [expr {$edge == 0 ? "end" : 0}]]
                 lappend shapes [list m1 [expr {min($from, $to) - $half}] $y1 [expr {max($from, $to) + $half}] $y2 b]
             }
-        }
-
-        # fingers
-        foreach finger [dict get $tile fingers] {
-            lassign $finger letter role x
-            set roles [bm::tile::roles $letter $source]
-            lappend fingers [list $letter $role $x [expr {$base + $w / 2}] \
-                                 [dict get $roles gate] [dict get $roles drain] [dict get $roles source]]
         }
 
         dict for {net span} $tracks {
@@ -289,6 +281,6 @@ proc bm::route::plan {tiles source dev w tap cross {tied 0}} {
         }
     }
 
-    return [dict create instances $instances shapes $shapes labels $labels fingers $fingers \
-                bbox [list $left $low $right $high] tap_height $w]
+    return [dict create instances [dict get $placement instances] shapes $shapes labels $labels \
+                fingers [dict get $placement fingers] bbox [list $left $low $right $high] tap_height $w]
 }
