@@ -10,7 +10,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE    := $(wildcard tcl/benchmatch/*.tcl)
 LEAVES     := $(wildcard leaf/*.mag)
-CELLS      := sa_in
+CELLS      := sa_in sa_tail
 LOGS       := build/logs
 
 export TCLLIBPATH := $(CURDIR)/tcl

@@ -119,6 +119,7 @@ proc bm::check::wire {cell} {
     set layout [read_mag $path]
     set nets [nets $layout]
     dict for {group fingers} [dict get $inputs groups] {
+        if {[ratioed $group $fingers]} continue
         report [wire_figures $group [net_pairs $fingers] $nets [dict get $layout scale]]
     }
     return ""
@@ -129,6 +130,7 @@ proc bm::check::devices {cell} {
     set netlist [in_flat $cell [dict get $inputs layout] [scratch $cell plain] plain]
     set devices [bm::netlist::read $netlist]
     dict for {group fingers} [dict get $inputs groups] {
+        if {[ratioed $group $fingers]} continue
         report [device_figures $group [net_pairs $fingers] $devices]
     }
     return ""
@@ -139,6 +141,7 @@ proc bm::check::capacitance {cell} {
     set netlist [in_flat $cell [dict get $inputs layout] [scratch $cell coupling] coupling]
     set capacitances [bm::netlist::capacitances $netlist]
     dict for {group fingers} [dict get $inputs groups] {
+        if {[ratioed $group $fingers]} continue
         report [capacitance_figures $group [mirror_map $group $fingers] $capacitances]
     }
     return ""
@@ -171,9 +174,23 @@ proc bm::check::inputs {cell} {
     set fingers [read_log $log $cell]
     set groups [matched_groups $fingers]
     dict for {group members} $groups {
-        mirror_map $group $members
+        if {[llength [fingers_of $members A]] == [llength [fingers_of $members B]]} {
+            mirror_map $group $members
+        }
     }
     return [dict create cell $cell layout $layout log $log fingers $fingers groups $groups]
+}
+
+# A ratioed group (a mirror's reference A and output B) has no net pairs to
+# compare, so only its centroid and mirror image are checked. Says so once.
+proc bm::check::ratioed {group fingers} {
+    set a [llength [fingers_of $fingers A]]
+    set b [llength [fingers_of $fingers B]]
+    if {$a == $b} {
+        return 0
+    }
+    puts [format "%-12s %-24s %s" $group ratioed "$a A fingers to $b B fingers, checked by centroid and mirror image"]
+    return 1
 }
 
 proc bm::check::is_decimal {text} {

@@ -78,7 +78,16 @@ proc bm::pair_settings {name arguments} {
         bm::refuse $command -tap "accepts ends or none, not '$tap'"
     }
 
-    # A cell named after its own leaf would contain itself.
+    set leaves [bm::own_leaves $command $name $dev $w $l]
+    set settings [dict create name $name dev $dev w $w l $l nf $nf dummies $dummies \
+                      source $source tap $tap cross $cross tied $tied rows $rows nets $nets leaves $leaves]
+    bm::check_reach $command $settings
+    return $settings
+}
+
+# The leaves of a cell, whose name must differ from theirs, because a cell
+# named after its own leaf would contain itself.
+proc bm::own_leaves {command name dev w l} {
     set leaves [bm::draw::leaf_names $dev $w $l]
     if {$name in [dict values $leaves]} {
         bm::refuse $command NAME "must differ from the names of its leaves ([join [dict values $leaves] {, }]), not '$name'"
@@ -86,21 +95,21 @@ proc bm::pair_settings {name arguments} {
     if {[file exists [file join [bm::leaf_dir] $name.mag]]} {
         bm::refuse $command NAME "must differ from the leaves in [bm::leaf_dir], not '$name'"
     }
+    return $leaves
+}
 
-    set settings [dict create name $name dev $dev w $w l $l nf $nf dummies $dummies \
-                      source $source tap $tap cross $cross tied $tied rows $rows nets $nets leaves $leaves]
-
-    # A row is reached by the taps at its two ends only.
-    if {$tap eq "ends"} {
-        variable tap_reach
-        set tile [lindex [bm::pair_tiles $settings] 0]
-        lassign [dict get $tile diffusion] first last
-        set reach [expr {($last - $first) / 2 + [dict get $bm::leaf::rule difftap.3] + [dict get $bm::leaf::rule licon.7]}]
-        if {$reach > $tap_reach} {
-            bm::refuse $command -tap "ends would reach [format %.2f [expr {$reach / 1000.0}]] um into a row of '[lindex $rows 0]', more than the [format %.2f [expr {$tap_reach / 1000.0}]] um that LU.2 allows; use more rows or -tap none inside a guard ring"
-        }
+# A row is reached by the taps at its two ends only.
+proc bm::check_reach {command settings} {
+    variable tap_reach
+    if {[dict get $settings tap] ne "ends"} {
+        return
     }
-    return $settings
+    set tile [lindex [bm::pair_tiles $settings] 0]
+    lassign [dict get $tile diffusion] first last
+    set reach [expr {($last - $first) / 2 + [dict get $bm::leaf::rule difftap.3] + [dict get $bm::leaf::rule licon.7]}]
+    if {$reach > $tap_reach} {
+        bm::refuse $command -tap "ends would reach [format %.2f [expr {$reach / 1000.0}]] um into a row of '[lindex [dict get $settings rows] 0]', more than the [format %.2f [expr {$tap_reach / 1000.0}]] um that LU.2 allows; use more rows or -tap none inside a guard ring"
+    }
 }
 
 proc bm::pair_tiles {settings} {
@@ -142,7 +151,12 @@ proc bm::pair {name args} {
     set command bm::pair
     set settings [bm::pair_settings $name $args]
     bm::draw::require_magic $command
-    set plan [bm::pair_plan $settings]
+    bm::build_cell $command $settings [bm::pair_plan $settings]
+}
+
+# Draws a planned cell and its log into the build folder as one transaction.
+proc bm::build_cell {command settings plan} {
+    set name [dict get $settings name]
 
     # A cell placed in another cannot be replaced without changing that cell.
     set users [bm::draw::parents $name]

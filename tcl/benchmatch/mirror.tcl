@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------
+# mirror.tcl   bm::mirror, a ratioed current mirror in common centroid
+# ----------------------------------------------------------------------
+
+namespace eval bm {
+    variable mirror_defaults [dict create -dev "" -ratio "" -w 2.0 -l 0.5 -pattern centroid \
+                                  -dummies 1 -tap ends -nets {ref out s b}]
+    variable mirror_roles {ref out s b}
+
+    # largest unit count of either side
+    variable mirror_most 64
+}
+
+# A one-row pattern of reference units A and output units B whose centroids
+# coincide: the odd side takes the middle, and each half holds half of the rest.
+proc bm::mirror_centroid {command reference output} {
+    if {($reference + $output) % 2 == 0 && $reference % 2} {
+        bm::refuse $command -pattern "centroid needs an even count on each side or an odd total, not $reference:$output"
+    }
+    set half ""
+    set a [expr {$reference / 2}]
+    set b [expr {$output / 2}]
+    while {$a > 0 || $b > 0} {
+        if {$b > 0} {
+            append half B
+            incr b -1
+        }
+        if {$a > 0} {
+            append half A
+            incr a -1
+        }
+    }
+    set middle ""
+    if {$reference % 2} {
+        set middle A
+    } elseif {$output % 2} {
+        set middle B
+    }
+    return $half$middle[string reverse $half]
+}
+
+# Checks every argument and returns the settings, drawing nothing.
+proc bm::mirror_settings {name arguments} {
+    variable mirror_defaults
+    variable mirror_roles
+    variable mirror_most
+    variable pair_most
+    set command bm::mirror
+    bm::check_name $command NAME $name
+    set options [bm::options $command $arguments $mirror_defaults {-dev -ratio}]
+
+    set dev [dict get $options -dev]
+    set info [bm::leaf::device $command $dev]
+    set w [bm::to_nm $command -w [dict get $options -w] \
+               [expr {[dict get $info wmin] / 1000.0}] [expr {[dict get $info wmax] / 1000.0}]]
+    set l [bm::to_nm $command -l [dict get $options -l] \
+               [expr {[dict get $info lmin] / 1000.0}] [expr {[dict get $info lmax] / 1000.0}]]
+    set dummies [bm::to_count $command -dummies [dict get $options -dummies] 0 [dict get $pair_most -dummies]]
+
+    set ratio [dict get $options -ratio]
+    if {![regexp {^([0-9]{1,2}):([0-9]{1,2})$} $ratio -> reference output]
+        || [scan $reference %d] < 1 || [scan $output %d] < 1
+        || [scan $reference %d] > $mirror_most || [scan $output %d] > $mirror_most} {
+        bm::refuse $command -ratio "accepts reference and output units M:K, each from 1 to $mirror_most (1:2), not '$ratio'"
+    }
+    set reference [scan $reference %d]
+    set output [scan $output %d]
+
+    set text [dict get $options -pattern]
+    if {$text eq "centroid"} {
+        set text [bm::mirror_centroid $command $reference $output]
+    }
+    set rows [bm::pattern::parse $command $text]
+    set a [bm::pattern::count $rows A]
+    set b [bm::pattern::count $rows B]
+    if {$a != $reference || $b != $output} {
+        bm::refuse $command -pattern "needs $reference A and $output B units for -ratio $ratio, not $a A and $b B in '$text'"
+    }
+
+    set tap [dict get $options -tap]
+    if {$tap ni {ends none}} {
+        bm::refuse $command -tap "accepts ends or none, not '$tap'"
+    }
+
+    set names [dict get $options -nets]
+    set accepts "accepts 4 net names in the order $mirror_roles, distinct but for a source that is the body, not '$names'"
+    if {[catch {llength $names}] || [llength $names] != 4} {
+        bm::refuse $command -nets $accepts
+    }
+    foreach net $names {
+        if {![bm::is_name $net]} {
+            bm::refuse $command -nets $accepts
+        }
+    }
+    lassign $names ref out source body
+    set tied [expr {$source eq $body}]
+    if {[llength [lsort -unique $names]] != 4 - $tied} {
+        bm::refuse $command -nets $accepts
+    }
+
+    # The reference is A, diode connected, and every gate is the reference.
+    set nets [dict create da $ref ga $ref db $out gb $ref s $source b $body]
+
+    set leaves [bm::own_leaves $command $name $dev $w $l]
+    set settings [dict create name $name dev $dev w $w l $l dummies $dummies source common tap $tap \
+                      tied $tied rows $rows nets $nets leaves $leaves ratio [list $reference $output]]
+    bm::check_reach $command $settings
+    return $settings
+}
+
+proc bm::mirror_plan {settings} {
+    set tiles [bm::pair_tiles $settings]
+    dict with settings {
+        set placement [bm::place::rows $tiles $source $dev $w mirror]
+        return [bm::route::plan $placement $source $dev $w $tap mirror $tied]
+    }
+}
+
+proc bm::mirror {name args} {
+    set command bm::mirror
+    set settings [bm::mirror_settings $name $args]
+    bm::draw::require_magic $command
+    bm::build_cell $command $settings [bm::mirror_plan $settings]
+}
