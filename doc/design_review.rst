@@ -31,9 +31,9 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
        ABBAABBA, ABAB, ABBA/BAAB and separate sources. Planted fault dummy_drain_on_da must fail extract-1.1.
        magic/coupling-1.2 to 4.3 compare the coupling of each matched net to every other net, and
        magic/symmetry-1.1 to 2.4 run bm::check symmetry.
-     - covered for the drains of bm::pair, which agree within 0.002 fF with the tracks over the devices. The
-       coupling of rows that end in A at both ends is a listed miss (api:bm::pair), and BAB waits for
-       bm::mirror (api:bm::mirror).
+     - covered for the drains of bm::pair, which agree within 0.002 fF with the tracks over the devices, and
+       BAB is drawn by bm::mirror (magic/mirror-1.1). The coupling of rows that end in A at both ends is a
+       listed miss (api:bm::pair).
    * - O2
      - The user's session, run in build/mag, replaced the budget-sized sa_in, and bm::check read a stale log.
        The first landing still wrote an interactive bm::pair into build/mag, which make then kept because it
@@ -45,9 +45,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - magic/folders-1.1 (an interactive call leaves build/mag/sa_in.mag as it was) and folders-1.2.
        magic/session-1.1 to 2.1 run the user's lines in build/session, and magic/symmetry-4.1 shows a log
        older than its layout refused.
-     - covered for the build folder, the lines that exist and the log check. The lines of bm::mirror,
-       bm::guardring, bm::array and the checks of sa_top are listed misses (api:bm::mirror, api:bm::guardring,
-       api:bm::array, cell:sa_top).
+     - covered for the build folder, the lines that exist and the log check. The lines of bm::guardring,
+       bm::array and the checks of sa_top are listed misses (api:bm::guardring, api:bm::array, cell:sa_top).
    * - O3
      - The position log held only tiled fingers with local names, so the gradient testbench could not map them.
      - high
@@ -81,7 +80,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - The two-finger unit. bm::pair refuses what it cannot draw with one line naming -pattern.
      - tcl/settings-3.1 to 3.4 and magic/draw-2.1 to 2.9 (BAB, unequal counts, empty, other letters), each with no
        cell left behind.
-     - covered for bm::pair. BAB waits for bm::mirror (api:bm::mirror).
+     - covered. bm::mirror draws BAB for 1:2 (magic/mirror-1.1 and 1.2) and refuses a ratio that no row can
+       centre (mirror-1.3, 1.4).
    * - L3
      - A cell listed before its layout existed failed drc, lvs and pex.
      - high
@@ -114,7 +114,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - The tail sweep of sa_top sizing, section 4 (run T1): the clocked tail at 2 to 16 fingers took 1324 to
        1710 ps and 433 to 533 fJ, the 1:2 mirror at 25 to 400 uA 1309 to 2016 ps or wrong decisions and 717
        to 5946 fJ. The clocked tail is kept.
-     - covered for the choice. sa_tail is open (cell:sa_tail).
+     - covered. sa_tail is signed off on its own for drc, lvs and pex, and its extracted ratio is 2.000 at
+       equal drain voltages (magic/mirror-2.1).
    * - B3
      - A sigma from 40 samples lies within 0.78 to 1.22 of the true one, so 4 mV had no margin.
      - high

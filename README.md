@@ -5,10 +5,10 @@ carry two designs proved with it, a low-offset StrongARM sense amplifier (sa_top
 whose access transistors are read as sub-threshold Vth sensors (puf_macro). The supply is 1.8 V.
 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
-from a placement pattern, `bm::check symmetry`, `bm::budget`, sa_in, the sense amplifier's input pair drawn by
-bm::pair, which passes drc, lvs and pex in sign-off at 40.4 um2, and the sized schematic of sa_top
-(spice/sa_top.spice). Mirrors, guard rings, arrays, the ring check, the layout of sa_top and puf_macro are
-not built yet. Each of them is a row of signoff/pending, which lists everything that is not built or not met.
+from a placement pattern, bm::mirror, `bm::check symmetry`, `bm::budget`, two blocks signed off for drc, lvs
+and pex (sa_in, the sense amplifier's input pair, at 40.4 um2, and sa_tail, its 1:2 mirror, at 28.7 um2) and
+the sized schematic of sa_top (spice/sa_top.spice). Guard rings, arrays, the ring check, the layout of sa_top
+and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists everything that is not built or not met.
 
 ## 1. Set-up
 
@@ -121,6 +121,16 @@ in the order they are checked.
 | capacitance   | extracted coupling of each matched net to every other net                          | 0.01 fF   |
 
 A missing, garbled or stale log (older than the layout) is refused. `bm::check ring` is not built yet.
+
+`bm::mirror NAME -dev DEV -ratio M:K [-w W -l L] [-pattern centroid|P] [-dummies D] [-tap ends|none]
+[-nets {ref out s b}]` draws M reference units (A) and K output units (B) of two fingers each, w 2.0 and l 0.5
+um by default with one dummy unit at each row end, from the same tiler, placer and router as bm::pair. The
+reference is diode connected, every gate is on the reference, and the source may be the body. `-pattern
+centroid` gives a one-row common centroid (BAB for 1:2, BBABB for 1:4, BAAB for 2:2), and a ratio whose
+halves cannot share a centre in one row (3:3) is refused. sa_tail is `bm::mirror sa_tail -dev nfet_01v8
+-ratio 1:2 -pattern centroid`, which passes drc, lvs and pex in sign-off at 28.7 um2. Extracted at tt with
+both drains at the same voltage it gives a ratio of 2.000, and 2.097 with the output 0.5 V higher (test
+mirror-2.1). bm::check symmetry compares a ratioed group by its centroid and mirror image only.
 
 `bm::budget CELL` reads the schematic spice/CELL.spice and the kit's model files and prints the offset,
 energy and decision-time budgets of each device group as `name = number` lines. The offset budget applies
