@@ -282,5 +282,5 @@ proc bm::route::plan {placement source dev w tap mode {tied 0}} {
     }
 
     return [dict create instances [dict get $placement instances] shapes $shapes labels $labels \
-                fingers [dict get $placement fingers] bbox [list $left $low $right $high] tap_height $w]
+                fingers [dict get $placement fingers] bbox [list $left $low $right $high]]
 }
