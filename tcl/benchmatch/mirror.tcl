@@ -44,18 +44,11 @@ proc bm::mirror_settings {name arguments} {
     variable mirror_defaults
     variable mirror_roles
     variable mirror_most
-    variable pair_most
     set command bm::mirror
     bm::check_name $command NAME $name
     set options [bm::options $command $arguments $mirror_defaults {-dev -ratio}]
 
-    set dev [dict get $options -dev]
-    set info [bm::leaf::device $command $dev]
-    set w [bm::to_nm $command -w [dict get $options -w] \
-               [expr {[dict get $info wmin] / 1000.0}] [expr {[dict get $info wmax] / 1000.0}]]
-    set l [bm::to_nm $command -l [dict get $options -l] \
-               [expr {[dict get $info lmin] / 1000.0}] [expr {[dict get $info lmax] / 1000.0}]]
-    set dummies [bm::to_count $command -dummies [dict get $options -dummies] 0 [dict get $pair_most -dummies]]
+    lassign [bm::unit_sizes $command $options] dev w l dummies
 
     set ratio [dict get $options -ratio]
     if {![regexp {^([0-9]{1,2}):([0-9]{1,2})$} $ratio -> reference output]

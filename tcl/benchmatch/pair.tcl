@@ -24,14 +24,8 @@ proc bm::pair_settings {name arguments} {
     bm::check_name $command NAME $name
     set options [bm::options $command $arguments $pair_defaults {-dev -w -l -nf -pattern}]
 
-    set dev [dict get $options -dev]
-    set info [bm::leaf::device $command $dev]
-    set w [bm::to_nm $command -w [dict get $options -w] \
-               [expr {[dict get $info wmin] / 1000.0}] [expr {[dict get $info wmax] / 1000.0}]]
-    set l [bm::to_nm $command -l [dict get $options -l] \
-               [expr {[dict get $info lmin] / 1000.0}] [expr {[dict get $info lmax] / 1000.0}]]
+    lassign [bm::unit_sizes $command $options] dev w l dummies
     set nf [bm::to_count $command -nf [dict get $options -nf] 2 [dict get $pair_most -nf]]
-    set dummies [bm::to_count $command -dummies [dict get $options -dummies] 0 [dict get $pair_most -dummies]]
 
     set source [dict get $options -source]
     if {![dict exists $pair_nets $source]} {
@@ -83,6 +77,19 @@ proc bm::pair_settings {name arguments} {
                       source $source tap $tap cross $cross tied $tied rows $rows nets $nets leaves $leaves]
     bm::check_reach $command $settings
     return $settings
+}
+
+# Device, finger w and l in nm, and dummy units of a cell's options.
+proc bm::unit_sizes {command options} {
+    variable pair_most
+    set dev [dict get $options -dev]
+    set info [bm::leaf::device $command $dev]
+    set w [bm::to_nm $command -w [dict get $options -w] \
+               [expr {[dict get $info wmin] / 1000.0}] [expr {[dict get $info wmax] / 1000.0}]]
+    set l [bm::to_nm $command -l [dict get $options -l] \
+               [expr {[dict get $info lmin] / 1000.0}] [expr {[dict get $info lmax] / 1000.0}]]
+    set dummies [bm::to_count $command -dummies [dict get $options -dummies] 0 [dict get $pair_most -dummies]]
+    list $dev $w $l $dummies
 }
 
 # The leaves of a cell, whose name must differ from theirs, because a cell
