@@ -277,3 +277,31 @@ test settings-6.5 {a common source that is the body, as a pfet pair at VDD has} 
 test settings-6.6 {separate sources cannot be the body} {
     string match {bm::pair: -nets accepts 7 net names*} [refusal {bm::pair_settings p [with -source separate -nets {da ga db gb B sb B}]}]
 } 1
+
+# mirrors
+
+test settings-7.1 {a 1:2 mirror by default} {
+    set s [bm::mirror_settings m {-dev nfet_01v8 -ratio 1:2}]
+    list [dict get $s rows] [dict get $s w] [dict get $s l] [dict get $s dummies] [dict get $s nets]
+} {BAB 2000 500 1 {da ref ga ref db out gb ref s s b b}}
+
+test settings-7.2 {a ratio at its upper limit} {
+    dict get [bm::mirror_settings m {-dev nfet_01v8 -ratio 64:64 -l 0.15 -w 0.42 -dummies 0 -tap none}] ratio
+} {64 64}
+
+test settings-7.3 {a ratio one past its upper limit} {
+    refusal {bm::mirror_settings m {-dev nfet_01v8 -ratio 1:65}}
+} {bm::mirror: -ratio accepts reference and output units M:K, each from 1 to 64 (1:2), not '1:65'}
+
+test settings-7.4 {a ratio of zero units} {
+    string match {bm::mirror: -ratio accepts*'0:2'} [refusal {bm::mirror_settings m {-dev nfet_01v8 -ratio 0:2}}]
+} 1
+
+test settings-7.5 {a source that is the body, and nets that repeat otherwise} {
+    list [dict get [bm::mirror_settings m {-dev nfet_01v8 -ratio 1:2 -nets {IREF IOUT VSS VSS}}] tied] \
+        [string match {bm::mirror: -nets accepts*} [refusal {bm::mirror_settings m {-dev nfet_01v8 -ratio 1:2 -nets {A A S B}}}]]
+} {1 1}
+
+test settings-7.6 {a mirror named after its own leaf} {
+    string match {bm::mirror: NAME must differ*} [refusal {bm::mirror_settings nfet_01v8_w2p0_l0p5 {-dev nfet_01v8 -ratio 1:2}}]
+} 1
