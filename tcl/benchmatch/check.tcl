@@ -82,7 +82,10 @@ proc bm::check {name args} {
             return [check::symmetry [lindex $args 0]]
         }
         ring {
-            error "bm::check ring: not built yet"
+            if {[llength $args] != 1} {
+                error "bm::check ring: needs exactly one cell name, not '[join $args]'"
+            }
+            return [ring::check [lindex $args 0]]
         }
     }
     error "bm::check: '$name' is not a check; the checks are [join $checks {, }]"

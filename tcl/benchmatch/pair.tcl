@@ -171,13 +171,16 @@ proc bm::build_cell {command settings plan} {
         bm::refuse $command NAME "'$name' is placed in [join $users {, }]; remove it there or choose another name"
     }
 
+    # A redrawn cell has lost the rings of its record.
     set folder [bm::build_dir]
     set log [file join $folder $name.positions]
-    set paths [list [file join $folder $name.mag] $log]
+    set rings [file join $folder $name.rings]
+    set paths [list [file join $folder $name.mag] $log $rings]
     foreach leaf [dict values [dict get $settings leaves]] {
         lappend paths [file join $folder $leaf.mag]
     }
     bm::draw::transaction $name $paths {
+        file delete $rings
         set leaves [bm::draw::pair_leaves $command [dict get $settings dev] [dict get $settings w] \
                         [dict get $settings l] $folder]
         bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder

@@ -79,9 +79,10 @@ test folders-2.1 {sa_in reopens in a fresh Magic elsewhere with every leaf found
 } [list [list [list nfet_01v8_w1p0_l0p5 [file join $::bm_test_root leaf]] \
               [list nfet_01v8_w1p0_l0p5_dummy [file join $::bm_test_root leaf]] \
               [list nfet_01v8_w1p0_l0p5_end [file join $::bm_test_root leaf]] \
-              [list ptap_h1p0 [file join $::bm_test_root leaf]] \
+              [list ptap_ring_corner [file join $::bm_test_root leaf]] \
+              [list ptap_ring_edge [file join $::bm_test_root leaf]] \
               [list sa_in [file join $::bm_test_root build tests magic folders]]] \
-        {} {nfet_01v8_w1p0_l0p5 nfet_01v8_w1p0_l0p5_dummy nfet_01v8_w1p0_l0p5_end ptap_h1p0}]
+        {} {nfet_01v8_w1p0_l0p5 nfet_01v8_w1p0_l0p5_dummy nfet_01v8_w1p0_l0p5_end ptap_ring_corner ptap_ring_edge}]
 
 test folders-2.2 {a pair with leaves drawn on demand reopens with them found in its folder} {
     bm::pair pair_reopen -dev nfet_01v8 -w 0.5 -l 0.18 -nf 4 -pattern ABBA -dummies 1

@@ -56,7 +56,7 @@ test leaves-1.3 {every leaf names the script that drew it} {
 
 test leaves-1.4 {the leaves of the input pair and of the pfet latch pair are committed} {
     lsort [lmap path [glob -directory $committed *.mag] {file tail $path}]
-} {nfet_01v8_w1p0_l0p5.mag nfet_01v8_w1p0_l0p5_dummy.mag nfet_01v8_w1p0_l0p5_end.mag ntap_h2p0.mag pfet_01v8_w2p0_l0p15.mag pfet_01v8_w2p0_l0p15_dummy.mag pfet_01v8_w2p0_l0p15_end.mag ptap_h1p0.mag}
+} {nfet_01v8_w1p0_l0p5.mag nfet_01v8_w1p0_l0p5_dummy.mag nfet_01v8_w1p0_l0p5_end.mag ntap_h2p0.mag ntap_ring_corner.mag ntap_ring_edge.mag pfet_01v8_w2p0_l0p15.mag pfet_01v8_w2p0_l0p15_dummy.mag pfet_01v8_w2p0_l0p15_end.mag ptap_h1p0.mag ptap_ring_corner.mag ptap_ring_edge.mag}
 
 test leaves-1.5 {no leaf instances a kit cell or another cell} {
     set users {}

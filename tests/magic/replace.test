@@ -85,3 +85,14 @@ test replace-3.1 {a pair named after its own leaf is refused and changes no file
     list [string match {bm::pair: NAME must differ from the names of its leaves*} $message] \
         [expr {[state_of [list $leaf]] eq $before}]
 } {1 1}
+
+# rings
+
+test replace-4.1 {a pair drawn again loses its ring record, so it can be ringed again} {
+    bm::pair ringed_again -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 -tap none
+    bm::guardring -around ringed_again -type ptap
+    set before [file exists [file join $folder ringed_again.rings]]
+    bm::pair ringed_again -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA -dummies 1 -tap none
+    set after [file exists [file join $folder ringed_again.rings]]
+    list $before $after [bm::guardring -around ringed_again -type ptap]
+} {1 0 ringed_again}

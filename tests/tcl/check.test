@@ -158,9 +158,9 @@ test check-2.6 {checks that need Magic fail in tclsh} {
 
 # commands
 
-test check-3.1 {the ring check is not built yet} {
+test check-3.1 {the ring check of a cell with no layout is refused} -body {
     refusal {bm::check ring x}
-} {bm::check ring: not built yet}
+} -match glob -result {bm::check ring: no layout of x at *}
 
 test check-3.2 {an unknown check lists the checks} {
     refusal {bm::check mirror x}

@@ -1,0 +1,27 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< nwell >>
+rect 0 -43 72 125
+<< nsubdiff >>
+rect 0 58 72 82
+rect 0 24 19 58
+rect 53 24 72 58
+rect 0 0 72 24
+<< nsubdiffcont >>
+rect 19 24 53 58
+<< locali >>
+rect 0 24 19 58
+rect 53 24 72 58
+<< viali >>
+rect 19 24 53 58
+<< metal1 >>
+rect 0 58 72 67
+rect 0 24 19 58
+rect 53 24 72 58
+rect 0 15 72 24
+<< properties >>
+string digest 25231e7d
+string generator leaf/draw_leaves.tcl
+<< end >>

@@ -144,7 +144,85 @@ another cell is refused instead, because replacing it would change that cell. An
 drawn is refused with one line that names it. A call that fails leaves every file as it was before the call,
 removes what it drew, and reads a replaced cell back from its file.
 
-## 4. Repository
+## 4. Guard rings
+
+`bm::guardring -around CELL -type ptap` draws a closed ring of substrate taps around a cell of the build folder
+and saves it into that cell, so that later commands and the cells that place it see the ringed cell. An ntap
+ring (`-type ntap`) is drawn the same way in nsd with its own nwell, and it fills its inside with nwell, so it
+is refused around a cell that holds nfets or ptaps. A cell holds at most one ring of each type.
+
+    % bm::pair sa_in -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2 -tap none
+    % bm::guardring -around sa_in -type ptap
+    % bm::check ring sa_in
+
+The options are listed below.
+
+| Option   | Value                                                                         | Default |
+|----------|-------------------------------------------------------------------------------|---------|
+| -around  | a cell in the build folder, read from its file when it is not in memory       |         |
+| -type    | ptap (psd taps on the substrate) or ntap (nsd taps in nwell)                  |         |
+| -net     | the net of the ring, a port of the cell                                       | b       |
+
+The ring is tiled from two committed leaves of each type, a corner 0.41 um square and an edge piece 0.41 um
+wide and 0.36 um long (ptap_ring_corner, ptap_ring_edge, ntap_ring_corner, ntap_ring_edge). Each piece holds
+one tap contact under one mcon, 0.095 um or more from its ends, because Magic cuts contacts cell by cell. The
+li and a metal1 band 0.26 um wide run along the middle of the tap without a break. The ntap leaves carry nwell
+0.215 um beyond the tap on both sides, so that the well alone is 0.84 um wide. Every side is rounded up to
+whole edge pieces and the ring is centred on the cell's paint.
+
+The inner edge of the tap diffusion keeps the spaces below from the cell's paint. They are the kit's rules
+less the inset of the ring's own li (0.12 um) and metal1 (0.075 um), and Magic's full rule deck passes the
+ringed cells in rings.test.
+
+| Paint of the cell                | Rule              | Space from the tap edge, um |
+|----------------------------------|-------------------|-----------------------------|
+| diffusion, taps and transistors  | difftap.3         | 0.27                        |
+| poly contact                     | licon.9 + psdm.5a | 0.235                       |
+| poly                             | poly.5            | 0.055                       |
+| li                               | li.3              | 0.05                        |
+| metal1                           | m1.2              | 0.065                       |
+| nwell, ptap ring only            | psd to nwell      | 0.13                        |
+
+The default net is b for both types, the body net of bm::pair, so a ring joins the body of a pair drawn with
+default nets. When the cell already has a port of the net, as a pair with tap columns has, the ring is joined
+to it, and to every tap of its own type, by the shortest metal1 bars that keep m1.2 from all other metal1,
+and no second port is made. The bars of a symmetric pair are symmetric (one at each tap column of sa_in).
+Otherwise the ring becomes a new port of that name, labelled on its metal1 at the middle of its left side and
+numbered after the cell's last port. A pair drawn with `-tap none` gets its body tie from the ring, and it
+passes LVS against its schematic with body b (rings-1.5).
+
+The cell is saved in place. Its position log is written again unchanged, so that it stays newer than the
+layout, and the ring is recorded in NAME.rings beside it, one line a ring with the columns type, net, the
+outer box x1 y1 x2 y2 and the inner box of the tap diffusion, in um. A cell drawn again by bm::pair loses its
+ring, and its record, older than the layout, is then ignored by bm::guardring and refused by the check. A
+refused call changes no cell and no file.
+
+`bm::check ring CELL` reads the cell, its log and its record from the build folder and judges every recorded
+ring. It prints each figure and returns quietly when all hold, and it raises one line naming the ring and the
+first break with its place in um, or the device that lies outside. The figures are listed below in the order
+they are checked.
+
+| Figure         | Holds when                                                                           |
+|----------------|--------------------------------------------------------------------------------------|
+| tap diffusion  | the tap covers the whole annulus between the outer and inner boxes, corners included |
+| metal1 band    | metal1 covers the band 0.075 um inside both edges of the annulus                     |
+| nwell          | for ntap, nwell covers the annulus widened by 0.215 um on both sides                 |
+| tie            | the port label of the net lies on a node that holds the band's metal1 and the tap    |
+| devices        | every gate of the log, w by l about its centre, lies inside the inner box            |
+
+A missing, garbled or stale record, log or layout is refused. The layout is read line by line before Magic
+loads it, so a line that Magic would skip fails the check.
+
+The sizes of the ringed pairs are listed below. They are the Magic boxes that rings.test prints. Sign-off's
+sa_in.area_um2 of sa_in with its taps in its ring is 80.09 um2, because it includes the tap implant.
+
+| Cell                                               | Size, um       | Area, um2 |
+|----------------------------------------------------|----------------|-----------|
+| sa_in with its taps, in a ptap ring                | 22.06 x 3.34   | 73.68     |
+| the same pair drawn with -tap none, in a ptap ring | 20.62 x 3.34   | 68.87     |
+| pfet 2.0/0.15, ABBA, 1 dummy, in an ntap ring      | 8.81 x 4.85    | 42.73     |
+
+## 5. Repository
 
 The folders follow the flow, so a block is found by its name in each.
 
