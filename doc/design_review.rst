@@ -93,7 +93,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - high
      - Faults are sized to twice their limit and the testbenches finish under them.
      - The faults check of the signoff run.
-     - covered for dummy_drain_on_da and pattern_aabbaabb. The specification's other faults come with their
+     - covered for dummy_drain_on_da, pattern_aabbaabb, budget_without_size_factor and ring_gap (a 0.36 um
+       gap that drc and lvs pass and bm::check ring fails). The specification's other faults come with their
        parts (fault rows).
    * - L5
      - Interpolated trnoise has about 0.82 of its set rms, so a 10 % window failed often.
@@ -154,7 +155,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - The floorplan is set before the sizes are final, and the pair routes over its devices.
      - The signoff run of the first landing measured sa_in at 115.34 um2 at the example sizes, with its
        tracks beside the devices. With the tracks over the devices the signoff run of this landing measured
-       40.40 um2, against 36.19 um2 for the kit generator's unrouted transistor of the same fingers (Layout
+       40.40 um2, against 36.19 um2 for the kit generator's unrouted transistor of the same fingers, and in its
+       ptap ring without taps 74.92 um2 against 63.95 um2 for the kit generator's ringed transistor (Layout
        area, section 1).
      - open for sa_top (benchmatch:spec:area)
 

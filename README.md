@@ -5,10 +5,11 @@ carry two designs proved with it, a low-offset StrongARM sense amplifier (sa_top
 whose access transistors are read as sub-threshold Vth sensors (puf_macro). The supply is 1.8 V.
 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
-from a placement pattern, bm::mirror, `bm::check symmetry`, `bm::budget`, two blocks signed off for drc, lvs
-and pex (sa_in, the sense amplifier's input pair, at 40.4 um2, and sa_tail, its 1:2 mirror, at 28.7 um2) and
-the sized schematic of sa_top (spice/sa_top.spice). Guard rings, arrays, the ring check, the layout of sa_top
-and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists everything that is not built or not met.
+from a placement pattern, bm::mirror, bm::guardring, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
+blocks signed off for drc, lvs and pex (sa_in, the sense amplifier's input pair in its ptap ring, at 74.9 um2,
+and sa_tail, its 1:2 mirror, at 28.7 um2) and the sized schematic of sa_top (spice/sa_top.spice). Arrays, the
+layout of sa_top and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists
+everything that is not built or not met.
 
 ## 1. Set-up
 
@@ -120,7 +121,7 @@ in the order they are checked.
 | devices       | extracted AD, PD and terminal count on each matched net pair                       | 1e-6      |
 | capacitance   | extracted coupling of each matched net to every other net                          | 0.01 fF   |
 
-A missing, garbled or stale log (older than the layout) is refused. `bm::check ring` is not built yet.
+A missing, garbled or stale log (older than the layout) is refused.
 
 `bm::mirror NAME -dev DEV -ratio M:K [-w W -l L] [-pattern centroid|P] [-dummies D] [-tap ends|none]
 [-nets {ref out s b}]` draws M reference units (A) and K output units (B) of two fingers each, w 2.0 and l 0.5
@@ -213,8 +214,10 @@ they are checked.
 A missing, garbled or stale record, log or layout is refused. The layout is read line by line before Magic
 loads it, so a line that Magic would skip fails the check.
 
-The sizes of the ringed pairs are listed below. They are the Magic boxes that rings.test prints. Sign-off's
-sa_in.area_um2 of sa_in with its taps in its ring is 80.09 um2, because it includes the tap implant.
+The sizes of the ringed pairs are listed below. They are the Magic boxes that rings.test prints. The
+signed-off sa_in is the pair drawn with -tap none in its ptap ring (layout/sa_in.tcl), whose sa_in.area_um2 in
+sign-off is 74.92 um2, larger than Magic's box because it includes the tap implant. With its taps kept inside
+the ring it measured 80.09 um2.
 
 | Cell                                               | Size, um       | Area, um2 |
 |----------------------------------------------------|----------------|-----------|
