@@ -259,13 +259,20 @@ test rings-2.8 {a garbled layout fails before Magic reads it} -body {
     refusal {bm::check ring garbled}
 } -match glob -result {bm::check ring: *garbled.mag line * is not a rect of four whole numbers: rect 0 0 ten 10}
 
-test rings-2.9 {a ring record older than its layout fails, as after the pair is drawn again} -body {
+test rings-2.9 {a ring record older than its layout fails} -body {
     bm::pair ring_again {*}$input_pair
     bm::guardring -around ring_again -type ptap
-    after 1100
-    bm::pair ring_again {*}$input_pair
+    set layout [file join [bm::build_dir] ring_again.mag]
+    file mtime $layout [expr {[file mtime [file join [bm::build_dir] ring_again.rings]] + 2}]
     refusal {bm::check ring ring_again}
 } -match glob -result {bm::check ring: ring record * is older than its layout *; draw ring_again again}
+
+test rings-2.11 {a pair drawn again has no ring record, and the check says so} -body {
+    bm::pair ring_redrawn {*}$input_pair
+    bm::guardring -around ring_redrawn -type ptap
+    bm::pair ring_redrawn {*}$input_pair
+    refusal {bm::check ring ring_redrawn}
+} -match glob -result {bm::check ring: no ring record of ring_redrawn at *}
 
 # The package is copied and patched, and the copy draws in a Magic of its own.
 test rings-2.10 {a copy of the package patched with ring_gap draws a ring that is clean but fails the check} -body {
