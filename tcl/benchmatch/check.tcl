@@ -200,6 +200,29 @@ proc bm::check::is_decimal {text} {
     regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $text
 }
 
+# Rows {number words} of a table file that begins with its header line, each
+# row of count fields. Blank lines are passed over.
+proc bm::check::table {command path header count} {
+    set lines [split [string trimright [bm::draw::read_text $path] \n] \n]
+    if {[lindex $lines 0] ne $header} {
+        error "$command: $path does not begin with the header '$header'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            error "$command: $path line $number has [llength $words] fields, not $count: $line"
+        }
+        lappend rows [list $number $words]
+    }
+    return $rows
+}
+
 # Every transistor of a position log as a dict of the header's fields and its
 # letter and line number. Lengths stay in um.
 proc bm::check::read_log {path cell} {
@@ -209,26 +232,12 @@ proc bm::check::read_log {path cell} {
     if {![file isfile $path]} {
         error "$command: no position log at $path"
     }
-    set text [bm::draw::read_text $path]
-    set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines 0] ne $header} {
-        error "$command: $path does not begin with the header '$header'"
-    }
-
     set fields [lrange [regexp -all -inline {\S+} $header] 1 end]
     set fingers {}
     set seen [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach row [table $command $path $header [llength $fields]] {
+        lassign $row number words
         set where "$path line $number"
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $fields]} {
-            error "$command: $where has [llength $words] fields, not [llength $fields]: $line"
-        }
         set finger [dict create line $number]
         foreach field $fields word $words {
             dict set finger $field $word

@@ -368,22 +368,10 @@ proc bm::ring::read_record {path} {
     if {![file isfile $path]} {
         error "$command: no ring record at $path"
     }
-    set lines [split [string trimright [bm::draw::read_text $path] \n] \n]
-    if {[lindex $lines 0] ne $record_header} {
-        error "$command: $path does not begin with the header '$record_header'"
-    }
     set rings {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach row [bm::check::table $command $path $record_header 10] {
+        lassign $row number words
         set where "$path line $number"
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 10} {
-            error "$command: $where has [llength $words] fields, not 10: $line"
-        }
         lassign $words type net
         if {![dict exists $kinds $type]} {
             error "$command: $where has ring type $type, not ptap or ntap"
@@ -403,7 +391,7 @@ proc bm::ring::read_record {path} {
         lassign $outer u1 v1 u2 v2
         lassign $inner x1 y1 x2 y2
         if {!($u1 < $x1 && $x1 < $x2 && $x2 < $u2 && $v1 < $y1 && $y1 < $y2 && $y2 < $v2)} {
-            error "$command: $where has an inner box that does not lie inside its outer box: $line"
+            error "$command: $where has an inner box that does not lie inside its outer box: [join $words]"
         }
         foreach ring $rings {
             if {[dict get $ring type] eq $type} {
