@@ -76,7 +76,10 @@ corner (runs MC1 to MC6 of the offset study) the sigma is 2.24 to 2.46 mV. The m
 bm::budget gives the budgets from the schematic and the kit's model files (sa_top budgets, sections 4 and
 5). The offset budget of a pair is checked in CI against 200 fixed-seed tt_mm operating points of the
 extracted sa_in (test budget-1.1): 3.614 mV measured against 3.573 mV budgeted, ratio 1.012, against a
-tolerance of 15 %. The planted fault budget_without_size_factor makes it fail (2.373 mV, 52 % off).
+tolerance of 15 %, on sa_in with its tap columns. The extraction of sa_in drawn without taps in its ring
+numbers the devices otherwise and so gives them other draws, and make drawing-tests on 2026-12-22 gave
+3.794 mV, ratio 1.062. The planted fault budget_without_size_factor makes the check fail (2.373 mV budgeted,
+52 % off).
 
 For design A at tt, 1.8 V, 27 C and 1.166 V the offset budget is 3.15 mV in all, with 2.16 mV from the input
 pair, 2.10 mV from the nfet latch and 0.93 mV from the pfet latch referred to the input. At ff and 125 C

@@ -128,6 +128,10 @@ The results are listed below.
 | B2  |     200 |              3.6143 |      3.5729 |               1.0116 | pass    |
 | B4  |     200 |              3.6143 |      2.3731 |               1.523  | fails, budget-1.1 FAILED |
 
+These runs used sa_in with its tap columns. Since sa_in is drawn without taps inside its ptap ring, its
+extraction numbers the devices otherwise and hands them other draws, and `make drawing-tests` on 2026-12-22
+gave 3.7941 mV against the same 3.5729 mV, a ratio of 1.062.
+
 The hand check sqrt(2) x 3.356 x 1.506 / sqrt(0.5 x 8) gives 3.57 mV. In B3 the two runs printed the same
 200 samples (equal md5 of the sample lines), the samples of one run all differ, and seed 1 gave the same
 currents after `reset` as after `mc_source`, so every sample is its own draw and a seed repeats. The
