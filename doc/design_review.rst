@@ -421,7 +421,7 @@ Drawing the pair over its devices, in pfet and cross-coupled forms, found the ca
      - State
    * - D1
      - A row that ends in A at both ends (ABBAABBA, ABBA) puts only A's gates beside the dummies and taps.
-       sa_in has ga to s 0.560 fF against gb to s 0.486 fF, and a separate-source ABBA has sa to b 0.846 fF
+       sa_in with its tap columns had ga to s 0.560 fF against gb to s 0.486 fF, and a separate-source ABBA has sa to b 0.846 fF
        against sb to b 0.569 fF, which on the latch's X and Y would be several mV by the 25 mV per fF of O1.
      - high
      - No drawing of such a row maps A onto B. Three dummy forms were tried on sa_in, in trial copies of the

@@ -100,7 +100,7 @@ drawn in an nwell with ntap columns.
 The coupling test compares each matched net's capacitance to every other net, A side against B side, within
 0.01 fF. That is 0.25 mV of offset at the sensitivity of one input-pair drain (about 25 mV per fF). With the
 tracks over the devices, the drains of sa_in agree within 0.002 fF. Its gates do not, because ABBAABBA ends in
-A at both row ends, so only A's gates face the dummies and taps (ga to s 0.560 fF against gb to s 0.486 fF).
+A at both row ends, so only A's gates face the dummies and the ring (ga to s 0.557 fF against gb to s 0.483 fF).
 A pattern that ends in A on one side and B on the other (ABBABAAB), or two rows such as ABBA/BAAB, passes the
 test, as the coupling suite shows. The sa_in case stays a listed miss in tests/misses.
 
