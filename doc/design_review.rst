@@ -320,11 +320,12 @@ the same form, except for the text corrections, which have no test.
    * - P1
      - bm::pair with -w 1e9 was accepted, and Magic died with signal 11.
      - high
-     - Upper limits on -w (13 um, set by LU.2 with one tap strip a row), -l (20 um, the model bins), -nf (128)
-       and -dummies (8), each given with its reason in the README. A number is read as a plain decimal, so nan,
-       inf and hexadecimal are refused too.
+     - Upper limits on -w (100 um, by the estimated poly delay of a gate contacted at one end), -l (20 um, the
+       model bins), -nf (128) and -dummies (8), each given with its reason in the README, and on the reach of
+       the end taps (D2 below). A number is read as a plain decimal, so nan, inf and hexadecimal are refused
+       too.
      - tcl/settings-2.14 to 2.25 (each limit and one step past it), magic/draw-1.13 and 1.14 (every limit drawn
-       clean), draw-1.15 (13.03 um breaks LU.2), draw-2.9 to 2.14 (refusals leave no cell).
+       clean), draw-2.1 to 2.16 (refusals leave no cell).
      - fixed
    * - P2
      - A second call with the same name returned the name but did not save, because Magic renames a cell that
