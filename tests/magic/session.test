@@ -5,7 +5,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # The lines run exactly as typed, each as one test, in the session's own
-# folder with no BM_BUILD, as the user runs them.
+# folder with no BM_BUILD, as the user runs them. A line that fails gives
+# its message as the test's result, so a listed miss names it.
 set session [file join $::bm_test_root build session]
 file delete -force $session
 file mkdir $session
@@ -21,8 +22,11 @@ set number 0
 foreach line $lines {
     incr number
     test session-1.$number $line -body {
-        uplevel #0 $line
-    } -match glob -result *
+        if {[catch {uplevel #0 $line} message]} {
+            return "error: $message"
+        }
+        return ran
+    } -result ran
 }
 cd $here
 set ::env(BM_BUILD) $saved

@@ -41,3 +41,21 @@ test runner-1.6 {a skipped test fails the run} {
 test runner-1.7 {a folder without suites fails} {
     lindex [run_cases empty misses_none] 0
 } 1
+
+test runner-1.8 {a listed miss that fails with another result fails the run} {
+    run_cases fail misses_other
+} {1 {1 passed, 1 failed}}
+
+test runner-1.9 {a listed miss that errors fails the run} {
+    run_cases error misses_error
+} {1 {1 passed, 1 failed}}
+
+test runner-1.10 {a listing without the expected failure is refused} {
+    lindex [run_cases fail misses_garbled] 0
+} 1
+
+test runner-1.11 {a listed miss is printed with its reason} -body {
+    set script [file join $::bm_test_root tests all.tcl]
+    set listing [file join $::bm_test_root tests cases runner misses_fail]
+    exec env BM_MISSES=$listing [info nameofexecutable] $script [file join tests cases runner fail]
+} -match glob -result {*listed miss: fail-1.2 (the answer 7 is wrong on purpose)*}
