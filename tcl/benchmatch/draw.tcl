@@ -200,11 +200,16 @@ proc bm::draw::digest_of {path} {
     return ""
 }
 
-# A leaf is saved with a fixed timestamp and no checkpaint, so a redraw gives the same file.
+# A leaf is saved without checkpaint. A committed leaf also gets a fixed
+# timestamp, so that make leaves redraws the same file. A leaf of a build folder
+# keeps Magic's own, because its parents are saved while it is in memory and
+# record that time; a fixed one there makes every reread report a mismatch.
 proc bm::draw::save_leaf {name folder} {
     set path [save_cell $name $folder]
     set text [read_text $path]
-    regsub -line {^timestamp [0-9]+$} $text {timestamp 1} text
+    if {[file normalize $folder] eq [bm::leaf_dir]} {
+        regsub -line {^timestamp [0-9]+$} $text {timestamp 1} text
+    }
     regsub {<< checkpaint >>\n(rect [-0-9 ]+\n)*} $text {} text
     write_text $path $text
     return $path

@@ -90,6 +90,18 @@ test folders-2.2 {a pair with leaves drawn on demand reopens with them found in 
     list [lsort -unique [lmap entry $read {lindex $entry 1}]] $problems [llength $children]
 } [list [list $folder] {} 4]
 
+test folders-2.4 {leaves drawn on demand carry real timestamps and reopen without a mismatch} {
+    bm::pair pair_stamped -dev nfet_01v8 -w 0.6 -l 0.18 -nf 2 -pattern AB
+    set output [reopen [file join $folder pair_stamped.mag]]
+    set fixed {}
+    foreach path [glob -directory $folder nfet_01v8_w0p6_l0p18*.mag] {
+        if {[regexp -line {^timestamp 1$} [bm::draw::read_text $path]]} {
+            lappend fixed [file tail $path]
+        }
+    }
+    list [regexp -all -line {^.*[Tt]imestamp mismatch.*$} $output] $fixed
+} {0 {}}
+
 test folders-2.3 {the reader sees a missing leaf} {
     bm::pair pair_lost -dev nfet_01v8 -w 0.55 -l 0.18 -nf 2 -pattern AB
     file delete [file join $folder nfet_01v8_w0p55_l0p18_end.mag]
