@@ -295,8 +295,8 @@ proc bm::draw::pair_leaves {command dev w l folder {force 0}} {
     return $names
 }
 
-# leaf instances, routing and ports
-proc bm::draw::planned_cell {name plan leaves nets folder} {
+# leaf instances, routing, ports and properties
+proc bm::draw::planned_cell {name plan leaves nets folder {properties {}}} {
     drc off
     fresh_cell $name
     foreach instance [dict get $plan instances] {
@@ -322,6 +322,9 @@ proc bm::draw::planned_cell {name plan leaves nets folder} {
         incr number
     }
     select clear
+    dict for {key value} $properties {
+        property $key $value
+    }
     return [save_cell $name $folder]
 }
 

@@ -13,9 +13,11 @@ namespace eval bm {
 
 # A one-row pattern of reference units A and output units B whose centroids
 # coincide: the odd side takes the middle, and each half holds half of the rest.
-proc bm::mirror_centroid {command reference output} {
-    if {($reference + $output) % 2 == 0 && $reference % 2} {
-        bm::refuse $command -pattern "centroid needs an even count on each side or an odd total, not $reference:$output"
+# Two odd counts have no centre in one row, so their double is drawn.
+proc bm::mirror_centroid {reference output} {
+    if {$reference % 2 && $output % 2} {
+        set reference [expr {2 * $reference}]
+        set output [expr {2 * $output}]
     }
     set half ""
     set a [expr {$reference / 2}]
@@ -59,15 +61,19 @@ proc bm::mirror_settings {name arguments} {
     set reference [scan $reference %d]
     set output [scan $output %d]
 
+    # patterns of a multiple of the ratio
     set text [dict get $options -pattern]
     if {$text eq "centroid"} {
-        set text [bm::mirror_centroid $command $reference $output]
+        set text [bm::mirror_centroid $reference $output]
     }
     set rows [bm::pattern::parse $command $text]
     set a [bm::pattern::count $rows A]
     set b [bm::pattern::count $rows B]
-    if {$a != $reference || $b != $output} {
-        bm::refuse $command -pattern "needs $reference A and $output B units for -ratio $ratio, not $a A and $b B in '$text'"
+    if {$a % $reference || $a * $output != $b * $reference} {
+        bm::refuse $command -pattern "needs $reference A and $output B units for -ratio $ratio, or a multiple of both, not $a A and $b B in '$text'"
+    }
+    if {$a > $mirror_most || $b > $mirror_most} {
+        bm::refuse $command -ratio "is drawn as $a:$b in '$text', past $mirror_most units a side"
     }
 
     set tap [dict get $options -tap]
@@ -96,7 +102,8 @@ proc bm::mirror_settings {name arguments} {
 
     set leaves [bm::own_leaves $command $name $dev $w $l]
     set settings [dict create name $name dev $dev w $w l $l dummies $dummies source common tap $tap \
-                      tied $tied rows $rows nets $nets leaves $leaves ratio [list $reference $output]]
+                      tied $tied rows $rows nets $nets leaves $leaves ratio [list $reference $output] \
+                      drawn [list $a $b] pattern $text]
     bm::check_reach $command $settings
     return $settings
 }
@@ -109,9 +116,19 @@ proc bm::mirror_plan {settings} {
     }
 }
 
+# A ratio drawn at a multiple carries that multiple of current, so it is said
+# on one line. Every mirror keeps what was drawn in its property ratio.
 proc bm::mirror {name args} {
     set command bm::mirror
     set settings [bm::mirror_settings $name $args]
     bm::draw::require_magic $command
+    lassign [dict get $settings ratio] reference output
+    lassign [dict get $settings drawn] a b
+    set note "-ratio $reference:$output drawn as $a:$b in [dict get $settings pattern]"
+    dict set settings properties [dict create ratio $note]
     bm::build_cell $command $settings [bm::mirror_plan $settings]
+    if {$a != $reference} {
+        puts "bm::mirror: $name $note"
+    }
+    return $name
 }

@@ -183,7 +183,8 @@ proc bm::build_cell {command settings plan} {
         file delete $rings
         set leaves [bm::draw::pair_leaves $command [dict get $settings dev] [dict get $settings w] \
                         [dict get $settings l] $folder]
-        bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder
+        set properties [expr {[dict exists $settings properties] ? [dict get $settings properties] : {}}]
+        bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder $properties
         bm::draw::write_text $log [bm::pair_log $settings $plan]
     }
     return $name

@@ -48,19 +48,20 @@ test mirror-1.1 {sa_tail from its layout script is clean} {
 } {}
 
 test mirror-1.2 {the centroid pattern of 1:2 is BAB, and other ratios are common centroids} {
-    set patterns [lmap ratio {1:2 2:2 1:4 2:1} {bm::mirror_centroid t {*}[split $ratio :]}]
+    set patterns [lmap ratio {1:2 2:2 1:4 2:1 1:1 1:3 3:3} {bm::mirror_centroid {*}[split $ratio :]}]
     list $patterns [lmap pattern $patterns {
         expr {[bm::pattern::centroid [list $pattern] A] eq [bm::pattern::centroid [list $pattern] B]}
     }]
-} {{BAB BAAB BBABB ABA} {1 1 1 1}}
+} {{BAB BAAB BBABB ABA BAAB BABBBBAB BABABAABABAB} {1 1 1 1 1 1 1}}
 
-test mirror-1.3 {a ratio that no one row can centre is refused} {
-    refusal {bm::mirror m33 -dev nfet_01v8 -ratio 3:3 -pattern centroid}
-} {bm::mirror: -pattern centroid needs an even count on each side or an odd total, not 3:3}
+test mirror-1.3 {a ratio whose centroid multiple is past the unit limit is refused} {
+    string match {bm::mirror: -ratio is drawn as 66:66 in '*', past 64 units a side} \
+        [refusal {bm::mirror m33 -dev nfet_01v8 -ratio 33:33 -pattern centroid}]
+} 1
 
 test mirror-1.4 {a pattern that does not hold the ratio is refused} {
     refusal {bm::mirror m12 -dev nfet_01v8 -ratio 1:2 -pattern ABAB}
-} {bm::mirror: -pattern needs 1 A and 2 B units for -ratio 1:2, not 2 A and 2 B in 'ABAB'}
+} {bm::mirror: -pattern needs 1 A and 2 B units for -ratio 1:2, or a multiple of both, not 2 A and 2 B in 'ABAB'}
 
 test mirror-1.5 {a garbled ratio is refused} {
     string match {bm::mirror: -ratio accepts*'1-2'} [refusal {bm::mirror m12 -dev nfet_01v8 -ratio 1-2}]
@@ -76,6 +77,34 @@ test mirror-1.7 {sa_tail passes bm::check symmetry by its centroid and mirror im
     source [file join $::bm_test_root layout sa_tail.tcl]
     refusal {bm::check symmetry sa_tail}
 } {accepted: }
+
+test mirror-1.8 {1:1 is drawn as 2:2 in BAAB, said once and kept as a property} -body {
+    bm::mirror mirror_one -dev nfet_01v8 -ratio 1:1
+    load mirror_one
+    set letters [lmap line [lrange [split [string trim [bm::draw::read_text [file join $folder mirror_one.positions]]] \n] 1 end] {
+        string index [lindex $line 2] 0
+    }]
+    list [property ratio] [lsort $letters] [drc_errors mirror_one]
+} -match glob -output "bm::mirror: mirror_one -ratio 1:1 drawn as 2:2 in BAAB\n*" \
+  -result {{-ratio 1:1 drawn as 2:2 in BAAB} {A A A A B B B B D D D D} {}}
+
+test mirror-1.9 {1:3 is drawn as 2:6 in BABBBBAB} -body {
+    bm::mirror mirror_three -dev nfet_01v8 -ratio 1:3 -w 1.0 -l 0.5
+    load mirror_three
+    property ratio
+} -output "bm::mirror: mirror_three -ratio 1:3 drawn as 2:6 in BABBBBAB\n" \
+  -result {-ratio 1:3 drawn as 2:6 in BABBBBAB}
+
+test mirror-1.10 {a pattern of a multiple of the ratio is drawn} -body {
+    bm::mirror mirror_rows_one -dev nfet_01v8 -ratio 1:1 -w 1.0 -l 0.5 -pattern AB/BA
+    drc_errors mirror_rows_one
+} -match glob -output "bm::mirror: mirror_rows_one -ratio 1:1 drawn as 2:2 in AB/BA\n*" -result {}
+
+test mirror-1.11 {a ratio drawn at its own counts says nothing} -body {
+    bm::mirror mirror_plain -dev nfet_01v8 -ratio 1:2 -w 1.0 -l 0.5
+    load mirror_plain
+    property ratio
+} -output "" -result {-ratio 1:2 drawn as 1:2 in BAB}
 
 # ratio of the extracted cell
 

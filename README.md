@@ -127,8 +127,22 @@ A missing, garbled or stale log (older than the layout) is refused.
 [-nets {ref out s b}]` draws M reference units (A) and K output units (B) of two fingers each, w 2.0 and l 0.5
 um by default with one dummy unit at each row end, from the same tiler, placer and router as bm::pair. The
 reference is diode connected, every gate is on the reference, and the source may be the body. `-pattern
-centroid` gives a one-row common centroid (BAB for 1:2, BBABB for 1:4, BAAB for 2:2), and a ratio whose
-halves cannot share a centre in one row (3:3) is refused. sa_tail is `bm::mirror sa_tail -dev nfet_01v8
+centroid` gives a one-row common centroid. Two odd counts have no centre in one row, so the mirror is then
+drawn at twice its counts, which doubles its current at the same gate voltage. The call says so on one line,
+and every mirror keeps what was drawn in its cell property ratio. An explicit pattern may hold any multiple of
+the ratio. The patterns that `-pattern centroid` draws are listed below.
+
+| -ratio | Drawn as | Pattern      |
+|--------|----------|--------------|
+| 1:1    | 2:2      | BAAB         |
+| 1:2    | 1:2      | BAB          |
+| 1:3    | 2:6      | BABBBBAB     |
+| 1:4    | 1:4      | BBABB        |
+| 2:1    | 2:1      | ABA          |
+| 2:2    | 2:2      | BAAB         |
+| 3:3    | 6:6      | BABABAABABAB |
+
+A ratio whose drawn counts pass 64 units a side is refused. sa_tail is `bm::mirror sa_tail -dev nfet_01v8
 -ratio 1:2 -pattern centroid`, which passes drc, lvs and pex in sign-off at 28.7 um2. Extracted at tt with
 both drains at the same voltage it gives a ratio of 2.000, and 2.097 with the output 0.5 V higher (test
 mirror-2.1). bm::check symmetry compares a ratioed group by its centroid and mirror image only.
