@@ -111,3 +111,54 @@ proc bm::options {command arguments defaults required} {
     }
     return $result
 }
+
+# the caller's session
+
+# DRC state and style, units, snap, box and the window's cell of a Magic
+# session. Empty outside Magic.
+proc bm::session_state {} {
+    if {[info commands ::drc] eq "" || [info commands ::snap] eq ""} {
+        return {}
+    }
+    set state [dict create drc [drc status] style [drc list style] units [units] snap [snap] \
+                   window [cellname list window]]
+    units internal
+    dict set state box [box values]
+    units {*}[dict get $state units]
+    return $state
+}
+
+# Puts a session back as session_state found it. The units are set before the
+# snap, because a snap that changes the units prints a deprecation warning.
+proc bm::restore_session {state} {
+    if {$state eq ""} {
+        return
+    }
+    set window [dict get $state window]
+    if {[cellname list window] ne $window && [cellname list exists $window] ne "0"} {
+        load $window
+    }
+    if {[drc list style] ne [dict get $state style]} {
+        drc style [dict get $state style]
+    }
+    if {[dict get $state drc]} {
+        drc on
+    } else {
+        drc off
+    }
+    units internal
+    if {[dict get $state box] ne ""} {
+        box values {*}[dict get $state box]
+    }
+    units {*}[dict get $state units]
+    snap [dict get $state snap]
+}
+
+# Runs body in the caller's frame and puts the session back, on success and
+# on refusal alike.
+proc bm::keep_session {body} {
+    set state [session_state]
+    set code [catch {uplevel 1 $body} result options]
+    restore_session $state
+    return -options $options $result
+}

@@ -81,6 +81,7 @@ proc bm::draw::fresh_cell {name} {
     forget $name
     cellname create $name
     load $name
+    units internal
     snap internal
 }
 

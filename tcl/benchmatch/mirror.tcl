@@ -119,16 +119,18 @@ proc bm::mirror_plan {settings} {
 # A ratio drawn at a multiple carries that multiple of current, so it is said
 # on one line. Every mirror keeps what was drawn in its property ratio.
 proc bm::mirror {name args} {
-    set command bm::mirror
-    set settings [bm::mirror_settings $name $args]
-    bm::draw::require_magic $command
-    lassign [dict get $settings ratio] reference output
-    lassign [dict get $settings drawn] a b
-    set note "-ratio $reference:$output drawn as $a:$b in [dict get $settings pattern]"
-    dict set settings properties [dict create ratio $note]
-    bm::build_cell $command $settings [bm::mirror_plan $settings]
-    if {$a != $reference} {
-        puts "bm::mirror: $name $note"
+    bm::keep_session {
+        set command bm::mirror
+        set settings [bm::mirror_settings $name $args]
+        bm::draw::require_magic $command
+        lassign [dict get $settings ratio] reference output
+        lassign [dict get $settings drawn] a b
+        set note "-ratio $reference:$output drawn as $a:$b in [dict get $settings pattern]"
+        dict set settings properties [dict create ratio $note]
+        bm::build_cell $command $settings [bm::mirror_plan $settings]
+        if {$a != $reference} {
+            puts "bm::mirror: $name $note"
+        }
+        set name
     }
-    return $name
 }

@@ -155,10 +155,12 @@ proc bm::pair_log {settings plan} {
 }
 
 proc bm::pair {name args} {
-    set command bm::pair
-    set settings [bm::pair_settings $name $args]
-    bm::draw::require_magic $command
-    bm::build_cell $command $settings [bm::pair_plan $settings]
+    bm::keep_session {
+        set command bm::pair
+        set settings [bm::pair_settings $name $args]
+        bm::draw::require_magic $command
+        bm::build_cell $command $settings [bm::pair_plan $settings]
+    }
 }
 
 # Draws a planned cell and its log into the build folder as one transaction.

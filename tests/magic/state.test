@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------
+# state.test   the caller's Magic session after each command
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set folder [use_build state]
+
+# A session as a designer leaves it: DRC on in its full style, lambda units
+# and snap, a box and a cell of its own in the window.
+proc user_session {} {
+    load state_user
+    drc style drc(full)
+    drc on
+    units default
+    snap lambda
+    units internal
+    box values 20 40 60 100
+    units default
+}
+
+proc session {} {
+    units internal
+    set box [box values]
+    units default
+    list drc [drc status] style [drc list style] units [units] snap [snap] box $box \
+        window [cellname list window]
+}
+
+set expected {drc 1 style drc(full) units default snap lambda box {20 40 60 100} window state_user}
+
+test state-1.1 {bm::pair leaves the session as it was} {
+    user_session
+    bm::pair state_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
+    session
+} $expected
+
+test state-1.2 {a refused bm::pair leaves the session as it was} {
+    user_session
+    refusal {bm::pair state_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -tap sides}
+    session
+} $expected
+
+test state-1.3 {bm::mirror leaves the session as it was} {
+    user_session
+    bm::mirror state_mirror -dev nfet_01v8 -ratio 1:2 -w 1.0 -l 0.5
+    session
+} $expected
+
+test state-1.4 {a bm::pair refused while drawing leaves the session as it was} {
+    load state_parent
+    box values 0 0 0 0
+    getcell state_pair
+    save [file join $folder state_parent.mag]
+    user_session
+    set message [refusal {bm::pair state_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA}]
+    list [string match {*is placed in*state_parent;*} $message] [session]
+} [list 1 $expected]
+
+test state-1.5 {a session with DRC off, internal units and no cell keeps them} {
+    load state_other
+    drc off
+    units internal
+    snap internal
+    box values 2 4 6 8
+    bm::pair state_pair_two -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
+    list [drc status] [units] [snap] [box values] [cellname list window]
+} {0 {internal noprint} internal {2 4 6 8} state_other}
+
+# A fresh Magic started elsewhere prints everything Magic says during a call.
+proc fresh_output {script} {
+    set elsewhere [file join $::bm_work state_fresh]
+    file delete -force $elsewhere
+    file mkdir $elsewhere
+    set path [file join $elsewhere script.tcl]
+    bm::draw::write_text $path "package require benchmatch\n$script\nexit\n"
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $elsewhere
+    try {
+        exec env TCLLIBPATH=[file join $::bm_test_root tcl] HOME=$elsewhere BM_BUILD=$elsewhere \
+            magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1
+    } finally {
+        cd $here
+    }
+}
+
+test state-2.1 {a call prints no snap deprecation warning} {
+    set output [fresh_output "bm::pair fresh_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
+bm::mirror fresh_mirror -dev nfet_01v8 -ratio 1:2 -w 1.0 -l 0.5"]
+    regexp -all -line {^.*(deprecated|snap setting).*$} $output
+} 0
