@@ -8,14 +8,17 @@ set folder [use_build folders]
 set signed [file join $::bm_test_root build mag sa_in.mag]
 
 # Opens a saved cell in a fresh Magic started in another folder, with the
-# kit's magicrc and the package alone, and returns what it printed.
-proc reopen {path} {
+# kit's magicrc and the package alone, or with the magicrc only, and returns
+# what it printed.
+proc reopen {path {package 1}} {
     set elsewhere [file join $::bm_work elsewhere]
     file delete -force $elsewhere
     file mkdir $elsewhere
     set script [file join $elsewhere reopen.tcl]
     set handle [open $script w]
-    puts $handle "package require benchmatch"
+    if {$package} {
+        puts $handle "package require benchmatch"
+    }
     puts $handle "load [list $path]"
     puts $handle "select top cell"
     puts $handle "expand"
@@ -106,5 +109,42 @@ test folders-2.3 {the reader sees a missing leaf} {
     bm::pair pair_lost -dev nfet_01v8 -w 0.55 -l 0.18 -nf 2 -pattern AB
     file delete [file join $folder nfet_01v8_w0p55_l0p18_end.mag]
     lassign [reopened [reopen [file join $folder pair_lost.mag]]] read problems children
+    expr {[llength $problems] > 0}
+} 1
+
+# moving a folder
+
+test folders-3.1 {a bundled cell opens from its moved folder in a Magic without the package} -body {
+    set drawn [file join $::bm_work bundle_drawn]
+    set moved [file join $::bm_work bundle_moved]
+    file delete -force $drawn $moved
+    file mkdir $drawn
+    set ::env(BM_BUILD) $drawn
+    try {
+        bm::pair sa_in -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2 -tap none
+        bm::guardring -around sa_in -type ptap
+        bm::bundle sa_in
+    } finally {
+        set ::env(BM_BUILD) $folder
+    }
+    file rename $drawn $moved
+    lassign [reopened [reopen [file join $moved sa_in.mag] 0]] read problems children
+    list [lsort -unique [lmap entry $read {lindex $entry 1}]] $problems $children
+} -match glob -output "*bm::bundle: sa_in with 5 cells copied beside it in *bundle_drawn\n*" \
+  -result [list [list [file join $::bm_work bundle_moved]] {} {nfet_01v8_w1p0_l0p5 nfet_01v8_w1p0_l0p5_dummy nfet_01v8_w1p0_l0p5_end ptap_ring_corner ptap_ring_edge}]
+
+test folders-3.2 {without the bundle the moved cell misses its leaves in a Magic without the package} {
+    set drawn [file join $::bm_work unbundled]
+    set moved [file join $::bm_work deeper moved]
+    file delete -force $drawn [file join $::bm_work deeper]
+    file mkdir $drawn [file join $::bm_work deeper]
+    set ::env(BM_BUILD) $drawn
+    try {
+        bm::pair pair_unbundled -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
+    } finally {
+        set ::env(BM_BUILD) $folder
+    }
+    file rename $drawn $moved
+    lassign [reopened [reopen [file join $moved pair_unbundled.mag] 0]] read problems children
     expr {[llength $problems] > 0}
 } 1
