@@ -44,6 +44,25 @@ folder when a command needs it, and it is drawn again when its drawing code has 
 leaf whose drawing code has changed is refused until `make leaves` redraws it. A saved cell records where its
 leaves are relative to its own file, so it reopens in a fresh Magic started in any folder.
 
+The files that the commands write into the build folder are listed below. Nothing else is left there.
+
+| File                 | Written by                     | Contents                                               |
+|----------------------|--------------------------------|--------------------------------------------------------|
+| NAME.mag             | bm::pair, bm::mirror           | the cell, and its ring once bm::guardring has run      |
+| NAME.positions       | bm::pair, bm::mirror           | position log, one transistor a line                    |
+| NAME.rings           | bm::guardring                  | ring record, one ring a line                           |
+| LEAF.mag             | any drawing command            | a leaf of a size that is not committed                 |
+| .benchmatch/NAME     | bm::check, bm::guardring       | flat copies and extractions, removed when the call ends well |
+
+A cell's committed leaves are named by a path into the clone, so the cell breaks in a Magic without the package
+when either folder moves. `bm::bundle NAME` copies every cell that NAME places, at any depth, beside it and
+drops the folders from the use lines, so the folder can then be moved or copied as one (test folders-3.1).
+It works on the files only, so a cell open in Magic must be read again before it is saved.
+
+Every command puts the caller's Magic back as it found it: DRC on or off and its style, the units, the snap,
+the box and the cell shown in the window. Magic has no query for an edit cell below the window's cell, so a
+call ends with the window's cell as the edit cell.
+
 The options of bm::pair are listed below with their limits.
 
 | Option    | Value                                                                                   | Limits          |
