@@ -22,8 +22,10 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - State
    * - O1
      - With one finger a letter in ABBAABBA, A's drain gets 3 strips and B's 2, and the shorted end dummies add
-       4 strips to A's drain. A lumped StrongARM moved about 5 mV for 0.2 fF on one drain node (25 mV per fF),
-       which also sets the tolerance of the coupling test (0.01 fF, 0.25 mV).
+       4 strips to A's drain. A lumped StrongARM, whose deck is not kept, moved about 5 mV for 0.2 fF on one
+       drain node. That estimate of 25 mV per fF sets the tolerance of the coupling test (0.01 fF, 0.25 mV).
+       benches/studies/drain_capacitance_offset.sp measures 7.0 mV per fF on design A of sa_top (1.402 mV for
+       0.2 fF on X at tt, 1.8 V, 27 C and 1.166 V), so the tolerance holds with margin.
      - high
      - A letter is a two-finger unit (source, gate, drain, gate, source), so every boundary is a source and both
        drains get the same strips.
@@ -36,8 +38,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
        listed miss (api:bm::pair).
    * - O2
      - The user's session, run in build/mag, replaced the budget-sized sa_in, and bm::check read a stale log.
-       The first landing still wrote an interactive bm::pair into build/mag, which make then kept because it
-       was newer than its sources.
+       An interactive bm::pair could still write into build/mag, and make then kept that cell because it was
+       newer than its sources.
      - high
      - A command writes into BM_BUILD or, when that is unset, into the folder where Magic was started. make
        sets BM_BUILD to build/mag. The session runs in build/session, and bm::check refuses a log older than
@@ -85,7 +87,7 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
    * - L3
      - A cell listed before its layout existed failed drc, lvs and pex.
      - high
-     - A block enters the cell list only in the landing that draws it clean.
+     - A block enters the cell list only once it is drawn clean.
      - The signoff run of every CI run. sa_in entered with drc, lvs and pex passing.
      - covered
    * - L4
@@ -124,10 +126,11 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - The 200-sample record of sa_top.
      - not built yet (study:whole_budget_record, benchmatch:spec:offset_sigma)
    * - B4
-     - The first work steps were larger than three hours.
+     - A change that held the repository, leaves, tiler, routing and sign-off at once could not be verified
+       part by part, and the budget check needed sa_top before sa_top existed.
      - medium
-     - Smaller issues of about three hours.
-     - None, because it concerns planning and no circuit.
+     - Every change holds one part with its own tests, and the whole-sa_top check follows the offset testbench.
+     - None, a rule of the project with no circuit.
      - closed without a test
    * - B5
      - v times the integral of i equals the integral of v i on a constant supply, so that energy fault was
@@ -140,8 +143,9 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - The row and column average rows were missing from the specification.
      - medium
      - Sixteen stretch rows with the band 0.5 +- 0.0395 for n = 160.
-     - signoff's lock check passed in the .ci/run of this landing on a clean clone, which compares the project
-       with the locked specification beside it. In a clone without the locked copy the check reads N/A.
+     - signoff's lock check, which compares the project with the locked specification beside it, passed in
+       .ci/run on a clean clone with the fixes of findings P1 to P11. In a clone without the locked copy the
+       check reads N/A.
      - covered
    * - A2
      - make test did not build the views, so a rebuilt check had nothing to compare.
@@ -150,21 +154,20 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - The rebuilt check of the signoff run, once views exist.
      - not built yet (make:views and the views rows)
    * - A3
-     - The plan's area estimate of sa_top was 150 to 260 um2 against 200 um2.
+     - The area of sa_top was estimated at 150 to 260 um2 against 200 um2.
      - medium
      - The floorplan is set before the sizes are final, and the pair routes over its devices.
-     - The signoff run of the first landing measured sa_in at 115.34 um2 at the example sizes, with its
-       tracks beside the devices. With the tracks over the devices the signoff run of this landing measured
-       40.40 um2, against 36.19 um2 for the kit generator's unrouted transistor of the same fingers, and in its
-       ptap ring without taps 74.92 um2 against 63.95 um2 for the kit generator's ringed transistor (Layout
-       area, section 1).
+     - Sign-off measured sa_in at 115.34 um2 at the example sizes with its tracks beside the devices, and
+       at 40.40 um2 with the tracks over the devices, against 36.19 um2 for the kit generator's unrouted
+       transistor of the same fingers, and in its ptap ring without taps at 74.92 um2 against 63.95 um2 for
+       the kit generator's ringed transistor (benchmatch layout area, section 1).
      - open for sa_top (benchmatch:spec:area)
 
-2. Findings of the second review of the plan
-============================================
+2. Findings on the output stage, common mode and build order
+============================================================
 
-The review of the plan change after the first landing (benchmatch design review, last section) found five
-faults. They are listed below in the same form.
+Findings C1 to C5 of the benchmatch design review concern the output stage, the common-mode range, the latch
+pairs and the order in which parts are built. They are listed below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +223,21 @@ faults. They are listed below in the same form.
        failing its centroid, and symmetry-2.2 to 2.4 pass ABBABAAB pairs.
      - covered for the sizes. bm::check symmetry on the drawn sa_top is open (cell:sa_top).
    * - C5
-     - The order of work used parts before they existed: pfet leaves for the pfet latch pair, a body tie for a
-       pair drawn without taps, and the gradient testbench for the AABBAABB fault.
+     - Parts were needed before they existed: pfet leaves for the pfet latch pair, a body tie for a pair drawn
+       without taps, and the gradient testbench for the AABBAABB fault.
      - medium
      - pfet and ntap leaves come with the dense pair, sa_in keeps its tap strip until its ring is drawn, and
        the fault's gradient half comes with the gradient testbench.
-     - The order of the issues and each issue's done condition. magic/leaves-1.4 lists the committed pfet and
-       ntap leaves.
+     - A part is built only after the parts it uses, and enters the build with its own tests. magic/leaves-1.4
+       lists the committed pfet and ntap leaves.
      - covered for the leaves. The fault's gradient half is open (fault:pattern_aabbaabb).
 
-3. Findings of the project's own reviews
-========================================
+3. Findings on shared sources, the sensor and decision time
+===========================================================
 
-The project's review of the plan found four more cases (R1 to R4), and the decision study found one in the
-output latch (S1). They are listed below in the same form.
+Four more cases concern the sources of a cross-coupled pair, the held sensor input, the common mode of the
+decision testbench and the sensor cell (R1 to R4), and the decision study found one in the output latch (S1).
+They are listed below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -301,11 +305,11 @@ The sram study also found that the kit's sf_mm section, and not fs_mm, holds the
 that make the worst read. The specification's corners are tt, ss and ff only, so the corner crossings must
 include sf for the cell (study:corner_crossings).
 
-4. Findings of the review of the first landing
-==============================================
+4. Findings of interactive use
+==============================
 
-The first landing was tried as a new user would and read file by file. The faults found are listed below in
-the same form, except for the text corrections, which have no test.
+The faults below were found in interactive use of bm::pair in Magic and in the text of the package and its
+documents. They are listed in the same form, except for the text corrections, which have no test.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +373,8 @@ the same form, except for the text corrections, which have no test.
      - magic/leaves-2.1 and 2.2.
      - fixed
    * - P8
-     - The README described parts that are not built, and documents named plan steps and sections.
+     - The README described parts that are not built, and documents pointed to the order of work instead of
+       to parts.
      - medium
      - The README describes what is built and sends the reader to signoff/pending. Documents name parts, rows
        and runs.
@@ -394,13 +399,13 @@ the same form, except for the text corrections, which have no test.
      - tcl/plan-4.1 to 4.3 and magic/leaves-1.1 (the derived leaves are the committed ones).
      - fixed
    * - P11
-     - The design review table claimed the lock check of every run, and lacked the second review's findings.
+     - The design review table claimed the lock check of every run, and lacked findings C1 to C5.
      - low
      - A1 names the run in which the lock check passed, and C1 to C5 are in the table.
      - None, a text correction.
      - fixed
 
-While these repairs were tested, Magic 8.3.629 crashed with signal 11 in a drc catchup of the drawing suite.
+Magic 8.3.629 crashed with signal 11 in a drc catchup of the drawing suite.
 gdb showed the cell refused_folder, deleted after the failed call of magic/draw-2.10, still on Magic's pending
 DRC list. bm::draw::forget and the suites' forget_all now finish pending DRC work before they delete a cell,
 and the suite passes. A smaller script of the same calls did not crash, so the case has no test of its own.

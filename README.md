@@ -6,8 +6,10 @@ whose access transistors are read as sub-threshold Vth sensors (puf_macro). The 
 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
 from a placement pattern, bm::mirror, bm::guardring, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
-blocks signed off for drc, lvs and pex (sa_in, the sense amplifier's input pair in its ptap ring, at 74.9 um2,
-and sa_tail, its 1:2 mirror, at 28.7 um2) and the sized schematic of sa_top (spice/sa_top.spice). Arrays, the
+example blocks signed off for drc, lvs and pex, and the sized schematic of sa_top (spice/sa_top.spice). The
+blocks are sa_in, the example nfet pair of the user's lines in the benchmatch architecture (section 1,
+Design), drawn by layout/sa_in.tcl without taps in a ptap ring at 74.9 um2, and sa_tail, the example 1:2
+mirror, at 28.7 um2. Neither is drawn at the sizes of sa_top, which are given in sa_top sizing. Arrays, the
 layout of sa_top and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists
 everything that is not built or not met.
 
@@ -31,11 +33,22 @@ everything that failed is listed in signoff/pending, which CI prints, and nothin
 
 ## 3. Use
 
-The package is found through TCLLIBPATH, which the Makefile sets to the tcl folder.
+The package is found through TCLLIBPATH, which the Makefile sets to the clone's tcl folder. An interactive
+session is started with the kit's rc file and TCLLIBPATH on the command line, as below for a clone in
+~/benchmatch. The path must be absolute, because Tcl reads it from whatever folder Magic runs in.
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    TCLLIBPATH=$HOME/benchmatch/tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
     % package require benchmatch
+    0.1
     % bm::pair sa_in -dev nfet_01v8 -w 1.0 -l 0.5 -nf 8 -pattern ABBAABBA -dummies 2
+    Cell nfet_01v8_w1p0_l0p5 read from path /home/user/benchmatch/leaf
+    ...
+    sa_in
+
+After Magic's banner, `package require benchmatch` returns the version, 0.1. bm::pair prints one "Cell ...
+read from path" line for each leaf it reads (four for this pair) and returns the cell name. When the same
+lines are piped into that command from a script, only the leaf lines are printed, because Magic echoes no
+results then.
 
 A cell is written into the folder where Magic was started, or into BM_BUILD when it is set. make sets BM_BUILD
 to build/mag, the folder that signoff reads, so an interactive session never replaces a signed-off cell.
@@ -98,11 +111,26 @@ OUTN VDD VDD}` for a pfet latch at VDD), and the taps are then joined to the sou
 drawn in an nwell with ntap columns.
 
 The coupling test compares each matched net's capacitance to every other net, A side against B side, within
-0.01 fF. That is 0.25 mV of offset at the sensitivity of one input-pair drain (about 25 mV per fF). With the
-tracks over the devices, the drains of sa_in agree within 0.002 fF. Its gates do not, because ABBAABBA ends in
-A at both row ends, so only A's gates face the dummies and the ring (ga to s 0.557 fF against gb to s 0.483 fF).
-A pattern that ends in A on one side and B on the other (ABBABAAB), or two rows such as ABBA/BAAB, passes the
-test, as the coupling suite shows. The sa_in case stays a listed miss in tests/misses.
+0.01 fF. The tolerance rests on an estimate of about 25 mV of input offset per fF on one input-pair drain,
+taken from a lumped StrongARM whose deck is not kept, which puts 0.01 fF at 0.25 mV. With the tracks over the
+devices, the drains of sa_in agree within 0.002 fF. Its gates do not, because ABBAABBA ends in A at both row
+ends, so only A's gates face the dummies and the ring (ga to s 0.557 fF against gb to s 0.483 fF). A pattern
+that ends in A on one side and B on the other (ABBABAAB), or two rows such as ABBA/BAAB, passes the test, as
+the coupling suite shows. The sa_in case stays a listed miss in tests/misses.
+
+The deck benches/studies/drain_capacitance_offset.sp measures the same sensitivity on the sa_top schematic. It
+adds an ideal capacitor on X or Y and bisects the input offset over 24 single evaluations, each from a fresh
+operating point, at tt, 1.8 V and 27 C with no mismatch. Its run on design A (spice/sa_top.spice, MD5
+5566a891), `ngspice -b benches/studies/drain_capacitance_offset.sp` from the clone's root on one thread, gave
+the offsets below in mV, INP above INN being positive.
+
+| Common mode            | None   | 0.2 fF on X | 1 fF on X | 1 fF on Y |
+|------------------------|--------|-------------|-----------|-----------|
+| 1.166 V, high end      | 0.000  | 1.402       | 6.857     | -6.857    |
+| 0.932 V, low end       | 0.000  | 1.013       | 4.954     | -4.954    |
+
+Design A moved by 7.0 mV per fF at most in this run (0.2 fF on X at the high end), so 0.01 fF is 0.07 mV
+there, and the estimate is 3.6 times the measured sensitivity.
 
 Every transistor, dummies included, has one line in the position log NAME.positions beside the cell, with
 the columns cell, group, device, role, model, w, l, x and y of the gate centre in um, and the gate, drain and
@@ -135,10 +163,18 @@ mirror-2.1). bm::check symmetry compares a ratioed group by its centroid and mir
 
 `bm::budget CELL` reads the schematic spice/CELL.spice and the kit's model files and prints the offset,
 energy and decision-time budgets of each device group as `name = number` lines. The offset budget applies
-the kit's size factor of nfet_01v8 to each finger and refers the latch pairs to the input. Its figure for a
-pair is checked in CI against 200 fixed-seed samples of the extracted sa_in. The decision-time budget is
-still 3 times shorter than the schematic runs (pending row api:bm::budget). The sizes of sa_top, what they
-meet and what they miss are given in doc/sizing.md.
+the kit's size factor of nfet_01v8 to each finger and refers the latch pairs to the input. For a pair of nf
+fingers a side it is sqrt(2) A f / sqrt(w l nf), with A the kit's Vth mismatch constant of the model and f
+its size factor at w and l. The decision-time budget is still 3 times shorter than the schematic runs
+(pending row api:bm::budget). The sizes of sa_top, what they meet and what they miss are given in sa_top
+sizing.
+
+The budget is checked in CI by its input-pair term only, on sa_in. Test magic/budget-1.1 draws sa_in by
+layout/sa_in.tcl, extracts it and runs benches/pair_sigma/pair_sigma.sp on it over 200 fixed-seed tt_mm
+samples. Both gates and both drains are held at 0.9 V, and each sample's Vth difference is its difference of
+drain currents over the mean transconductance of a side. The standard deviation of the 200 differences must
+lie within 15 % of the sigma that bm::budget gives for spice/sa_in.spice, 3.57 mV (test tcl/budget-2.1). The
+latch terms, the energy and the decision time are not compared with any measurement in CI.
 
 A second call with the name of an existing cell replaces it on disk and in memory. A cell that is placed in
 another cell is refused instead, because replacing it would change that cell. Any argument that cannot be
@@ -214,10 +250,7 @@ they are checked.
 A missing, garbled or stale record, log or layout is refused. The layout is read line by line before Magic
 loads it, so a line that Magic would skip fails the check.
 
-The sizes of the ringed pairs are listed below. They are the Magic boxes that rings.test prints. The
-signed-off sa_in is the pair drawn with -tap none in its ptap ring (layout/sa_in.tcl), whose sa_in.area_um2 in
-sign-off is 74.92 um2, larger than Magic's box because it includes the tap implant. With its taps kept inside
-the ring it measured 80.09 um2.
+The sizes of the ringed pairs are listed below. They are the Magic boxes that rings.test prints.
 
 | Cell                                               | Size, um       | Area, um2 |
 |----------------------------------------------------|----------------|-----------|
@@ -225,7 +258,35 @@ the ring it measured 80.09 um2.
 | the same pair drawn with -tap none, in a ptap ring | 20.62 x 3.34   | 68.87     |
 | pfet 2.0/0.15, ABBA, 1 dummy, in an ntap ring      | 8.81 x 4.85    | 42.73     |
 
-## 5. Repository
+The signed-off sa_in is the pair drawn with -tap none in its ptap ring (layout/sa_in.tcl), whose
+sa_in.area_um2 in sign-off is 74.92 um2, larger than Magic's box because it includes the tap implant. With its
+taps kept inside the ring, sa_in.area_um2 is 80.09 um2. That figure comes from sign-off's lvs check, `make
+layout` and then `signoff run signoff/benchmatch.toml --only lvs`, in a clone whose layout/sa_in.tcl leaves
+out -tap none. The run printed sa_in.area_um2=80.093 and passed lvs (16 devices and 6 ports match).
+
+## 5. Benches
+
+The Makefile has no bench target, so `make bench` does not exist yet and no make target runs the benches
+under benches/sizing and benches/studies. They run outside CI, each from its own script, started from the
+clone's root. Two other decks run inside `make drawing-tests`: benches/pair_sigma in test magic/budget-1.1
+and benches/mirror_ratio in test magic/mirror-2.1. The scripts are listed below.
+
+| Script                                               | Runs                                                             |
+|------------------------------------------------------|------------------------------------------------------------------|
+| benches/sizing/sensor_level.sh                       | sensor output and common-mode range at every corner              |
+| benches/sizing/offset.sh SECTION TEMP ...            | sa_top offset over mismatch seeds at one condition               |
+| benches/sizing/offset_pool.sh TABLE ...              | pooled statistics of several offset runs                         |
+| benches/sizing/cm_study.sh                           | sa_top offset and energy at both common-mode ends                |
+| benches/sizing/energy.sh                             | sa_top energy per decision at tt, 1.8 V, 27 C                    |
+| benches/sizing/decision.sh                           | sa_top decision time at ss, 1.62 V                               |
+| benches/sizing/both_high.sh                          | sa_top output check at tt 27 C and ss -40 C                      |
+| benches/sizing/tail_sweep.sh                         | clocked tail against the static 1:2 mirror tail                  |
+| benches/studies/decision_vs_cm.sh CORNER             | decision time of a study StrongARM against common mode           |
+| benches/studies/sram_read_margin.sh CORNER VDD SEEDS | read and write margins of the 6T cell over seeds                 |
+| benches/studies/drain_capacitance_offset.sp          | sa_top offset shift from an input-pair drain load (`ngspice -b`) |
+| benches/studies/kit_generator_area.tcl               | area of the kit generator's nfet (a Magic script)                |
+
+## 6. Repository
 
 The folders follow the flow, so a block is found by its name in each.
 

@@ -130,11 +130,11 @@ finger at ss with its source grounded. In the latch the source sits above ground
 ## 5 Meaning for the design
 
 With this first sizing, 2 ns at 1 mV is met at ss, 1.62 V, -40 C at both 0.86 V (671 ps) and 0.76 V
-(1510 ps), and the slowest point of the sweep is 0.76 V at -40 C. The review is right that the low
-common mode sets the decision time, and the time at 0.76 V is 3.1 times that at 1.62 V. It is not
-right, at this sizing, that 0.86 V misses 2 ns. The margin disappears just below 0.76 V, where 2 ns is
-crossed at about 0.74 V (1984 ps) and 0.70 V takes 3.9 ns. If the sensor spread can push the common
-mode below 0.76 V at -40 C, the nfet pair at l 0.5 will miss 2 ns.
+(1510 ps), and the slowest point of the sweep is 0.76 V at -40 C. The low common mode sets the
+decision time, and the time at 0.76 V is 3.1 times that at 1.62 V. At this sizing 0.86 V does not miss
+2 ns. The margin disappears just below 0.76 V, where 2 ns is crossed at about 0.74 V (1984 ps) and
+0.70 V takes 3.9 ns. If the sensor spread can push the common mode below 0.76 V at -40 C, the nfet
+pair at l 0.5 will miss 2 ns.
 
 For the sizing of sa_top (its tail and device sizes) the numbers point at the input pair, not the tail. Doubling the tail width
 gained 4 % at 0.76 V, while a low-threshold pair of the same size cut the time to 635 ps at 0.76 V and
@@ -148,9 +148,9 @@ the 1 mV overdrive of the decision row. Buffering the outputs with equal inverte
 removed the error in run R5.
 
 The decision testbench must sweep the common mode from the low end of the sensor spread (0.76 V or
-lower, at -40 C) up to VDD, and report the slower result, as the review suggests. It must also preset
-the SR latch to the opposite state before the measured evaluation, run both signs and check the final
-state of D. A testbench without the preset would have passed the wrong points above.
+lower, at -40 C) up to VDD, and report the slower result (benchmatch design review table, finding R3).
+It must also preset the SR latch to the opposite state before the measured evaluation, run both signs
+and check the final state of D. A testbench without the preset would have passed the wrong points above.
 
 ## 6 Not run
 

@@ -296,7 +296,7 @@ Every change of size in spice/sa_top.spice is listed below, newest last (times U
 | Time  | Change | Reason |
 |-------|--------|--------|
 | 23:01 | First version at the starting sizes: input pair 8 x w 2.0 l 0.5, nfet latch 4 x w 2.0 l 0.3, pfet latch 4 x w 2.0 l 0.15, tail 4 x w 1.0 l 0.15, reset pfets w 1.0, output inverters n 0.5 p 1.0, NOR2 n 0.5 p 1.0, clock buffer n 0.42 p 0.84 then n 1.0 p 2.0 (all l 0.15 where not given) | Starting point |
-| 23:13 | No change. The first versions of the energy and decision decks (a flip-flop on each output, 10 ns decision period) gave 443 fJ and 1778 ps at the starting sizes. The latch pairs' widths and the input pair's gate area were expected to come down | Notice to the offset study |
+| 23:13 | No change. The first versions of the energy and decision decks (a flip-flop on each output, 10 ns decision period) gave 443 fJ and 1778 ps at the starting sizes. The latch pairs' widths and the input pair's gate area were expected to come down | The offset budget must allow for narrower latch pairs and less input gate area |
 | 23:28 | Input pair 8 x w 2.8 l 0.355 a side (same gate area as w 2.0 l 0.5), reset pfets w 0.42, NOR2 n 0.42 p 0.84. Latch pairs, tail and clock buffer unchanged | The starting sizes were too slow at ss, -40 C, 0.772 V. The shorter, wider input pair keeps the gate area, so its budget sigma moves by 1.3 %. The latch pairs are kept because the offset study has no margin to give |
 | 23:30 | Reset pfets back to w 1.0 | At w 0.42 the reset was incomplete at ss, -40 C in a 2.5 ns reset, and the amplifier repeated +1 mV decisions at 1.006 V (4 of 20 cycles wrong in both_high). The file then has MD5 5566a891 |
 | 23:41 | No change. Design B of section 5 meets energy and decision time but is estimated at about 5.5 mV of offset, so spice/sa_top.spice stays at design A | The energy and offset targets cannot both be met by sizing (section 5) |

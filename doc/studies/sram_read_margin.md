@@ -204,8 +204,8 @@ read SNM of 156 mV mean and 34 mV sigma, so mean - 6 sigma is -47 mV (-51 mV
 over 512 cells), and ff_mm at 125 C is at -4 mV. tt_mm keeps 43 mV at
 6 sigma. No read flipped a cell in any sample set, because the shortfall lies
 at about 4.6 sigma, far beyond what 512 samples can show. The low node rises
-to 0.50 V in a held-bitline read at sf_mm and 125 C, above the 0.4 V estimated
-in the review.
+to 0.50 V in a held-bitline read at sf_mm and 125 C, above the earlier estimate
+of 0.4 V for the case of finding R4 (benchmatch design review table).
 
 A pull-down of 0.55 um (cell ratio 1.31) closes the case with at least 43 mV
 left at 6 sigma in every corner run, and 0.65 um (ratio 1.55) leaves at least
