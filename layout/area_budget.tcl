@@ -23,9 +23,9 @@ namespace eval area_budget {
     # ring and well estimates, um
     variable ring_x 1.0
     variable ring_y 1.1
-    variable contact_region 0.28
+    variable contact_region [bm::rules::um contact_region]
     variable pad_height 0.92
-    variable diffusion_space 0.27
+    variable diffusion_space [bm::rules::um difftap.3]
     variable ntap_height 0.68
     variable nwell_space 0.34
 }

@@ -3,22 +3,8 @@
 # ----------------------------------------------------------------------
 
 namespace eval bm::leaf {
-    # kit rules used by the leaves, nm
-    variable rule [dict create \
-        poly.8            130 \
-        licon.1           170 \
-        licon.5c           60 \
-        licon.7           120 \
-        licon.8            50 \
-        licon.11           55 \
-        licon.14          190 \
-        licon.9+psdm.5a   235 \
-        li.3              170 \
-        li.5               80 \
-        m1.5               60 \
-        difftap.3         270 \
-        nwell.5a          180 \
-    ]
+    # kit rules used by the leaves, nm, from the package's one table
+    variable rule $bm::rules::table
 
     # devices that the leaves can draw, sizes in nm
     variable devices [dict create \
@@ -29,9 +15,9 @@ namespace eval bm::leaf {
     ]
 
     # derived sizes, nm
-    variable contact_region 280    ;# licon.11 + licon.1 + licon.11
-    variable strap_width 260       ;# via.1a + 2 via.4a
-    variable bar_lowest 160        ;# poly bar above the diffusion
+    variable contact_region [bm::rules::nm contact_region]
+    variable strap_width [bm::rules::nm strap_width]
+    variable bar_lowest [bm::rules::nm bar_lowest]
 }
 
 proc bm::leaf::device {command dev} {

@@ -1,5 +1,6 @@
 # ----------------------------------------------------------------------
-# ring.tcl   guard rings, bm::guardring and the ring check
+# ring.tcl   guard rings: their leaves, their plan, their record and
+#            bm::guardring, which draws them (ringcheck.tcl judges them)
 # ----------------------------------------------------------------------
 
 namespace eval bm::ring {
@@ -10,30 +11,30 @@ namespace eval bm::ring {
     ]
     variable defaults [dict create -around "" -type "" -net b]
 
-    # cross-section, nm from the inner edge of the tap diffusion
-    variable width 410            ;# licon.7 + licon.1 + licon.7
-    variable piece 360            ;# edge piece length, one contact
-    variable contact_from 120     ;# licon.7
-    variable contact_side 170     ;# licon.1
-    variable contact_end 95       ;# half of ct.2, so that abutted pieces keep 0.19 um
-    variable band_from 75         ;# centres the metal1 band on the tap
-    variable band_side 260        ;# via.1a + 2 via.4a, as the tap columns' strap
-    variable well_margin 215      ;# nwell.5a 180, widened to the 0.84 um of nwell.1
+    # cross-section, nm from the inner edge of the tap diffusion, from the rule table
+    variable width        [bm::rules::nm ring_width]         ;# licon.7 + licon.1 + licon.7
+    variable piece        [bm::rules::nm ring_piece]         ;# edge piece length, one contact
+    variable contact_from [bm::rules::nm licon.7]
+    variable contact_side [bm::rules::nm licon.1]
+    variable contact_end  [bm::rules::nm ring_contact_end]   ;# half of ct.2, so that abutted pieces keep 0.19 um
+    variable band_from    [bm::rules::nm ring_band_from]     ;# centres the metal1 band on the tap
+    variable band_side    [bm::rules::nm strap_width]        ;# via.1a + 2 via.4a, as the tap columns' strap
+    variable well_margin  [bm::rules::nm ring_well_margin]   ;# nwell.5a 180, widened to the 0.84 um of nwell.1
 
     # Clearance of the tap's inner edge from each class of the guarded cell's
     # paint: the kit's spacing, less the inset of the ring's own layer.
     variable clearance [dict create \
-        diffusion 270 \
-        polycont  235 \
-        poly       55 \
-        locali     50 \
-        metal1     65 \
-        nwell     130 \
+        diffusion [bm::rules::nm difftap.3] \
+        polycont  [bm::rules::nm licon.9+psdm.5a] \
+        poly      [bm::rules::nm poly.5] \
+        locali    [expr {[bm::rules::nm li.3] - $contact_from}] \
+        metal1    [expr {[bm::rules::nm m1.2] - $band_from}] \
+        nwell     [bm::rules::nm psd.nwell] \
     ]
 
     # joining bar to an existing port, and its spacing to other metal1 (m1.2)
-    variable bar_side 260
-    variable metal1_space 140
+    variable bar_side     [bm::rules::nm strap_width]
+    variable metal1_space [bm::rules::nm m1.2]
 
     variable record_header "# type net x1 y1 x2 y2 inner_x1 inner_y1 inner_x2 inner_y2"
 }
@@ -113,9 +114,9 @@ proc bm::ring::leaves {command type folder {force 0}} {
 # geometry
 
 # Class of clearance that each kind of paint needs from the ring, from the
-# layers the check's type table gives it.
+# layers the layout reader's type table gives it.
 proc bm::ring::classes {type} {
-    set entry [dict get $bm::check::types $type]
+    set entry [dict get $bm::layout::types $type]
     lassign $entry kind layers
     set result {}
     if {$kind eq "device" || "ndiff" in $layers || "pdiff" in $layers} {
@@ -240,7 +241,7 @@ proc bm::ring::band {inner outer scale} {
 # metal1 rects of a parsed layout
 proc bm::ring::metal1 {rects} {
     lmap rect $rects {
-        if {"metal1" ni [lindex [dict get $bm::check::types [lindex $rect 0]] 1]} {
+        if {"metal1" ni [lindex [dict get $bm::layout::types [lindex $rect 0]] 1]} {
             continue
         }
         lrange $rect 1 4
@@ -309,7 +310,7 @@ proc bm::ring::bars {net_rects all_rects inner scale} {
             }
             foreach own $mine {
                 if {!$clear} break
-                if {![bm::check::touch $bar $own] && ![bm::check::touch $rect $own] && [gap $bar $own] < $least} {
+                if {![bm::connect::touch $bar $own] && ![bm::connect::touch $rect $own] && [gap $bar $own] < $least} {
                     set clear 0
                 }
             }
@@ -344,7 +345,7 @@ proc bm::ring::with_taps {layout type net nets} {
             lappend labels [concat $rect [list $net 1]]
         }
     }
-    if {[catch {bm::check::nets [dict replace $layout labels $labels]} joined]} {
+    if {[catch {bm::connect::nets [dict replace $layout labels $labels]} joined]} {
         return $nets
     }
     return $joined
@@ -361,28 +362,28 @@ proc bm::ring::record_line {type net outer inner scale} {
 }
 
 # Rings of a record as dicts of type, net, outer and inner (um), and line.
+# Errors are a shared part's (bm::layout::fail), without a command.
 proc bm::ring::read_record {path} {
     variable record_header
     variable kinds
-    set command "bm::check ring"
     if {![file isfile $path]} {
-        error "$command: no ring record at $path"
+        bm::layout::fail "no ring record at $path"
     }
     set rings {}
-    foreach row [bm::check::table $command $path $record_header 10] {
+    foreach row [bm::layout::table $path $record_header 10] {
         lassign $row number words
         set where "$path line $number"
         lassign $words type net
         if {![dict exists $kinds $type]} {
-            error "$command: $where has ring type $type, not ptap or ntap"
+            bm::layout::fail "$where has ring type $type, not ptap or ntap"
         }
         if {![bm::is_name $net]} {
-            error "$command: $where has net '$net', not a name"
+            bm::layout::fail "$where has net '$net', not a name"
         }
         set values {}
         foreach word [lrange $words 2 end] {
-            if {![bm::check::is_decimal $word]} {
-                error "$command: $where has '$word', not a number of um"
+            if {![bm::layout::is_decimal $word]} {
+                bm::layout::fail "$where has '$word', not a number of um"
             }
             lappend values [scan $word %f]
         }
@@ -391,257 +392,19 @@ proc bm::ring::read_record {path} {
         lassign $outer u1 v1 u2 v2
         lassign $inner x1 y1 x2 y2
         if {!($u1 < $x1 && $x1 < $x2 && $x2 < $u2 && $v1 < $y1 && $y1 < $y2 && $y2 < $v2)} {
-            error "$command: $where has an inner box that does not lie inside its outer box: [join $words]"
+            bm::layout::fail "$where has an inner box that does not lie inside its outer box: [join $words]"
         }
         foreach ring $rings {
             if {[dict get $ring type] eq $type} {
-                error "$command: $where repeats the $type ring of line [dict get $ring line]"
+                bm::layout::fail "$where repeats the $type ring of line [dict get $ring line]"
             }
         }
         lappend rings [dict create type $type net $net outer $outer inner $inner line $number]
     }
     if {[llength $rings] == 0} {
-        error "$command: $path holds no ring"
+        bm::layout::fail "$path holds no ring"
     }
     return $rings
-}
-
-# coverage
-
-# The first point of region {outer inner} that no box covers, as {x y}, or
-# "" when the boxes cover it all. Columns are swept between distinct x edges.
-proc bm::ring::uncovered {outer inner boxes} {
-    lassign $outer u1 v1 u2 v2
-    lassign $inner x1 y1 x2 y2
-    set edges [list $u1 $u2 $x1 $x2]
-    set inside {}
-    foreach box $boxes {
-        lassign $box b1 c1 b2 c2
-        if {$b2 <= $u1 || $b1 >= $u2 || $c2 <= $v1 || $c1 >= $v2} {
-            continue
-        }
-        lappend inside $box
-        lappend edges [expr {max($b1, $u1)}] [expr {min($b2, $u2)}]
-    }
-    set edges [lsort -real -unique $edges]
-    foreach left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
-        if {$left >= $u2 || $right <= $u1} {
-            continue
-        }
-        if {$left >= $x1 && $right <= $x2} {
-            set wanted [list [list $v1 $y1] [list $y2 $v2]]
-        } else {
-            set wanted [list [list $v1 $v2]]
-        }
-        set spans {}
-        foreach box $inside {
-            lassign $box b1 c1 b2 c2
-            if {$b1 <= $left && $b2 >= $right} {
-                lappend spans [list $c1 $c2]
-            }
-        }
-        set spans [bm::check::merge $spans]
-        foreach want $wanted {
-            lassign $want low high
-            set at $low
-            foreach span $spans {
-                lassign $span s1 s2
-                if {$s2 <= $at} continue
-                if {$s1 > $at} break
-                set at $s2
-            }
-            if {$at < $high} {
-                set top $high
-                foreach span $spans {
-                    if {[lindex $span 0] > $at} {
-                        set top [expr {min($high, [lindex $span 0])}]
-                        break
-                    }
-                }
-                return [list [expr {($left + $right) / 2.0}] [expr {($at + $top) / 2.0}]]
-            }
-        }
-    }
-    return ""
-}
-
-proc bm::ring::boxes_of {rects types} {
-    lmap rect $rects {
-        if {[lindex $rect 0] ni $types} continue
-        lrange $rect 1 4
-    }
-}
-
-# ring check
-
-proc bm::ring::fail {message} {
-    return -code error -errorcode {BM RING} "bm::check ring: $message"
-}
-
-proc bm::ring::report_line {cell ring figure result} {
-    string trimright [format "%-12s %-4s %-8s %-16s %s" $cell [dict get $ring type] [dict get $ring net] $figure $result]
-}
-
-# Judges every ring of a record against a parsed flat layout and the cell's
-# transistors. Prints one line a figure and raises at the first that fails.
-proc bm::ring::judge {cell layout rings fingers} {
-    variable kinds
-    variable well_margin
-    set scale [dict get $layout scale]
-    set rects [dict get $layout rects]
-    if {[catch {bm::check::nets $layout} nets]} {
-        fail [regsub {^bm::check symmetry: } $nets ""]
-    }
-    foreach ring $rings {
-        set name "$cell [dict get $ring type] ring on [dict get $ring net]"
-        set outer [lmap value [dict get $ring outer] {expr {$value * 1000.0 / $scale}}]
-        set inner [lmap value [dict get $ring inner] {expr {$value * 1000.0 / $scale}}]
-        lassign [band $inner $outer $scale] band_inner band_outer
-        set type [dict get $ring type]
-        set taps [expr {$type eq "ptap" ? {psubdiff psubdiffcont} : {nsubdiff nsubdiffcont}}]
-        set metal [lsearch -all -inline -regexp [dict keys $bm::check::types] {^(metal1|viali|via1)$}]
-
-        # closed
-        set figures [list "tap diffusion" $taps $outer $inner "metal1 band" $metal $band_outer $band_inner]
-        if {[dict get [dict get $kinds $type] well] ne ""} {
-            set margin [expr {$well_margin / $scale}]
-            lassign $outer u1 v1 u2 v2
-            lassign $inner x1 y1 x2 y2
-            lappend figures nwell {nwell} \
-                [list [expr {$u1 - $margin}] [expr {$v1 - $margin}] [expr {$u2 + $margin}] [expr {$v2 + $margin}]] \
-                [list [expr {$x1 + $margin}] [expr {$y1 + $margin}] [expr {$x2 - $margin}] [expr {$y2 - $margin}]]
-        }
-        foreach {figure types from to} $figures {
-            set point [uncovered $from $to [boxes_of $rects $types]]
-            if {$point ne ""} {
-                puts [report_line $cell $ring $figure "break at x [um [lindex $point 0] $scale] y [um [lindex $point 1] $scale] um"]
-                fail "$name has a break in its $figure at x [um [lindex $point 0] $scale] y [um [lindex $point 1] $scale] um"
-            }
-            lassign $from u1 v1 u2 v2
-            puts [report_line $cell $ring $figure [format "closed, %s x %s um" \
-                [um [expr {$u2 - $u1}] $scale] [um [expr {$v2 - $v1}] $scale]]]
-        }
-
-        # tied
-        set net [dict get $ring net]
-        if {![dict exists $nets $net]} {
-            puts [report_line $cell $ring tie "no port $net"]
-            fail "$name is not tied: the layout has no port label $net"
-        }
-        set on [dict get $nets $net]
-        set band_metal 0
-        set band_tap 0
-        foreach rect $on {
-            set box [lrange $rect 1 4]
-            set inside_band [expr {[bm::check::overlap $box $band_outer] && ![inside_box $box $band_inner]}]
-            if {$inside_band && [lindex $rect 0] in $metal} {
-                set band_metal 1
-            }
-            if {[lindex $rect 0] in $taps && [bm::check::overlap $box $outer] && ![inside_box $box $inner]} {
-                set band_tap 1
-            }
-        }
-        if {!$band_metal} {
-            puts [report_line $cell $ring tie "port $net is not on the ring"]
-            fail "$name is not tied: its metal1 does not carry the port label $net"
-        }
-        if {!$band_tap} {
-            puts [report_line $cell $ring tie "tap not on $net"]
-            fail "$name is not tied: its tap diffusion is not on net $net"
-        }
-        puts [report_line $cell $ring tie "port $net on the ring's metal1 and tap"]
-
-        # devices inside
-        lassign [dict get $ring inner] x1 y1 x2 y2
-        foreach finger $fingers {
-            set half_l [expr {[dict get $finger l] / 2.0}]
-            set half_w [expr {[dict get $finger w] / 2.0}]
-            set x [dict get $finger x]
-            set y [dict get $finger y]
-            if {$x - $half_l <= $x1 || $x + $half_l >= $x2 || $y - $half_w <= $y1 || $y + $half_w >= $y2} {
-                set at [format "x %.3f y %.3f um" $x $y]
-                puts [report_line $cell $ring devices "[dict get $finger device] at $at is outside"]
-                fail "$name does not enclose device [dict get $finger device] of group [dict get $finger group] at $at\
-                      (inner box [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2] um)"
-            }
-        }
-        if {[llength $fingers] == 0} {
-            fail "$name has no transistor in its position log to enclose"
-        }
-        puts [report_line $cell $ring devices "[llength $fingers] inside [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2] um"]
-    }
-    return ""
-}
-
-# box one inside box two, edges included
-proc bm::ring::inside_box {one two} {
-    lassign $one x1 y1 x2 y2
-    lassign $two u1 v1 u2 v2
-    expr {$x1 >= $u1 && $x2 <= $u2 && $y1 >= $v1 && $y2 <= $v2}
-}
-
-# A saved cell that places others is read as far as read_mag can judge it,
-# with its use, transform and box lines left out, so that a garbled line is
-# refused before Magic reads the cell.
-proc bm::ring::readable {path folder} {
-    set lines {}
-    set placing 0
-    foreach line [split [bm::draw::read_text $path] \n] {
-        if {[regexp {^use \S+ +\S+( \S+)?$} $line]} {
-            set placing 1
-            set line ""
-        } elseif {$placing && ([regexp {^timestamp [0-9]+$} $line]
-                               || [regexp {^transform( -?[0-9]+){6}$} $line]
-                               || [regexp {^box( -?[0-9]+){4}$} $line]
-                               || [regexp {^array( -?[0-9]+){6}$} $line])} {
-            set line ""
-        } else {
-            set placing 0
-        }
-        lappend lines $line
-    }
-    file mkdir $folder
-    set copy [file join $folder [file tail $path]]
-    bm::draw::write_text $copy [join $lines \n]
-    if {[catch {bm::check::read_mag $copy} message]} {
-        regsub {^bm::check symmetry: } $message "" message
-        set message [string map [list $copy $path] $message]
-        fail $message
-    }
-    return $path
-}
-
-proc bm::ring::check {cell} {
-    set command "bm::check ring"
-    bm::check_name $command CELL $cell
-    set folder [bm::build_dir]
-    set layout [file join $folder $cell.mag]
-    set log [file join $folder $cell.positions]
-    set record [file join $folder $cell.rings]
-    if {![file isfile $layout]} {
-        fail "no layout of $cell at $layout"
-    }
-    foreach {path what} [list $record "ring record" $log "position log"] {
-        if {![file isfile $path]} {
-            fail "no $what of $cell at $path"
-        }
-        if {[file mtime $path] < [file mtime $layout]} {
-            fail "$what $path is older than its layout $layout; draw $cell again"
-        }
-    }
-    set rings [read_record $record]
-    if {[catch {bm::check::read_log $log $cell} fingers]} {
-        fail [regsub {^bm::check symmetry: } $fingers ""]
-    }
-    set scratch [file join $folder ring $cell]
-    readable $layout [file join $scratch read]
-    if {[catch {
-        set flat [bm::check::in_flat $cell $layout [file join $scratch layout] layout]
-        set parsed [bm::check::read_mag $flat]
-    } message]} {
-        fail [regsub {^bm::check symmetry: } $message ""]
-    }
-    judge $cell $parsed $rings $fingers
 }
 
 # bm::guardring
@@ -701,7 +464,7 @@ proc bm::guardring {args} {
     set earlier {}
     if {[file isfile $record] && [file mtime $record] >= [file mtime $layout]} {
         if {[catch {bm::ring::read_record $record} earlier]} {
-            bm::refuse $command -around "has a ring record that cannot be read: [regsub {^bm::check ring: } $earlier {}]"
+            bm::refuse $command -around "has a ring record that cannot be read: $earlier"
         }
     }
     foreach ring $earlier {
@@ -718,15 +481,15 @@ proc bm::guardring {args} {
     foreach name [dict values $names] {
         lappend paths [file join $folder $name.mag]
     }
-    set scratch [file join $folder ring $cell guard]
+    set scratch [bm::extract::scratch ring $cell guard]
     bm::draw::transaction $cell $paths {
         if {[catch {
-            bm::ring::readable $layout [file join $scratch read]
-            set flat [bm::check::in_flat $cell $layout $scratch layout]
-            set parsed [bm::check::read_mag $flat]
-            set nets [bm::check::nets $parsed]
+            bm::layout::readable $layout [file join $scratch read]
+            set flat [bm::extract::in_flat $cell $layout $scratch layout]
+            set parsed [bm::layout::read_mag $flat]
+            set nets [bm::connect::nets $parsed]
         } message]} {
-            bm::refuse $command -around "'$cell' cannot be read: [regsub {^bm::check (symmetry|ring): } $message {}]"
+            bm::refuse $command -around "'$cell' cannot be read: $message"
         }
         set scale [dict get $parsed scale]
         set plan [bm::ring::plan [bm::ring::hole $command $cell $parsed $type] $scale]

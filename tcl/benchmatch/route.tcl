@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------
 
 namespace eval bm::route {
-    variable width 260          ;# metal1 and metal2 lines, via.1a + 2 via.4a
-    variable pitch 400          ;# track pitch, m2.2 between lines
-    variable space 140          ;# m1.2 and m2.2
-    variable end 30             ;# line end past a via, via.5a - via.4a
-    variable poly_space 210     ;# poly.2, between the gate bars of two rows
+    # from the rule table, nm
+    variable width      [bm::rules::nm strap_width]   ;# metal1 and metal2 lines, via.1a + 2 via.4a
+    variable pitch      [bm::rules::nm track_pitch]   ;# track pitch, m2.2 between lines
+    variable space      [bm::rules::nm m1.2]          ;# m1.2 and m2.2
+    variable end        [bm::rules::nm line_end]      ;# line end past a via, via.5a - via.4a
 
     # Tracks between the two gate tracks, listed from the top. The list maps
     # onto itself when it is turned upside down and A and B are exchanged, as
@@ -103,29 +103,9 @@ proc bm::route::column_roles {kind role letter mode} {
     return [list $role]
 }
 
-# Vertical extent of one row, metal and poly included, and the row pitch.
-proc bm::route::row_extent {dev w source mode} {
-    variable space
-    variable end
-    variable poly_space
-    set levels [bm::leaf::gate_levels $dev]
-    set top [expr {$w + [dict get $levels contact_bottom] + 250}]
-    dict for {net span} [tracks $dev $w $source $mode] {
-        set top [expr {max($top, [lindex $span 1] + $end)}]
-    }
-    set bottom [expr {$w - $top}]
-    set bar_gap [expr {$top - $w - [dict get $levels bar_top]}]
-    list $bottom $top [expr {$top - $bottom + max($space, $poly_space - 2 * $bar_gap)}]
-}
-
 # Routing of placed rows: straps, tracks, spines and labels, with the
 # placement's instances and fingers carried into the plan.
 proc bm::route::plan {placement source dev w tap mode {tied 0}} {
-    variable width
-    variable space
-    variable end
-    variable pitch
-    set half [expr {$width / 2}]
     set tracks [tracks $dev $w $source $mode]
     set row_width [dict get $placement width]
     set rows [llength [dict get $placement rows]]
@@ -136,79 +116,116 @@ proc bm::route::plan {placement source dev w tap mode {tied 0}} {
     set taps {}
     foreach row [dict get $placement rows] {
         lassign $row base tile
-
-        # straps and vias
-        set dummy_columns {}
-        foreach column [dict get $tile columns] {
-            lassign $column kind x role letter
-            set x1 [expr {$x - $half}]
-            set x2 [expr {$x + $half}]
-            if {$kind eq "tap"} {
-                lappend taps [list $x1 [expr {$base}] $x2 [expr {$base + $w}]]
-                if {$tied} {
-                    lassign [dict get $tracks s] t1 t2
-                    lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] s]
-                }
-                continue
-            }
-            if {$kind eq "gate"} {
-                set side [expr {$letter eq "A" ? "top" : "bottom"}]
-                lassign [gate_track $dev $w $side] t1 t2
-                set p1 [expr {$t1 - $end}]
-                set p2 [expr {$t2 + $end}]
-                lappend shapes [list m1 $x1 [expr {$base + $p1}] $x2 [expr {$base + $p2}] $role]
-                lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
-                continue
-            }
-            set reach [column_roles $kind $role $letter $mode]
-            if {![dict exists $tracks [lindex $reach 0]]} {
-                if {$role ne "b"} {
-                    error "bm::route::plan: net $role has no track"
-                }
-                lappend dummy_columns $x
-                continue
-            }
-            set s1 0
-            set s2 $w
-            foreach target $reach {
-                lassign [dict get $tracks $target] t1 t2
-                set s1 [expr {min($s1, $t1 - $end)}]
-                set s2 [expr {max($s2, $t2 + $end)}]
-                lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
-            }
-            lappend shapes [list m1 $x1 [expr {$base + $s1}] $x2 [expr {$base + $s2}] $role]
-        }
-
-        # dummies tied to the body by a bar to the taps
-        if {[llength $dummy_columns] > 0} {
-            set bar [expr {$w % 10 ? $width + 5 : $width}]
-            set y1 [expr {$base + ($w - $bar) / 2}]
-            set y2 [expr {$y1 + $bar}]
-            set columns [lsort -integer $dummy_columns]
-            set middle [expr {$row_width / 2}]
-            set left_group [lmap x $columns {if {$x < $middle} {set x} else continue}]
-            set right_group [lmap x $columns {if {$x > $middle} {set x} else continue}]
-            foreach group [list $left_group $right_group] edge [list 0 $row_width] {
-                if {[llength $group] == 0} {
-                    continue
-                }
-                if {$tap eq "none"} {
-                    set from [lindex $group [expr {$edge == 0 ? 0 : "end"}]]
-                } else {
-                    set from [expr {$edge == 0 ? $bm::tile::tap_width / 2 : $row_width - $bm::tile::tap_width / 2}]
-                }
-                set to [lindex $group [expr {$edge == 0 ? "end" : 0}]]
-                lappend shapes [list m1 [expr {min($from, $to) - $half}] $y1 [expr {max($from, $to) + $half}] $y2 b]
-            }
-        }
-
+        set straps [straps $tile $base $dev $w $tracks $mode $tied]
+        lappend shapes {*}[dict get $straps shapes]
+        lappend taps {*}[dict get $straps taps]
+        lappend shapes {*}[dummy_bars [dict get $straps dummies] $base $w $row_width $tap]
         dict for {net span} $tracks {
             lappend row_tracks [list $net {*}[lmap y $span {expr {$base + $y}}]]
         }
     }
+    set spines [spines $shapes $row_tracks $row_width $rows $bottom $top $step]
+    lappend shapes {*}[dict get $spines shapes]
+    lappend shapes {*}[body $taps $rows $bottom [dict get $spines high] $dev $w $row_width $step]
+    set labels [labels [dict get $spines spines] $row_tracks $shapes [dict get $spines low] \
+                    [dict get $spines high] [dict get $spines left]]
+    return [dict create instances [dict get $placement instances] shapes $shapes labels $labels \
+                fingers [dict get $placement fingers] \
+                bbox [list [dict get $spines left] [dict get $spines low] [dict get $spines right] [dict get $spines high]]]
+}
 
-    # Spines join the rows. The right side holds the partner of each net on
-    # the left, so the cell maps onto itself when A and B are exchanged.
+# Straps and vias of one row's columns: a dict of shapes, the taps' boxes and
+# the x of the dummy columns, which have no track of their own.
+proc bm::route::straps {tile base dev w tracks mode tied} {
+    variable width
+    variable end
+    set half [expr {$width / 2}]
+    set shapes {}
+    set taps {}
+    set dummy_columns {}
+    foreach column [dict get $tile columns] {
+        lassign $column kind x role letter
+        set x1 [expr {$x - $half}]
+        set x2 [expr {$x + $half}]
+        if {$kind eq "tap"} {
+            lappend taps [list $x1 [expr {$base}] $x2 [expr {$base + $w}]]
+            if {$tied} {
+                lassign [dict get $tracks s] t1 t2
+                lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] s]
+            }
+            continue
+        }
+        if {$kind eq "gate"} {
+            set side [expr {$letter eq "A" ? "top" : "bottom"}]
+            lassign [gate_track $dev $w $side] t1 t2
+            set p1 [expr {$t1 - $end}]
+            set p2 [expr {$t2 + $end}]
+            lappend shapes [list m1 $x1 [expr {$base + $p1}] $x2 [expr {$base + $p2}] $role]
+            lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
+            continue
+        }
+        set reach [column_roles $kind $role $letter $mode]
+        if {![dict exists $tracks [lindex $reach 0]]} {
+            if {$role ne "b"} {
+                error "bm::route::plan: net $role has no track"
+            }
+            lappend dummy_columns $x
+            continue
+        }
+        set s1 0
+        set s2 $w
+        foreach target $reach {
+            lassign [dict get $tracks $target] t1 t2
+            set s1 [expr {min($s1, $t1 - $end)}]
+            set s2 [expr {max($s2, $t2 + $end)}]
+            lappend shapes [via_on $x [expr {$base + $t1}] [expr {$base + $t2}] $role]
+        }
+        lappend shapes [list m1 $x1 [expr {$base + $s1}] $x2 [expr {$base + $s2}] $role]
+    }
+    dict create shapes $shapes taps $taps dummies $dummy_columns
+}
+
+# Dummies of one row tied to the body by a metal1 bar to the taps, one bar
+# on each side of the middle.
+proc bm::route::dummy_bars {columns base w row_width tap} {
+    variable width
+    if {[llength $columns] == 0} {
+        return {}
+    }
+    set half [expr {$width / 2}]
+    set bar [expr {$w % 10 ? $width + 5 : $width}]
+    set y1 [expr {$base + ($w - $bar) / 2}]
+    set y2 [expr {$y1 + $bar}]
+    set columns [lsort -integer $columns]
+    set middle [expr {$row_width / 2}]
+    set left_group [lmap x $columns {if {$x < $middle} {set x} else continue}]
+    set right_group [lmap x $columns {if {$x > $middle} {set x} else continue}]
+    set shapes {}
+    foreach group [list $left_group $right_group] edge [list 0 $row_width] {
+        if {[llength $group] == 0} {
+            continue
+        }
+        if {$tap eq "none"} {
+            set from [lindex $group [expr {$edge == 0 ? 0 : "end"}]]
+        } else {
+            set from [expr {$edge == 0 ? $bm::tile::tap_width / 2 : $row_width - $bm::tile::tap_width / 2}]
+        }
+        set to [lindex $group [expr {$edge == 0 ? "end" : 0}]]
+        lappend shapes [list m1 [expr {min($from, $to) - $half}] $y1 [expr {max($from, $to) + $half}] $y2 b]
+    }
+    return $shapes
+}
+
+# Spines join the rows, and each row's tracks run between the cell's left
+# and right ends. The right side holds the partner of each net on the left,
+# so the cell maps onto itself when A and B are exchanged. Returns a dict of
+# the spines {net x1 x2}, their shapes with the tracks, and the cell's left,
+# right, low and high ends.
+proc bm::route::spines {shapes row_tracks row_width rows bottom top step} {
+    variable width
+    variable space
+    variable end
+    variable pitch
     set nets [lsort -unique [lmap track $row_tracks {lindex $track 0}]]
     set partners [dict create da db db da ga gb gb ga sa sb sb sa s s]
     set vias [lsearch -all -inline -index 0 $shapes via]
@@ -228,22 +245,29 @@ proc bm::route::plan {placement source dev w tap mode {tied 0}} {
     }
     set low [expr {$bottom}]
     set high [expr {($rows - 1) * $step + $top}]
+    set result {}
     foreach entry $spines {
         lassign $entry net x1 x2
-        lappend shapes [list m1 $x1 $low $x2 $high $net]
+        lappend result [list m1 $x1 $low $x2 $high $net]
         foreach track $row_tracks {
             lassign $track track_net t1 t2
             if {$track_net eq $net} {
-                lappend shapes [via_on [expr {($x1 + $x2) / 2}] $t1 $t2 $net]
+                lappend result [via_on [expr {($x1 + $x2) / 2}] $t1 $t2 $net]
             }
         }
     }
     foreach track $row_tracks {
         lassign $track net t1 t2
-        lappend shapes [list m2 $left $t1 $right $t2 $net]
+        lappend result [list m2 $left $t1 $right $t2 $net]
     }
+    dict create spines $spines shapes $result left $left right $right low $low high $high
+}
 
-    # body: taps of each side joined on metal1
+# The body: the taps of each side joined on metal1 across the rows, and the
+# nwell of a pfet pair over every row.
+proc bm::route::body {taps rows bottom high dev w row_width step} {
+    variable width
+    set shapes {}
     foreach tap $taps {
         lappend shapes [list m1 {*}$tap b]
     }
@@ -252,15 +276,18 @@ proc bm::route::plan {placement source dev w tap mode {tied 0}} {
             lappend shapes [list m1 $column $bottom [expr {$column + $width}] $high b]
         }
     }
-
-    # nwell of a pfet pair, over every row
     if {[dict get [bm::leaf::device bm::route $dev] diff] eq "pdiff"} {
-        set margin [dict get $bm::leaf::rule nwell.5a]
+        set margin [bm::rules::nm nwell.5a]
         lappend shapes [list nwell [expr {-$margin}] [expr {-$margin}] [expr {$row_width + $margin}] \
                             [expr {($rows - 1) * $step + $w + $margin}] {}]
     }
+    return $shapes
+}
 
-    # labels: one a net, on a spine or at the left end of its track
+# Labels: one a net, on a spine or at the left end of its track, and the
+# body's on its first shape.
+proc bm::route::labels {spines row_tracks shapes low high left} {
+    variable width
     set labels [dict create]
     foreach entry $spines {
         lassign $entry net x1 x2
@@ -280,7 +307,5 @@ proc bm::route::plan {placement source dev w tap mode {tied 0}} {
             dict set labels b [list $layer $x1 $y1 $x2 $y2]
         }
     }
-
-    return [dict create instances [dict get $placement instances] shapes $shapes labels $labels \
-                fingers [dict get $placement fingers] bbox [list $left $low $right $high]]
+    return $labels
 }

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 namespace eval bm::tile {
-    variable tap_width 410      ;# licon.7 + licon.1 + licon.7
+    variable tap_width [bm::rules::nm tap_width]
 }
 
 # Net roles of a unit's columns: drain, gate and source.

@@ -139,7 +139,7 @@ test rings-1.7 {the log keeps every device, is not older than the layout, and th
 
 test rings-1.8 {the ring keeps the kit's spacing: tap 0.27 um from diffusion, metal1 0.14 um from metal1} {
     lassign [ring_of ring_none] type net outer inner
-    set layout [bm::check::read_mag [bm::check::in_flat ring_none [file join $folder ring_none.mag] \
+    set layout [bm::layout::read_mag [bm::extract::in_flat ring_none [file join $folder ring_none.mag] \
                                          [file join $folder scratch spacing] layout]]
     lassign $inner x1 y1 x2 y2
     set near [dict create diffusion {} metal1 {}]
@@ -154,8 +154,8 @@ test rings-1.8 {the ring keeps the kit's spacing: tap 0.27 um from diffusion, me
             }
         }
     }
-    list [expr {[tcl::mathfunc::min {*}[dict get $near diffusion]] >= 270}] \
-        [expr {[tcl::mathfunc::min {*}[dict get $near metal1]] + 75 >= 140}]
+    list [expr {[tcl::mathfunc::min {*}[dict get $near diffusion]] >= [bm::rules::nm difftap.3]}] \
+        [expr {[tcl::mathfunc::min {*}[dict get $near metal1]] + [bm::rules::nm ring_band_from] >= [bm::rules::nm m1.2]}]
 } {1 1}
 
 test rings-1.9 {a ptap ring on its own net around the ntap ring is clean and both rings pass} {
@@ -181,9 +181,10 @@ test rings-2.2 {a gap at a corner fails the ring check at the corner} -body {
     flat_ringed ring_none cut_corner
     lassign [ring_of cut_corner] type net outer inner
     lassign $outer u1 v1 u2 v2
-    cut cut_corner [expr {$u2 - 410}] [expr {$v2 - 410}] $u2 $v2
+    set side [bm::rules::nm ring_width]
+    cut cut_corner [expr {$u2 - $side}] [expr {$v2 - $side}] $u2 $v2
     set message [refusal {bm::check ring cut_corner}]
-    list $message [within [break_at $message] [expr {$u2 - 410}] [expr {$v2 - 410}] $u2 $v2]
+    list $message [within [break_at $message] [expr {$u2 - $side}] [expr {$v2 - $side}] $u2 $v2]
 } -match glob -result {{bm::check ring: cut_corner ptap ring on b has a break in its tap diffusion at x * y * um} 1}
 
 test rings-2.3 {a gap in the metal1 band alone fails the ring check} -body {

@@ -272,59 +272,59 @@ test check-6.5 {partner 0.0009 um off the image passes} {
 # layout files
 
 test check-7.1 {rects and port labels of a hand-written cell, 5 nm a unit} {
-    set layout [bm::check::read_mag [case symmetry_via.mag]]
+    set layout [bm::check::read_layout [case symmetry_via.mag]]
     list [dict get $layout scale] [llength [dict get $layout rects]] [lindex [dict get $layout labels] 0] \
         [lindex [dict get $layout labels] 2 end]
 } {5.0 4 {metal1 0 0 20 20 a 1} 0}
 
 test check-7.2 {metal joined by a via is one net, crossing metal is another, a plain label names none} {
-    set nets [bm::check::nets [bm::check::read_mag [case symmetry_via.mag]]]
+    set nets [bm::check::layout_nets [bm::check::read_layout [case symmetry_via.mag]]]
     list [lsort [dict keys $nets]] [lsort [dict get $nets a]] [dict get $nets b]
 } {{a b} {{metal1 0 0 100 20} {metal2 120 0 200 20} {via1 100 0 120 20}} {{metal2 40 -50 60 100}}}
 
 test check-7.3 {two port labels on one node are refused} {
-    refusal {bm::check::nets [bm::check::read_mag [case symmetry_short.mag]]}
+    refusal {bm::check::layout_nets [bm::check::read_layout [case symmetry_short.mag]]}
 } {bm::check symmetry: port labels a and b lie on one node}
 
 test check-7.4 {a transistor splits the diffusion, and its gate joins the poly} {
-    set nets [bm::check::nets [bm::check::read_mag [case symmetry_transistor.mag]]]
+    set nets [bm::check::layout_nets [bm::check::read_layout [case symmetry_transistor.mag]]]
     list [lsort [dict keys $nets]] [lsort [lmap rect [dict get $nets g] {lindex $rect 0}]] \
         [lsort [lmap rect [dict get $nets d] {lindex $rect 0}]]
 } {{d g s} {locali nmos poly polycont} {locali ndiff ndiffc}}
 
 test check-7.5 {without the transistor, drain and source are one node} {
-    refusal {bm::check::nets [bm::check::read_mag [case symmetry_no_transistor.mag]]}
+    refusal {bm::check::layout_nets [bm::check::read_layout [case symmetry_no_transistor.mag]]}
 } {bm::check symmetry: port labels s and d lie on one node}
 
 test check-7.6 {a port label off its layer is refused} {
-    refusal {bm::check::nets [bm::check::read_mag [case symmetry_label_off.mag]]}
+    refusal {bm::check::layout_nets [bm::check::read_layout [case symmetry_label_off.mag]]}
 } {bm::check symmetry: port label a at 0 0 20 20 lies on no metal2}
 
 test check-7.7 {an unknown layer is refused} {
     string match {*symmetry_unknown_layer.mag line 9 has layer metal9, which is not known} \
-        [refusal {bm::check::read_mag [case symmetry_unknown_layer.mag]}]
+        [refusal {bm::check::read_layout [case symmetry_unknown_layer.mag]}]
 } 1
 
 test check-7.8 {a rect of three numbers is refused} {
     string match {*symmetry_bad_rect.mag line 8 is not a rect of four whole numbers: rect 100 0 120} \
-        [refusal {bm::check::read_mag [case symmetry_bad_rect.mag]}]
+        [refusal {bm::check::read_layout [case symmetry_bad_rect.mag]}]
 } 1
 
 test check-7.9 {a cell that places another is refused} {
     set path [file join $::bm_test_root build tests check_use.mag]
     bm::draw::write_text $path "magic\ntech sky130A\nuse leaf leaf_0 ../leaf\n<< end >>\n"
-    string match {*line 3 places cell leaf; the layout must be flat} [refusal {bm::check::read_mag $path}]
+    string match {*line 3 places cell leaf; the layout must be flat} [refusal {bm::check::read_layout $path}]
 } 1
 
 # wire
 
 proc wire_of {name} {
-    set layout [bm::check::read_mag [case $name]]
-    bm::check::wire_figures sym {{da db}} [bm::check::nets $layout] [dict get $layout scale]
+    set layout [bm::check::read_layout [case $name]]
+    bm::check::wire_figures sym {{da db}} [bm::check::layout_nets $layout] [dict get $layout scale]
 }
 
 test check-8.1 {union area and perimeter, contacts on both layers they join} {
-    set sums [bm::check::wire_sums [dict get [bm::check::nets [bm::check::read_mag [case symmetry_wire_balanced.mag]]] da]]
+    set sums [bm::connect::wire_sums [dict get [bm::check::layout_nets [bm::check::read_layout [case symmetry_wire_balanced.mag]]] da]]
     lsort -stride 2 $sums
 } {locali {2400 280} metal1 {4400 480} metal2 {2400 280} via1 1 viali 1}
 
@@ -342,8 +342,8 @@ test check-8.4 {longer metal2 on B} {
 } {bm::check symmetry: sym wire metal2 area of da and db is 0.060000 um2 against 0.065000 um2, not equal}
 
 test check-8.5 {a matched net without a port label is refused} {
-    set layout [bm::check::read_mag [case symmetry_wire_balanced.mag]]
-    refusal {bm::check::wire_figures sym {{da dx}} [bm::check::nets $layout] 5.0}
+    set layout [bm::check::read_layout [case symmetry_wire_balanced.mag]]
+    refusal {bm::check::wire_figures sym {{da dx}} [bm::check::layout_nets $layout] 5.0}
 } {bm::check symmetry: no port label of net dx in the flat layout}
 
 # devices and capacitance

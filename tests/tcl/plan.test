@@ -170,8 +170,8 @@ test plan-4.1 {no contact crosses a leaf edge} {
     foreach {kind width shapes} [list \
         unit 1560 [bm::leaf::unit_shapes unit nfet_01v8 1000 500] \
         dummy 1560 [bm::leaf::unit_shapes dummy nfet_01v8 1000 500] \
-        end 280 [bm::leaf::end_shapes nfet_01v8 1000] \
-        tap 410 [bm::leaf::tap_shapes ptap 1000] \
+        end [bm::rules::nm contact_region] [bm::leaf::end_shapes nfet_01v8 1000] \
+        tap [bm::rules::nm tap_width] [bm::leaf::tap_shapes ptap 1000] \
         small 860 [bm::leaf::unit_shapes unit nfet_01v8 420 150]] {
         foreach shape $shapes {
             lassign $shape layer x1 y1 x2 y2

@@ -11,8 +11,8 @@ proc case {name} {
 # The check of a hand-written ring, which prints one line a figure.
 proc judged {layout {log rings_good.positions} {record rings_good.rings}} {
     set fingers [bm::check::read_log [case $log] ring_cell]
-    set rings [bm::ring::read_record [case $record]]
-    refusal {bm::ring::judge ring_cell [bm::check::read_mag [case $layout]] $rings $fingers}
+    set rings [bm::ringcheck::read_record [case $record]]
+    refusal {bm::ringcheck::judge ring_cell [bm::layout::read_mag [case $layout]] $rings $fingers}
 }
 
 # leaves
@@ -98,7 +98,7 @@ test rings-2.8 {a ring joins every tap of its own type, so a symmetric cell gets
             [list viali [expr {$x + 5}] 10 [expr {$x + 15}] 90] [list metal1 $x 0 [expr {$x + 20}] 100]
     }
     set layout [dict create scale 5.0 rects $rects labels {{metal1 10 50 10 50 b 1}}]
-    set nets [bm::check::nets $layout]
+    set nets [bm::connect::nets $layout]
     set inner {-100 -50 420 150}
     list [llength [bm::ring::bars [dict get $nets b] $rects $inner 5.0]] \
         [bm::ring::bars [dict get [bm::ring::with_taps $layout ptap b $nets] b] $rects $inner 5.0]
@@ -107,12 +107,12 @@ test rings-2.8 {a ring joins every tap of its own type, so a symmetric cell gets
 # record
 
 test rings-3.1 {a good record gives its ring in um} {
-    set ring [lindex [bm::ring::read_record [case rings_good.rings]] 0]
+    set ring [lindex [bm::ringcheck::read_record [case rings_good.rings]] 0]
     lmap key {type net outer inner} {dict get $ring $key}
 } {ptap b {-0.41 -0.41 2.41 1.41} {0.0 0.0 2.0 1.0}}
 
 test rings-3.2 {a record may hold a ptap and an ntap ring} {
-    llength [bm::ring::read_record [case rings_two.rings]]
+    llength [bm::ringcheck::read_record [case rings_two.rings]]
 } 2
 
 set garbled {
@@ -129,20 +129,20 @@ set index 0
 foreach {name result} $garbled {
     incr index
     test rings-3.[expr {$index + 2}] "a record with a bad $name is refused with one line" -body {
-        refusal {bm::ring::read_record [case rings_$name.rings]}
+        refusal {bm::ringcheck::read_record [case rings_$name.rings]}
     } -match glob -result "bm::check ring: $result"
 }
 
 test rings-3.11 {a missing record is refused} -body {
-    refusal {bm::ring::read_record [case rings_absent.rings]}
+    refusal {bm::ringcheck::read_record [case rings_absent.rings]}
 } -match glob -result {bm::check ring: no ring record at *rings_absent.rings}
 
 # coverage
 
 test rings-4.1 {coverage finds the first point of an annulus that no box covers} {
-    list [bm::ring::uncovered {0 0 10 10} {2 2 8 8} {{0 0 10 2} {0 8 10 10} {0 2 2 8} {8 2 10 8}}] \
-        [bm::ring::uncovered {0 0 10 10} {2 2 8 8} {{0 0 10 2} {0 8 4 10} {5 8 10 10} {0 2 2 8} {8 2 10 8}}] \
-        [bm::ring::uncovered {0 0 10 10} {2 2 8 8} {{0 0 10 2} {0 8 10 10} {0 2 2 8} {8 2 10 7}}]
+    list [bm::ringcheck::uncovered {0 0 10 10} {2 2 8 8} {{0 0 10 2} {0 8 10 10} {0 2 2 8} {8 2 10 8}}] \
+        [bm::ringcheck::uncovered {0 0 10 10} {2 2 8 8} {{0 0 10 2} {0 8 4 10} {5 8 10 10} {0 2 2 8} {8 2 10 8}}] \
+        [bm::ringcheck::uncovered {0 0 10 10} {2 2 8 8} {{0 0 10 2} {0 8 10 10} {0 2 2 8} {8 2 10 7}}]
 } {{} {4.5 9.0} {9.0 7.5}}
 
 # the check on hand-written rings

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------
+# extract.tcl   flat copies of saved cells and their extraction in Magic
+# ----------------------------------------------------------------------
+
+# Errors are a shared part's (bm::layout::fail), without a command. A command
+# that extracts asks for Magic itself (bm::draw::require_magic) first.
+namespace eval bm::extract {}
+
+# Each kind of run of a job (symmetry, ring) has a folder of its own, so the
+# files of a full check can all be read afterwards.
+proc bm::extract::scratch {job cell kind} {
+    file join [bm::build_dir] $job $cell $kind
+}
+
+# A copy of a saved cell, named ${cell}_saved, in folder with every use path
+# made absolute. The check reads it instead of the cell, because a cell of the
+# same name in Magic's memory can differ from its file.
+proc bm::extract::saved_copy {cell layout folder} {
+    set from [file dirname [file normalize $layout]]
+    set lines {}
+    foreach line [split [bm::draw::read_text $layout] \n] {
+        if {[regexp {^use (\S+)( +)(\S+)( (\S+))?$} $line -> child gap instance - place]} {
+            if {$place eq ""} {
+                set place .
+            }
+            set line "use $child$gap$instance [file normalize [file join $from $place]]"
+        }
+        lappend lines $line
+    }
+    set copy ${cell}_saved
+    bm::draw::write_text [file join $folder $copy.mag] [join $lines \n]
+    return $copy
+}
+
+# Flattens the saved cell as ${cell}_flat into an emptied folder and saves it
+# there. Returns the flat layout, or for kind plain or coupling the netlist
+# extracted from it. Both cells are removed afterwards.
+proc bm::extract::in_flat {cell layout folder kind} {
+    set flat ${cell}_flat
+    set copy ${cell}_saved
+    set shown [cellname list window]
+    foreach name [list $flat $copy] {
+        bm::draw::forget $name
+    }
+    file delete -force $folder
+    file mkdir $folder
+    saved_copy $cell $layout $folder
+
+    try {
+        load [file join $folder $copy.mag]
+        if {![bm::draw::exists $copy]} {
+            bm::layout::fail "Magic could not read $layout"
+        }
+        select top cell
+        flatten $flat
+        select clear
+        load $flat
+        set here [pwd]
+        cd $folder
+        try {
+            save $flat
+        } finally {
+            cd $here
+        }
+        set path [file join $folder $flat.mag]
+        if {![file isfile $path]} {
+            bm::layout::fail "Magic did not save $flat into $folder"
+        }
+        if {$kind eq "layout"} {
+            return $path
+        }
+        return [extract_netlist $flat $folder $kind]
+    } finally {
+        if {$shown ni [list "" "(UNNAMED)" $flat $copy] && [bm::draw::exists $shown]} {
+            load $shown
+        }
+        foreach name [list $flat $copy] {
+            bm::draw::forget $name
+        }
+    }
+}
+
+# Extracts the loaded flat cell into folder and writes its netlist: plain for
+# device areas, coupling for every coupling capacitor. Returns the netlist.
+proc bm::extract::extract_netlist {flat folder kind} {
+    set netlist [file join $folder $flat.spice]
+    file delete $netlist
+    extract path $folder
+    if {$kind eq "coupling"} {
+        extract do coupling
+    }
+    extract all
+    ext2spice lvs
+
+    # ext2spice lvs sets the capacitance threshold to infinite, so cthresh 0
+    # must follow it for the coupling netlist.
+    if {$kind eq "coupling"} {
+        ext2spice format ngspice
+        ext2spice cthresh 0
+    }
+    ext2spice -p $folder -o $netlist
+    if {![file isfile $netlist]} {
+        bm::layout::fail "Magic wrote no netlist of $flat into $folder"
+    }
+    return $netlist
+}
