@@ -72,7 +72,14 @@ proc bm::check::wire {cell} {
     set nets [layout_nets $layout]
     dict for {group fingers} [dict get $inputs groups] {
         if {[ratioed $group $fingers]} continue
-        report [wire_figures $group [net_pairs $fingers] $nets [dict get $layout scale]]
+        set bridged [mirror_group $group $fingers]
+        if {[llength $bridged] == 0} {
+            report [wire_figures $group [net_pairs $fingers] $nets [dict get $layout scale]]
+        } elseif {[disagreement [mirror_mapping $group $fingers {A A B B}]] eq ""} {
+            report [image_figures $group $fingers $nets [dict get $layout scale]]
+        } else {
+            not_compared $group wire "the drains [join [lindex $bridged 0] { and }] of a mirror mapped A onto B carry different wire by design"
+        }
     }
     return ""
 }
@@ -85,7 +92,12 @@ proc bm::check::devices {cell} {
     set devices [bm::netlist::read $netlist]
     dict for {group fingers} [dict get $inputs groups] {
         if {[ratioed $group $fingers]} continue
-        report [device_figures $group [net_pairs $fingers] $devices]
+        set bridged [mirror_group $group $fingers]
+        if {[llength $bridged] == 0} {
+            report [device_figures $group [net_pairs $fingers] $devices]
+        } else {
+            report [device_figures $group $bridged $devices 0]
+        }
     }
     return ""
 }
@@ -98,6 +110,11 @@ proc bm::check::capacitance {cell} {
     set capacitances [bm::netlist::capacitances $netlist]
     dict for {group fingers} [dict get $inputs groups] {
         if {[ratioed $group $fingers]} continue
+        set bridged [mirror_group $group $fingers]
+        if {[llength $bridged] > 0} {
+            not_compared $group capacitance "every net of a mirror is its own image; its wire image and drains are compared"
+            continue
+        }
         report [capacitance_figures $group [mirror_map $group $fingers] $capacitances]
     }
     return ""
@@ -207,12 +224,50 @@ proc bm::check::matched_groups {fingers} {
 # mirror map
 
 # Nets of a group mapped onto their images: A's gate, drain and source onto
-# B's and back. A net that would map onto two nets is refused.
+# B's and back. A net that is the same terminal of an A and a B finger (the
+# source of a pair, the gate and the source of a mirror) is common and its own
+# image. A terminal whose net is common on one side only, as a mirror's drains
+# ref and out are, where ref is also the common gate, is a bridged pair and
+# stays out of the map. A net that would map onto two nets is refused.
 proc bm::check::mirror_map {group fingers} {
-    set map [dict create]
-    foreach a [lsort -unique [lmap finger [fingers_of $fingers A] {terminals $finger}]] {
-        foreach b [lsort -unique [lmap finger [fingers_of $fingers B] {terminals $finger}]] {
+    dict get [mapping $group $fingers] map
+}
+
+# Bridged pairs {A's net, B's net} of a group, as mirror_map finds them.
+proc bm::check::bridged_pairs {group fingers} {
+    dict get [mapping $group $fingers] bridged
+}
+
+proc bm::check::mapping {group fingers} {
+    set as [lsort -unique [lmap finger [fingers_of $fingers A] {terminals $finger}]]
+    set bs [lsort -unique [lmap finger [fingers_of $fingers B] {terminals $finger}]]
+    set common {}
+    foreach a $as {
+        foreach b $bs {
             foreach one $a two $b {
+                if {$one eq $two && $one ni $common} {
+                    lappend common $one
+                }
+            }
+        }
+    }
+    set map [dict create]
+    foreach net $common {
+        dict set map $net $net
+    }
+    set bridged {}
+    foreach a $as {
+        foreach b $bs {
+            foreach one $a two $b {
+                if {$one eq $two} {
+                    continue
+                }
+                if {$one in $common || $two in $common} {
+                    if {[list $one $two] ni $bridged} {
+                        lappend bridged [list $one $two]
+                    }
+                    continue
+                }
                 foreach {net image} [list $one $two $two $one] {
                     if {[dict exists $map $net] && [dict get $map $net] ne $image} {
                         error "bm::check symmetry: group $group maps net $net onto both [dict get $map $net] and $image"
@@ -222,7 +277,25 @@ proc bm::check::mirror_map {group fingers} {
             }
         }
     }
-    return $map
+    dict create map $map bridged $bridged
+}
+
+# A group without a matched net pair whose halves differ only in bridged
+# pairs: a mirror of equal counts. Returns its bridged pairs, or nothing for
+# any other group.
+proc bm::check::mirror_group {group fingers} {
+    set mapping [mapping $group $fingers]
+    dict for {net image} [dict get $mapping map] {
+        if {$net ne $image} {
+            return {}
+        }
+    }
+    return [dict get $mapping bridged]
+}
+
+# Says once a figure that a mirror group is not compared by it, and why.
+proc bm::check::not_compared {group figure reason} {
+    puts [format "%-12s %-24s %s" $group $figure "not compared: $reason"]
 }
 
 proc bm::check::terminals {finger} {
@@ -407,9 +480,55 @@ proc bm::check::wire_figures {group pairs nets scale} {
     return $figures
 }
 
+# The wire of each net of a group against its own mirror image about the
+# group's centre line, for a group whose every finger mirrors onto one of its
+# own letter (a mirror of equal counts in one row, BAAB): on li, each metal and
+# each contact type, the area of the net against the part of it that its
+# mirror image covers. A strap moved, added or cut on one side fails.
+proc bm::check::image_figures {group fingers nets scale} {
+    set matched [concat [fingers_of $fingers A] [fingers_of $fingers B]]
+    set centre [mean [lmap finger $matched {dict get $finger x}]]
+    set axis [expr {2000.0 * $centre / $scale}]
+    set twice [expr {round($axis)}]
+    if {abs($axis - $twice) > 1e-6} {
+        error "bm::check symmetry: group $group has its centre line at x [format %.4f $centre] um, off the layout grid"
+    }
+    set types $bm::layout::types
+    set contacts [dict keys [dict filter $types script {type entry} {expr {[lindex $entry 0] eq "contact"}}]]
+    set square [expr {$scale * $scale / 1e6}]
+    set figures {}
+    foreach net [lsort -unique [concat {*}[lmap finger $matched {terminals $finger}]]] {
+        if {![dict exists $nets $net]} {
+            error "bm::check symmetry: no port label of net $net in the flat layout"
+        }
+        set rects [dict get $nets $net]
+        foreach layer [concat $bm::connect::wire_layers $contacts] {
+            set boxes [lmap rect $rects {
+                set type [lindex $rect 0]
+                if {$layer in $contacts ? $type ne $layer : $layer ni [lindex [dict get $types $type] 1]} continue
+                lrange $rect 1 4
+            }]
+            if {[llength $boxes] == 0} {
+                continue
+            }
+            set images [lmap box $boxes {
+                lassign $box x1 y1 x2 y2
+                list [expr {$twice - $x2}] $y1 [expr {$twice - $x1}] $y2
+            }]
+            set own [lindex [bm::connect::outline $boxes] 0]
+            set both [lindex [bm::connect::outline [concat $boxes $images]] 0]
+            set covered [expr {2 * $own - $both}]
+            lappend figures [figure $group "image $layer" $net $net [format %.6f [expr {$own * $square}]] \
+                                 [format %.6f [expr {$covered * $square}]] um2 [expr {$covered == $own}] "not equal"]
+        }
+    }
+    return $figures
+}
+
 # Diffusion area, perimeter and terminals of each matched net pair from an
-# extracted netlist, judged by bm::netlist::balance, and the gates on each.
-proc bm::check::device_figures {group pairs devices} {
+# extracted netlist, judged by bm::netlist::balance, and the gates on each
+# unless gates is 0 (a mirror's drains, whose reference is also every gate).
+proc bm::check::device_figures {group pairs devices {gates_compared 1}} {
     variable diffusion_tolerance
     set figures {}
     foreach pair $pairs {
@@ -444,8 +563,10 @@ proc bm::check::device_figures {group pairs devices} {
             lappend figures [figure $group "devices $key" $first $second [format $format $a] [format $format $b] \
                                  $unit $agree "more than $diffusion_tolerance apart"]
         }
-        lassign $gates a b
-        lappend figures [figure $group "devices gates" $first $second $a $b "" [expr {$a == $b}] "not equal"]
+        if {$gates_compared} {
+            lassign $gates a b
+            lappend figures [figure $group "devices gates" $first $second $a $b "" [expr {$a == $b}] "not equal"]
+        }
     }
     return $figures
 }

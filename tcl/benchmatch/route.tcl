@@ -284,14 +284,17 @@ proc bm::route::body {taps rows bottom high dev w row_width step} {
     return $shapes
 }
 
-# Labels: one a net, on a spine or at the left end of its track, and the
-# body's on its first shape.
+# Labels: one a net, on a spine that joins its tracks or at the left end of
+# its track, and the body's on its first shape. A mirror's reference drain
+# has no track of its own (its straps reach the gate tracks), so its spine,
+# kept as the image of the output's, joins nothing and carries no label.
 proc bm::route::labels {spines row_tracks shapes low high left} {
     variable width
     set labels [dict create]
+    set tracked [lsort -unique [lmap track $row_tracks {lindex $track 0}]]
     foreach entry $spines {
         lassign $entry net x1 x2
-        if {![dict exists $labels $net]} {
+        if {$net in $tracked && ![dict exists $labels $net]} {
             dict set labels $net [list m1 $x1 $low $x2 $high]
         }
     }

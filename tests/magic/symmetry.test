@@ -117,3 +117,41 @@ foreach log [lsort [glob -nocomplain -directory $built *.positions]] {
 test symmetry-7.1 {the layout build has a matched cell to check} {
     expr {[llength [glob -nocomplain -directory $built *.positions]] > 0}
 } 1
+
+# mirrors of equal counts, whose gate and source are common to both halves
+
+test symmetry-8.1 {a 2:2 mirror in one row (BAAB) passes the full check, its wire against its own image} -body {
+    bm::mirror sym_m22 -dev nfet_01v8 -ratio 2:2 -pattern centroid
+    refusal {bm::check symmetry sym_m22}
+} -match glob -output {*sym_m22 *image metal1 *out *out *sym_m22 *devices area *ref *out *} -result {accepted: }
+
+test symmetry-8.2 {a 2:2 mirror in two rows (AB/BA) passes the full check, its reference drain on its port ref} -body {
+    bm::mirror sym_m22_rows -dev nfet_01v8 -ratio 2:2 -pattern AB/BA
+    refusal {bm::check symmetry sym_m22_rows}
+} -match glob -output {*sym_m22_rows *devices area *ref *out *1.120000 *1.120000 um2*} -result {accepted: }
+
+test symmetry-8.3 {an unbalanced 2:2 mirror (AABB) fails its centroid} -body {
+    bm::mirror sym_m22_split -dev nfet_01v8 -ratio 2:2 -pattern AABB
+    refusal {bm::check symmetry sym_m22_split}
+} -match glob -result {bm::check symmetry: sym_m22_split centroid x of A and B is * um against * um, more than 0.001 um apart}
+
+# One output strap of a BAAB mirror gets its right edge moved out by 0.03 um
+# in the cell by hand; the log is written again so that it stays newer.
+test symmetry-8.4 {a 2:2 mirror with one output strap edge moved fails the image of its wire} -body {
+    bm::mirror sym_m22_moved -dev nfet_01v8 -ratio 2:2 -pattern centroid
+    set log [file join $symmetry_build sym_m22_moved.positions]
+    set fingers [bm::check::read_log $log sym_m22_moved]
+    set first [lsearch -inline -regexp [lmap finger $fingers {list [dict get $finger device] [dict get $finger x] [dict get $finger y] [dict get $finger w]}] {^B1 }]
+    set second [lsearch -inline -regexp [lmap finger $fingers {list [dict get $finger device] [dict get $finger x]}] {^B2 }]
+    lassign $first - x1 y w
+    set drain [expr {round(([lindex $second 1] + $x1) * 500)}]
+    set edge [expr {$drain + [bm::rules::nm strap_width] / 2}]
+    set bottom [expr {round(($y - $w / 2) * 1000)}]
+    load sym_m22_moved
+    bm::draw::box_at $edge $bottom [expr {$edge + 30}] [expr {$bottom + round($w * 1000)}]
+    paint metal1
+    select clear
+    bm::draw::save_cell sym_m22_moved $symmetry_build
+    bm::draw::write_text $log [bm::draw::read_text $log]
+    refusal {bm::check symmetry sym_m22_moved}
+} -match glob -result {bm::check symmetry: sym_m22_moved image metal1 of out and out is * um2 against * um2, not equal}

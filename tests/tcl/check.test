@@ -215,6 +215,16 @@ test check-4.6 {A and B on the same nets have no pair to compare} {
     refusal {bm::check::net_pairs [fingers {{A1 0 0 {g d s}} {B1 1 0 {g d s}}}]}
 } {bm::check symmetry: group sym has no matched net pair; A and B share every net}
 
+test check-4.7 {a mirror's gate and source are common nets, its drains a bridged pair, not a conflict} {
+    set fingers [fingers {{A1 0 0 {ref ref s}} {B1 1 0 {ref out s}} {B2 2 0 {ref out s}} {A2 3 0 {ref ref s}}}]
+    list [lsort -stride 2 [bm::check::mirror_map sym $fingers]] [bm::check::bridged_pairs sym $fingers] \
+        [bm::check::mirror_group sym $fingers]
+} {{ref ref s s} {{ref out}} {{ref out}}}
+
+test check-4.8 {a pair is no mirror group} {
+    bm::check::mirror_group sym [fingers $abba]
+} {}
+
 # centroids
 
 proc centroid_of {specs} {
