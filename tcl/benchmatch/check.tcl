@@ -21,21 +21,22 @@ namespace eval bm::check {
 
 proc bm::check {name args} {
     variable check::checks
-    switch -exact -- $name {
-        symmetry {
-            if {[llength $args] != 1} {
-                error "bm::check symmetry: needs exactly one cell name, not '[join $args]'"
-            }
-            return [check::symmetry [lindex $args 0]]
-        }
-        ring {
-            if {[llength $args] != 1} {
-                error "bm::check ring: needs exactly one cell name, not '[join $args]'"
-            }
-            return [ringcheck::check [lindex $args 0]]
-        }
+    if {$name ni $checks} {
+        error "bm::check: '$name' is not a check; the checks are [join $checks {, }]"
     }
-    error "bm::check: '$name' is not a check; the checks are [join $checks {, }]"
+    if {[llength $args] != 1} {
+        error "bm::check $name: needs exactly one cell name, not '[join $args]'"
+    }
+    set cell [lindex $args 0]
+    bm::keep_session {
+        if {$name eq "symmetry"} {
+            set result [check::symmetry $cell]
+        } else {
+            set result [ringcheck::check $cell]
+        }
+        bm::extract::clean $name $cell
+        set result
+    }
 }
 
 proc bm::check::symmetry {cell} {

@@ -6,10 +6,21 @@
 # that extracts asks for Magic itself (bm::draw::require_magic) first.
 namespace eval bm::extract {}
 
-# Each kind of run of a job (symmetry, ring) has a folder of its own, so the
-# files of a full check can all be read afterwards.
+# Scratch lies in the hidden folder .benchmatch of the build folder, a folder
+# for each kind of run of a job (symmetry, ring), so that the files of a check
+# that failed can all be read. A job that ends well removes its cell's folder.
 proc bm::extract::scratch {job cell kind} {
-    file join [bm::build_dir] $job $cell $kind
+    file join [bm::build_dir] .benchmatch $job $cell $kind
+}
+
+proc bm::extract::clean {job cell} {
+    set root [file join [bm::build_dir] .benchmatch]
+    file delete -force [file join $root $job $cell]
+
+    # a folder that still holds another cell's scratch stays
+    foreach folder [list [file join $root $job] $root] {
+        catch {file delete $folder}
+    }
 }
 
 # A copy of a saved cell, named ${cell}_saved, in folder with every use path

@@ -148,3 +148,26 @@ test folders-3.2 {without the bundle the moved cell misses its leaves in a Magic
     lassign [reopened [reopen [file join $moved pair_unbundled.mag] 0]] read problems children
     expr {[llength $problems] > 0}
 } 1
+
+# scratch
+
+# folders of a folder, hidden ones included
+proc hidden_folders {folder} {
+    set names [glob -nocomplain -tails -types d -directory $folder *]
+    lappend names {*}[glob -nocomplain -tails -types {d hidden} -directory $folder *]
+    lsort [lmap name $names {expr {$name in {. ..} ? [continue] : $name}}]
+}
+
+test folders-4.1 {a check that ends well leaves no scratch in the build folder} {
+    bm::pair scratch_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AB/BA -tap none
+    bm::guardring -around scratch_pair -type ptap
+    bm::check symmetry scratch_pair
+    bm::check ring scratch_pair
+    hidden_folders $folder
+} {}
+
+test folders-4.2 {a check that fails keeps its scratch in the hidden folder only} {
+    bm::pair scratch_unequal -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern ABBA
+    refusal {bm::check symmetry scratch_unequal}
+    list [hidden_folders $folder] [lsort [glob -nocomplain -tails -directory [file join $folder .benchmatch symmetry scratch_unequal] *]]
+} {.benchmatch {coupling layout plain}}

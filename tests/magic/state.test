@@ -67,6 +67,25 @@ test state-1.5 {a session with DRC off, internal units and no cell keeps them} {
     list [drc status] [units] [snap] [box values] [cellname list window]
 } {0 {internal noprint} internal {2 4 6 8} state_other}
 
+test state-1.6 {bm::check symmetry leaves the session as it was} {
+    bm::pair state_check -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AB/BA
+    user_session
+    list [refusal {bm::check symmetry state_check}] [session]
+} [list {accepted: } $expected]
+
+test state-1.7 {a bm::check symmetry that fails leaves the session as it was} {
+    bm::pair state_unequal -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AABB
+    user_session
+    list [string match {bm::check symmetry: *} [refusal {bm::check symmetry state_unequal}]] [session]
+} [list 1 $expected]
+
+test state-1.8 {bm::check ring leaves the session as it was} {
+    bm::pair state_ringed -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -tap none
+    bm::guardring -around state_ringed -type ptap
+    user_session
+    list [refusal {bm::check ring state_ringed}] [session]
+} [list {accepted: } $expected]
+
 # A fresh Magic started elsewhere prints everything Magic says during a call.
 proc fresh_output {script} {
     set elsewhere [file join $::bm_work state_fresh]
