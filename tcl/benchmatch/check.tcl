@@ -12,8 +12,9 @@ namespace eval bm::check {
     variable position_tolerance 0.001     ;# um, centroids and mirror images
     variable diffusion_tolerance 1e-6     ;# um2 and um, as bm::netlist::balance
 
-    # A lumped StrongARM moved about 5 mV for 0.2 fF on one drain node (benchmatch design review, finding
-    # O1), so 0.01 fF on one net pair is 0.25 mV, a quarter of the 1 mV that gradient_offset allows.
+    # 0.01 fF on one net pair is 0.25 mV by the estimate of 25 mV per fF on one drain node (design
+    # review table, finding O1), a quarter of the 1 mV that gradient_offset allows. The drain capacitance
+    # study measured 7.0 mV per fF on sa_top's design A, so the estimate holds a margin.
     variable capacitance_tolerance 0.01   ;# fF
 }
 

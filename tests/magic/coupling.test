@@ -4,8 +4,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# A lumped StrongARM moved about 5 mV for 0.2 fF on one drain node (benchmatch design review, finding
-# O1), so 0.01 fF on one net pair is 0.25 mV, a quarter of the 1 mV that gradient_offset allows.
+# 0.01 fF on one net pair is 0.25 mV by the estimate of 25 mV per fF on one drain node (design
+# review table, finding O1), a quarter of the 1 mV that gradient_offset allows. The drain capacitance
+# study measured 7.0 mV per fF on sa_top's design A, so the estimate holds a margin.
 set tolerance 0.01
 
 set coupling_build [use_build coupling]
