@@ -14,7 +14,10 @@ proc bm::extract::scratch {job cell kind} {
 
 # A copy of a saved cell, named ${cell}_saved, in folder with every use path
 # made absolute. The check reads it instead of the cell, because a cell of the
-# same name in Magic's memory can differ from its file.
+# same name in Magic's memory can differ from its file. A child that Magic
+# holds already (a leaf the package drew or read in this session) is used as
+# it is in memory: given another path, Magic would rename the caller's child
+# to NAME__0, and the caller's next save would name a cell with no file.
 proc bm::extract::saved_copy {cell layout folder} {
     set from [file dirname [file normalize $layout]]
     set lines {}
@@ -23,7 +26,12 @@ proc bm::extract::saved_copy {cell layout folder} {
             if {$place eq ""} {
                 set place .
             }
-            set line "use $child$gap$instance [file normalize [file join $from $place]]"
+            if {[bm::draw::exists $child]} {
+                set held [cellname filepath $child]
+                set line "use $child$gap$instance [expr {$held eq "" ? [pwd] : $held}]"
+            } else {
+                set line "use $child$gap$instance [file normalize [file join $from $place]]"
+            }
         }
         lappend lines $line
     }

@@ -180,11 +180,11 @@ proc bm::build_cell {command settings plan} {
         lappend paths [file join $folder $leaf.mag]
     }
     bm::draw::transaction $name $paths {
-        file delete $rings
         set leaves [bm::draw::pair_leaves $command [dict get $settings dev] [dict get $settings w] \
                         [dict get $settings l] $folder]
         bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder
         bm::draw::write_text $log [bm::pair_log $settings $plan]
+        bm::ring::drop $command $name $rings
     }
     return $name
 }

@@ -407,6 +407,33 @@ proc bm::ring::read_record {path} {
     return $rings
 }
 
+# A cell drawn again under its name by bm::pair or bm::mirror is drawn
+# without its rings. Its ring record is removed, and command says so in one
+# line that names the rings and the calls that draw them again.
+proc bm::ring::drop {command cell path} {
+    if {![file exists $path]} {
+        return
+    }
+    if {[catch {read_record $path} rings]} {
+        set rings {}
+    }
+    file delete $path
+    if {[llength $rings] == 0} {
+        puts "$command: $cell is drawn again without the rings of its record; bm::guardring -around $cell draws a ring again"
+        return
+    }
+    set names [lmap ring $rings {string cat [dict get $ring type] " ring on " [dict get $ring net]}]
+    set calls [lmap ring $rings {
+        set call "bm::guardring -around $cell -type [dict get $ring type]"
+        if {[dict get $ring net] ne "b"} {
+            append call " -net [dict get $ring net]"
+        }
+        set call
+    }]
+    puts "$command: $cell is drawn again without its [join $names { and its }];\
+          [join $calls {, then }] [expr {[llength $rings] == 1 ? "draws it" : "draw them"}] again"
+}
+
 # bm::guardring
 
 proc bm::ring::settings {arguments} {
@@ -460,9 +487,10 @@ proc bm::guardring {args} {
         bm::refuse $command -around "'$cell' is placed in [join $users {, }]; a ring would change that cell"
     }
 
-    # Rings already drawn, unless the cell was redrawn after its record.
+    # Rings already drawn. A cell drawn again has no record (bm::ring::drop),
+    # and a record older than a layout edited by hand still names its rings.
     set earlier {}
-    if {[file isfile $record] && [file mtime $record] >= [file mtime $layout]} {
+    if {[file isfile $record]} {
         if {[catch {bm::ring::read_record $record} earlier]} {
             bm::refuse $command -around "has a ring record that cannot be read: $earlier"
         }

@@ -98,8 +98,9 @@ proc bm::ringcheck::report_line {cell ring figure result} {
     string trimright [format "%-12s %-4s %-8s %-16s %s" $cell [dict get $ring type] [dict get $ring net] $figure $result]
 }
 
-# Judges every ring of a record against a parsed flat layout and the cell's
-# transistors. Prints one line a figure and raises at the first that fails.
+# Judges every ring of a record against a parsed flat layout, the devices of
+# the cell's log and the transistors of the layout. Prints one line a figure
+# and raises at the first that fails.
 proc bm::ringcheck::judge {cell layout rings fingers} {
     set kinds $bm::ring::kinds
     set well_margin $bm::ring::well_margin
@@ -183,6 +184,22 @@ proc bm::ringcheck::judge {cell layout rings fingers} {
             fail "$name has no transistor in its position log to enclose"
         }
         puts [report_line $cell $ring devices "[llength $fingers] inside [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2] um"]
+
+        # the layout's own transistors inside, as it stands after a hand edit
+        set devices [lmap rect $rects {
+            if {[lindex [dict get $bm::layout::types [lindex $rect 0]] 0] ne "device"} continue
+            set rect
+        }]
+        foreach rect $devices {
+            lassign [lmap value [lrange $rect 1 4] {expr {$value * $scale / 1000.0}}] u1 v1 u2 v2
+            if {$u1 <= $x1 || $u2 >= $x2 || $v1 <= $y1 || $v2 >= $y2} {
+                set at [format "x %.3f y %.3f um" [expr {($u1 + $u2) / 2}] [expr {($v1 + $v2) / 2}]]
+                puts [report_line $cell $ring transistors "[lindex $rect 0] at $at is outside"]
+                fail "$name does not enclose the [lindex $rect 0] of the layout at $at\
+                      (inner box [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2] um)"
+            }
+        }
+        puts [report_line $cell $ring transistors "[llength $devices] rects of the layout inside"]
     }
     return ""
 }
@@ -204,12 +221,12 @@ proc bm::ringcheck::check {cell} {
     if {![file isfile $layout]} {
         fail "no layout of $cell at $layout"
     }
+
+    # The record names the rings and the log the devices. A layout edited by
+    # hand after them is read as it stands, not refused.
     foreach {path what} [list $record "ring record" $log "position log"] {
         if {![file isfile $path]} {
             fail "no $what of $cell at $path"
-        }
-        if {[file mtime $path] < [file mtime $layout]} {
-            fail "$what $path is older than its layout $layout; draw $cell again"
         }
     }
     set rings [read_record $record]

@@ -260,13 +260,13 @@ test rings-2.8 {a garbled layout fails before Magic reads it} -body {
     refusal {bm::check ring garbled}
 } -match glob -result {bm::check ring: *garbled.mag line * is not a rect of four whole numbers: rect 0 0 ten 10}
 
-test rings-2.9 {a ring record older than its layout fails} -body {
+test rings-2.9 {a ring record older than its layout is read, and the layout is judged as it stands} {
     bm::pair ring_again {*}$input_pair
     bm::guardring -around ring_again -type ptap
     set layout [file join [bm::build_dir] ring_again.mag]
     file mtime $layout [expr {[file mtime [file join [bm::build_dir] ring_again.rings]] + 2}]
     refusal {bm::check ring ring_again}
-} -match glob -result {bm::check ring: ring record * is older than its layout *; draw ring_again again}
+} {accepted: }
 
 test rings-2.11 {a pair drawn again has no ring record, and the check says so} -body {
     bm::pair ring_redrawn {*}$input_pair
@@ -274,6 +274,70 @@ test rings-2.11 {a pair drawn again has no ring record, and the check says so} -
     bm::pair ring_redrawn {*}$input_pair
     refusal {bm::check ring ring_redrawn}
 } -match glob -result {bm::check ring: no ring record of ring_redrawn at *}
+
+# Edge pieces of a ringed cell's saved layout: instance name and box in nm,
+# unturned pieces only (the bottom and top sides).
+proc edge_pieces {cell} {
+    set result {}
+    foreach {all leaf name c f} [regexp -all -inline -line \
+            {^use (\S+_ring_edge) +(\S+).*\n(?:timestamp.*\n)?transform 1 0 (-?[0-9]+) 0 1 (-?[0-9]+)$} \
+            [read_file [file join $::folder $cell.mag]]] {
+        set x [expr {$c * 5}]
+        set y [expr {$f * 5}]
+        lappend result [list $name $x $y [expr {$x + [bm::rules::nm ring_piece]}] [expr {$y + [bm::rules::nm ring_width]}]]
+    }
+    return $result
+}
+
+# Cells that a saved cell places but neither the build folder nor the leaf
+# folder holds, as a fresh Magic would miss them.
+proc unfound_uses {cell} {
+    set missing {}
+    foreach {all child} [regexp -all -inline -line {^use (\S+) } [read_file [file join $::folder $cell.mag]]] {
+        if {![file exists [file join $::folder $child.mag]] && ![file exists [file join [bm::leaf_dir] $child.mag]]} {
+            lappend missing $child
+        }
+    }
+    lsort -unique $missing
+}
+
+test rings-2.12 {one ring edge deleted by hand (select, delete, save) is found at its place} -body {
+    bm::mirror hand_tail -dev nfet_01v8 -ratio 1:2 -pattern centroid
+    bm::guardring -around hand_tail -type ptap
+    set pieces [lsort -integer -index 2 [edge_pieces hand_tail]]
+    set top [lsearch -all -inline -index 2 $pieces [lindex $pieces end 2]]
+    set piece [lindex [lsort -integer -index 1 $top] [expr {[llength $top] / 2}]]
+    after 1100
+
+    # as in a session started in the build folder, where Magic's save writes
+    set here [pwd]
+    cd $folder
+    try {
+        load hand_tail
+        select cell [lindex $piece 0]
+        delete
+        select clear
+        save
+    } finally {
+        cd $here
+    }
+    set message [refusal {bm::check ring hand_tail}]
+    list [llength $pieces] $message [within [break_at $message] {*}[lrange $piece 1 4]] \
+        [expr {[file mtime [file join $folder hand_tail.mag]] > [file mtime [file join $folder hand_tail.rings]]}] \
+        [unfound_uses hand_tail]
+} -match glob -result {* {bm::check ring: hand_tail ptap ring on b has a break in its tap diffusion at x * y * um} 1 1 {}}
+
+test rings-2.14 {the ring of a cell edited by hand is still its ring for bm::guardring} {
+    refusal {bm::guardring -around hand_tail -type ptap}
+} {bm::guardring: -type 'hand_tail' already has a ptap ring; draw the cell again to change it}
+
+test rings-2.13 {a ringed cell drawn again under its name says in one line that it drops its ring} -body {
+    bm::mirror redrawn_tail -dev nfet_01v8 -ratio 1:2 -pattern centroid
+    bm::guardring -around redrawn_tail -type ptap
+    bm::mirror redrawn_tail -dev nfet_01v8 -ratio 1:2 -pattern centroid
+    list [file exists [file join $folder redrawn_tail.rings]] [refusal {bm::check ring redrawn_tail}]
+} -match glob -output "*bm::mirror: redrawn_tail is drawn again without its ptap ring on b;\
+    bm::guardring -around redrawn_tail -type ptap draws it again\n*" -result {0 {bm::check ring: no ring record of redrawn_tail at *}}
 
 # The package is copied and patched, and the copy draws in a Magic of its own.
 test rings-2.10 {a copy of the package patched with ring_gap draws a ring that is clean but fails the check} -body {

@@ -179,6 +179,16 @@ test rings-5.8 {a ring the record names but the layout lacks fails} {
     judged rings_good.mag rings_good.positions rings_two.rings
 } {bm::check ring: ring_cell ntap ring on w has a break in its tap diffusion at x -1.205 y 0.500 um}
 
+test rings-5.9 {a transistor of the layout outside the inner box fails, though the log has every device inside} {
+    set path [file join $::bm_test_root build tests rings_transistor_outside.mag]
+    file mkdir [file dirname $path]
+    set text [bm::draw::read_text [case rings_good.mag]]
+    bm::draw::write_text $path [string map {"rect 150 50 250 150\n" "rect 150 50 250 150\nrect 500 50 600 150\n"} $text]
+    set fingers [bm::check::read_log [case rings_good.positions] ring_cell]
+    set rings [bm::ringcheck::read_record [case rings_good.rings]]
+    refusal {bm::ringcheck::judge ring_cell [bm::layout::read_mag $path] $rings $fingers}
+} {bm::check ring: ring_cell ptap ring on b does not enclose the nmos of the layout at x 2.750 y 0.500 um (inner box 0.000 0.000 2.000 1.000 um)}
+
 # commands
 
 test rings-6.1 {bm::check ring needs one cell name} {
