@@ -155,3 +155,8 @@ test symmetry-8.4 {a 2:2 mirror with one output strap edge moved fails the image
     bm::draw::write_text $log [bm::draw::read_text $log]
     refusal {bm::check symmetry sym_m22_moved}
 } -match glob -result {bm::check symmetry: sym_m22_moved image metal1 of out and out is * um2 against * um2, not equal}
+
+test symmetry-8.5 {a 2:2 mirror drawn ABBA, the pattern of a 1:1 mirror at twice its units, passes the full check} {
+    bm::mirror sym_m22_abba -dev nfet_01v8 -ratio 2:2 -pattern ABBA
+    refusal {bm::check symmetry sym_m22_abba}
+} {accepted: }
