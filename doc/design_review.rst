@@ -454,3 +454,85 @@ Drawing the pair over its devices, in pfet and cross-coupled forms, found the ca
        finger. AABBAABB maps A onto B too, and fails its centroid instead.
      - tcl/check-6.1 to 6.10, magic/symmetry-2.2 and 3.1.
      - fixed
+
+6. Findings on mirrors, rings, sessions and files
+=================================================
+
+Drawing with the landed package in a Magic session started in an empty folder, on inputs its tests did not
+use, found the faults below. Each has a test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 30 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - K1
+     - bm::check symmetry refused every mirror of equal counts that bm::mirror draws (2:2 BAAB, AB/BA, ABBA)
+       with "group m22 maps net ref onto both ref and out". An AB/BA mirror also labelled its port ref on a
+       spine that joined no track, so its reference drain was extracted unlabelled.
+     - high
+     - A net that is the same terminal of both halves (a mirror's gate and source) is common to the group. A
+       mirror's drains are compared by their extracted area, perimeter and terminal count, and a one-row
+       mirror's wire against its own mirror image. The capacitance figure, and the wire figure of a two-row
+       mirror, print "not compared" with the reason, because ref carries every gate and out none. Only spines
+       that join tracks are labelled. An AABB mirror still fails its centroid.
+     - tcl/check-4.7 and 4.8, magic/symmetry-8.1 to 8.5.
+     - fixed
+   * - K2
+     - bm::mirror refused -ratio 1:1, the commonest mirror, and 1:3, because two odd counts have no centroid
+       in one row.
+     - high
+     - Such a ratio is drawn at twice its counts (1:1 as BAAB, 1:3 as 2:6 in BABBBBAB), the call says so on one
+       line, and every mirror keeps what was drawn in its property ratio. An explicit pattern may hold any
+       multiple of the ratio. The README lists what each ratio draws.
+     - magic/mirror-1.2, 1.3 and 1.8 to 1.11.
+     - fixed
+   * - K3
+     - After select, delete and save of one ring edge, bm::check ring answered only that the ring record was
+       older than its layout. bm::guardring also ignored such a record and could draw a second ring of a type,
+       a redraw dropped the ring without a word, and after a check Magic renamed the caller's leaves to NAME__0.
+     - high
+     - The ring check and bm::guardring read the record and log whatever their age, and the check judges the
+       layout as it stands, with a figure for the layout's own transistors. A cell drawn again by bm::pair or
+       bm::mirror says in one line that it lost its ring and which call draws it again. The flat copy of a
+       check uses the leaves that Magic holds already.
+     - magic/rings-2.9 and 2.12 to 2.14, tcl/rings-5.9.
+     - fixed
+   * - K4
+     - Every command left the caller's Magic changed: DRC off, snap and units internal, the box moved and the
+       drawn cell in the window, and every call printed Magic's snap deprecation warning.
+     - medium
+     - Each command saves the DRC state and style, units, snap, box and window cell, and puts them back on
+       success and on refusal. The units are set before the snap, so Magic prints no warning.
+     - magic/state-1.1 to 1.5 and state-2.1.
+     - fixed
+   * - K5
+     - A cell's committed leaves are named by a path into the clone, so the cell breaks in a Magic without the
+       package when either folder moves. Scratch folders of the checks were left in the user's folder.
+     - medium
+     - bm::bundle copies every cell that a cell places beside it and drops the folders from its use lines.
+       The README lists every file a command writes.
+     - tcl/bundle-1.1 to 2.5, magic/folders-3.1 and 3.2.
+     - fixed
+   * - K6
+     - A listed miss hid a failure of another kind: coupling-1.2 once failed by an error while it was listed.
+     - high
+     - Each listed miss names the text its result must show. A listed case that errors, or fails with another
+       result, fails the run, and so does a listing without that text.
+     - tcl/runner-1.3 and 1.8 to 1.11.
+     - fixed
+   * - K7
+     - Leaves drawn into a build folder were saved with timestamp 1 while their parents recorded Magic's own
+       time, so every reread printed "Timestamp mismatches found in these cells".
+     - low
+     - Every leaf's timestamp is made from the digest of its drawing and set in memory before the save, so the
+       file, the cell in memory and each parent's record agree, a leaf drawn again in another folder reads the
+       same, and make leaves still redraws the same file. Magic's own save times were tried first: they cured
+       one folder, but a leaf drawn again elsewhere got another time and the mismatch came back.
+     - magic/folders-2.4 and 2.5.
+     - fixed

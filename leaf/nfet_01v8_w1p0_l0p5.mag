@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 389975804
 << nmos >>
 rect 0 0 100 200
 rect 156 0 256 200

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 751023227
 << ndiff >>
 rect 0 188 56 200
 rect 0 12 11 188

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 708604535
 << nsubdiff >>
 rect 0 388 82 400
 rect 0 12 24 388

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 395995028
 << nwell >>
 rect -43 -43 125 125
 << nsubdiff >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 623058557
 << nwell >>
 rect 0 -43 72 125
 << nsubdiff >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 2071761955
 << pmos >>
 rect 0 0 30 400
 rect 86 0 116 400

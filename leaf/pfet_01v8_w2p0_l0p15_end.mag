@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 1369272402
 << pdiff >>
 rect 0 388 56 400
 rect 0 12 11 388

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 150495867
 << psubdiff >>
 rect 0 188 82 200
 rect 0 12 24 188

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 1390269378
 << psubdiff >>
 rect 0 58 82 82
 rect 0 24 24 58

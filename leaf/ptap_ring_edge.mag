@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1
+timestamp 1884402031
 << psubdiff >>
 rect 0 58 72 82
 rect 0 24 19 58

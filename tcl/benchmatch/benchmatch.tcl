@@ -123,7 +123,7 @@ proc bm::session_state {} {
     set state [dict create drc [drc status] style [drc list style] units [units] snap [snap] \
                    window [cellname list window]]
     units internal
-    dict set state box [box values]
+    dict set state box [expr {[box exists] ? [box values] : ""}]
     units {*}[dict get $state units]
     return $state
 }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# check.tcl   bm::check and the symmetry check of the matched groups of a cell
+# check.tcl   bm::check and the symmetry check
 # ----------------------------------------------------------------------
 
 # The check reads the layout with layout.tcl, joins its nets with connect.tcl

@@ -1,6 +1,5 @@
 # ----------------------------------------------------------------------
-# connect.tcl   connectivity of a parsed flat layout: nets of its port
-#               labels, and the area and perimeter of the union of boxes
+# connect.tcl   nets and wire sums of a flat layout
 # ----------------------------------------------------------------------
 
 # Errors are a shared part's (bm::layout::fail), without a command.

@@ -133,6 +133,8 @@ proc bm::draw::anchor_uses {path written_from} {
 }
 
 # Saves from inside folder, because Magic renames a cell saved under a path.
+# The cell is then told its folder, so that a plain save by the user writes
+# it there and not into Magic's working folder.
 proc bm::draw::save_cell {name folder} {
     file mkdir $folder
     set path [file join $folder $name.mag]
@@ -147,6 +149,7 @@ proc bm::draw::save_cell {name folder} {
     if {![file exists $path]} {
         error "bm::draw: Magic did not save $name into $folder"
     }
+    cellname filepath $name [file normalize $folder]
     anchor_uses $path $folder
     return $path
 }
@@ -201,16 +204,20 @@ proc bm::draw::digest_of {path} {
     return ""
 }
 
-# A leaf is saved without checkpaint. A committed leaf also gets a fixed
-# timestamp, so that make leaves redraws the same file. A leaf of a build folder
-# keeps Magic's own, because its parents are saved while it is in memory and
-# record that time; a fixed one there makes every reread report a mismatch.
-proc bm::draw::save_leaf {name folder} {
+# A leaf's timestamp is made from its digest and set in memory before the
+# save, so the file, the cell in memory and every parent's record agree, and a
+# leaf drawn again in another folder reads the same. Magic then reports a
+# mismatch only for a drawing that has changed. A leaf is saved without
+# checkpaint, so that make leaves redraws the same file.
+proc bm::draw::stamp {digest} {
+    set value [expr {"0x$digest" & 0x7fffffff}]
+    expr {$value == 0 ? 1 : $value}
+}
+
+proc bm::draw::save_leaf {name folder digest} {
+    cellname timestamp $name [stamp $digest]
     set path [save_cell $name $folder]
     set text [read_text $path]
-    if {[file normalize $folder] eq [bm::leaf_dir]} {
-        regsub -line {^timestamp [0-9]+$} $text {timestamp 1} text
-    }
     regsub {<< checkpaint >>\n(rect [-0-9 ]+\n)*} $text {} text
     write_text $path $text
     return $path
@@ -252,7 +259,7 @@ proc bm::draw::leaf {command name shapes folder {force 0}} {
         if {[exists $name]} {
             if {[memory_digest $name] eq $digest} {
                 if {![file exists $built] || [digest_of $built] ne $digest} {
-                    save_leaf $name $folder
+                    save_leaf $name $folder $digest
                 }
                 return $name
             }
@@ -269,7 +276,7 @@ proc bm::draw::leaf {command name shapes folder {force 0}} {
     paint_shapes $shapes
     property generator $generator
     property digest $digest
-    save_leaf $name $folder
+    save_leaf $name $folder $digest
     lappend drawn $name
     return $name
 }

@@ -38,8 +38,13 @@ proc bm::extract::saved_copy {cell layout folder} {
                 set place .
             }
             if {[bm::draw::exists $child]} {
-                set held [cellname filepath $child]
-                set line "use $child$gap$instance [expr {$held eq "" ? [pwd] : $held}]"
+                set held [cellname list filepath $child]
+                if {[file tail $held] eq $child} {
+                    set held [file dirname $held]
+                } else {
+                    set held [pwd]
+                }
+                set line "use $child$gap$instance $held"
             } else {
                 set line "use $child$gap$instance [file normalize [file join $from $place]]"
             }

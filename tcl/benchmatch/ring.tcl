@@ -1,6 +1,5 @@
 # ----------------------------------------------------------------------
-# ring.tcl   guard rings: their leaves, their plan, their record and
-#            bm::guardring, which draws them (ringcheck.tcl judges them)
+# ring.tcl   guard ring leaves, plan, record and bm::guardring
 # ----------------------------------------------------------------------
 
 namespace eval bm::ring {
@@ -471,6 +470,14 @@ proc bm::ring::last_port {path} {
 }
 
 proc bm::guardring {args} {
+    bm::keep_session {
+        set cell [bm::ring::guard {*}$args]
+        bm::extract::clean ring $cell
+        set cell
+    }
+}
+
+proc bm::ring::guard {args} {
     set command bm::guardring
     set settings [bm::ring::settings $args]
     bm::draw::require_magic $command
@@ -536,6 +543,7 @@ proc bm::guardring {args} {
         }
         drc off
         load $cell
+        units internal
         snap internal
         foreach entry [dict get $plan pieces] {
             lassign $entry kind x y orientation

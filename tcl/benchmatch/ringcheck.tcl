@@ -1,6 +1,5 @@
 # ----------------------------------------------------------------------
-# ringcheck.tcl   bm::check ring: judges the guard rings of a cell's record
-#                 against its layout as it stands
+# ringcheck.tcl   bm::check ring, the guard rings of a cell
 # ----------------------------------------------------------------------
 
 # The check reads with layout.tcl, connect.tcl and extract.tcl and names

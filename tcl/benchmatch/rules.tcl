@@ -1,6 +1,5 @@
 # ----------------------------------------------------------------------
-# rules.tcl   the one table of rule values: grid, kit rules and the sizes
-#             that the leaves, the router, the rings and the checks derive
+# rules.tcl   rule values of the kit and the package
 # ----------------------------------------------------------------------
 
 # Every length is in integer nanometres, so that rule arithmetic is exact.

@@ -73,6 +73,25 @@ test folders-1.2 {BM_BUILD names the build folder} {
     list [bm::build_dir] [file exists [file join $folder pair_named.mag]]
 } [list $folder 1]
 
+test folders-1.3 {a plain save after a command writes the cell into the build folder} {
+    set work [file join $::bm_work plain_save]
+    file delete -force $work
+    file mkdir $work
+    bm::pair pair_saved_by_hand -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
+    set here [pwd]
+    cd $work
+    try {
+        load pair_saved_by_hand
+        box values 0 0 100 100
+        paint metal5
+        save
+    } finally {
+        cd $here
+    }
+    list [glob -nocomplain -tails -directory $work *] \
+         [regexp -line {^<< metal5 >>$} [bm::draw::read_text [file join $folder pair_saved_by_hand.mag]]]
+} {{} 1}
+
 # reopening
 
 test folders-2.1 {sa_in reopens in a fresh Magic elsewhere with every leaf found} {
@@ -93,17 +112,36 @@ test folders-2.2 {a pair with leaves drawn on demand reopens with them found in 
     list [lsort -unique [lmap entry $read {lindex $entry 1}]] $problems [llength $children]
 } [list [list $folder] {} 4]
 
-test folders-2.4 {leaves drawn on demand carry real timestamps and reopen without a mismatch} {
+test folders-2.4 {leaves carry a timestamp made from their digest and reopen without a mismatch} {
     bm::pair pair_stamped -dev nfet_01v8 -w 0.6 -l 0.18 -nf 2 -pattern AB
     set output [reopen [file join $folder pair_stamped.mag]]
-    set fixed {}
+    set wrong {}
     foreach path [glob -directory $folder nfet_01v8_w0p6_l0p18*.mag] {
-        if {[regexp -line {^timestamp 1$} [bm::draw::read_text $path]]} {
-            lappend fixed [file tail $path]
+        set text [bm::draw::read_text $path]
+        regexp -line {^timestamp (\d+)$} $text -> stamp
+        if {$stamp != [bm::draw::stamp [bm::draw::digest_of $path]]} {
+            lappend wrong [file tail $path]
         }
     }
-    list [regexp -all -line {^.*[Tt]imestamp mismatch.*$} $output] $fixed
+    list [regexp -all -line {^.*[Tt]imestamp mismatch.*$} $output] $wrong
 } {0 {}}
+
+test folders-2.5 {a leaf drawn again in another folder is read beside the first without a mismatch} {
+    set other [file join $::bm_work other_build]
+    file delete -force $other
+    file mkdir $other
+    set ::env(BM_BUILD) $other
+    try {
+        bm::pair pair_elsewhere -dev nfet_01v8 -w 0.6 -l 0.18 -nf 2 -pattern AB
+    } finally {
+        set ::env(BM_BUILD) $folder
+    }
+    forget_all
+    file delete [file join $folder nfet_01v8_w0p6_l0p18.mag]
+    file copy [file join $other nfet_01v8_w0p6_l0p18.mag] [file join $folder nfet_01v8_w0p6_l0p18.mag]
+    set output [reopen [file join $folder pair_stamped.mag]]
+    regexp -all -line {^.*[Tt]imestamp mismatch.*$} $output
+} 0
 
 test folders-2.3 {the reader sees a missing leaf} {
     bm::pair pair_lost -dev nfet_01v8 -w 0.55 -l 0.18 -nf 2 -pattern AB

@@ -67,6 +67,18 @@ test state-1.5 {a session with DRC off, internal units and no cell keeps them} {
     list [drc status] [units] [snap] [box values] [cellname list window]
 } {0 {internal noprint} internal {2 4 6 8} state_other}
 
+test state-1.9 {bm::guardring leaves the session as it was} {
+    bm::pair state_ring_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -tap none
+    user_session
+    bm::guardring -around state_ring_pair -type ptap
+    session
+} $expected
+
+test state-1.10 {a refused bm::guardring leaves the session as it was} {
+    user_session
+    list [string match {bm::guardring: -type *} [refusal {bm::guardring -around state_ring_pair -type ptap}]] [session]
+} [list 1 $expected]
+
 test state-1.6 {bm::check symmetry leaves the session as it was} {
     bm::pair state_check -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AB/BA
     user_session
@@ -104,8 +116,33 @@ proc fresh_output {script} {
     }
 }
 
-test state-2.1 {a call prints no snap deprecation warning} {
-    set output [fresh_output "bm::pair fresh_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB
-bm::mirror fresh_mirror -dev nfet_01v8 -ratio 1:2 -w 1.0 -l 0.5"]
-    regexp -all -line {^.*(deprecated|snap setting).*$} $output
-} 0
+# Lines that Magic prints as it reads and extracts cells are expected; the
+# others are warnings. Magic also notes an out-of-date timestamp when a cell
+# is saved twice within one second, as bm::guardring does after bm::pair.
+proc unexpected {output} {
+    set lines {}
+    set started 0
+    foreach line [split $output \n] {
+        if {$line eq "start"} {
+            set started 1
+            continue
+        }
+        if {!$started || $line eq "done"
+            || [regexp {^(Cell \S+ read from path|Scaled magic input cell|Loading DRC CIF style|Extracting |Total of \d+ warnings|\S+: \d+ warnings|exttospice finished|Magic error: writing out-of-date timestamp|fresh_pair |Using technology)} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+test state-2.1 {the commands run to their end and print no warning of their own making} {
+    set output [fresh_output "puts start
+bm::pair fresh_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AB/BA -tap none
+bm::mirror fresh_mirror -dev nfet_01v8 -ratio 1:2 -w 1.0 -l 0.5
+bm::guardring -around fresh_pair -type ptap
+bm::check symmetry fresh_pair
+bm::check ring fresh_pair
+puts done"]
+    list [regexp -line {^done$} $output] [unexpected $output]
+} {1 {}}

@@ -192,7 +192,11 @@ the ratio. The patterns that `-pattern centroid` draws are listed below.
 A ratio whose drawn counts pass 64 units a side is refused. sa_tail is `bm::mirror sa_tail -dev nfet_01v8
 -ratio 1:2 -pattern centroid`, which passes drc, lvs and pex in sign-off at 28.7 um2. Extracted at tt with
 both drains at the same voltage it gives a ratio of 2.000, and 2.097 with the output 0.5 V higher (test
-mirror-2.1). bm::check symmetry compares a ratioed group by its centroid and mirror image only.
+mirror-2.1). bm::check symmetry compares a ratioed group by its centroid and mirror image only. A mirror of
+equal counts has its gate and source common to both halves, so its drains ref and out are compared by their
+extracted diffusion, and a one-row mirror also compares each net's li, metal and contacts against its own
+mirror image (figure image). Its capacitance figure, and the wire figure of a two-row mirror, print "not
+compared" with the reason, because ref carries every gate and out none.
 
 `bm::budget CELL` reads the schematic spice/CELL.spice and the kit's model files and prints the offset,
 energy and decision-time budgets of each device group as `name = number` lines. The offset budget applies
@@ -263,9 +267,9 @@ passes LVS against its schematic with body b (rings-1.5).
 
 The cell is saved in place. Its position log is written again unchanged, so that it stays newer than the
 layout, and the ring is recorded in NAME.rings beside it, one line a ring with the columns type, net, the
-outer box x1 y1 x2 y2 and the inner box of the tap diffusion, in um. A cell drawn again by bm::pair loses its
-ring, and its record, older than the layout, is then ignored by bm::guardring and refused by the check. A
-refused call changes no cell and no file.
+outer box x1 y1 x2 y2 and the inner box of the tap diffusion, in um. A cell drawn again by bm::pair or
+bm::mirror loses its ring and its record, and the command says so in one line that names the bm::guardring
+call that draws it again. A refused call changes no cell and no file.
 
 `bm::check ring CELL` reads the cell, its log and its record from the build folder and judges every recorded
 ring. It prints each figure and returns quietly when all hold, and it raises one line naming the ring and the
@@ -279,8 +283,10 @@ they are checked.
 | nwell          | for ntap, nwell covers the annulus widened by 0.215 um on both sides                 |
 | tie            | the port label of the net lies on a node that holds the band's metal1 and the tap    |
 | devices        | every gate of the log, w by l about its centre, lies inside the inner box            |
+| transistors    | every transistor of the layout itself lies inside the inner box                      |
 
-A missing, garbled or stale record, log or layout is refused. The layout is read line by line before Magic
+A missing or garbled record, log or layout is refused. A layout edited by hand after its record is judged as
+it stands, so a ring edge deleted by hand is found at its place. The layout is read line by line before Magic
 loads it, so a line that Magic would skip fails the check.
 
 The sizes of the ringed pairs are listed below. They are the Magic boxes that rings.test prints.
@@ -325,7 +331,7 @@ The folders follow the flow, so a block is found by its name in each.
 
 | Path            | Contents                                                              |
 |-----------------|-----------------------------------------------------------------------|
-| tcl/benchmatch  | the package                                                            |
+| tcl/benchmatch  | the package, a file a job (listed below)                              |
 | leaf            | committed leaf cells and draw_leaves.tcl, which `make leaves` runs    |
 | layout          | one Magic script a block, and the area budget of sa_top               |
 | spice           | schematics written by hand                                            |
@@ -334,3 +340,17 @@ The folders follow the flow, so a block is found by its name in each.
 | doc             | design review table, CI budget, layout area, sizing and study records |
 | tests           | tcltest suites (tcl in tclsh, magic in Magic), cases and misses        |
 | build           | everything made, never committed                                      |
+
+The package's files are listed below by job.
+
+| File          | Job                                                                          |
+|---------------|------------------------------------------------------------------------------|
+| rules.tcl     | the one table of rule values, in nm, that leaves, routing, rings and checks read |
+| benchmatch.tcl | folders, argument checks and the kept session                               |
+| pattern.tcl, leaf.tcl, tile.tcl, place.tcl, route.tcl | patterns, leaf drawings, tiles, rows, and straps, dummy bars, spines, body and labels |
+| draw.tcl      | painting plans into cells, saving, leaves and transactions                   |
+| pair.tcl, mirror.tcl, bundle.tcl | bm::pair, bm::mirror and bm::bundle                       |
+| layout.tcl, connect.tcl, extract.tcl | reader of saved cells and tables, nets of a flat layout, flat copies and extraction |
+| check.tcl     | bm::check and the symmetry check                                             |
+| ring.tcl, ringcheck.tcl | guard ring drawing and bm::guardring, and bm::check ring           |
+| netlist.tcl, budget.tcl | the netlist reader and bm::budget                                  |
