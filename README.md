@@ -7,8 +7,8 @@ whose access transistors are read as sub-threshold Vth sensors (puf_macro). The 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
 from a placement pattern, bm::mirror, bm::guardring, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
 example blocks signed off for drc, lvs and pex, and the sized schematic of sa_top (spice/sa_top.spice). The
-blocks are sa_in, the example nfet pair of the user's lines in the benchmatch architecture (section 1,
-Design), drawn by layout/sa_in.tcl without taps in a ptap ring at 74.9 um2, and sa_tail, the example 1:2
+blocks are sa_in, the example nfet pair of the user's lines in the benchmatch architecture, drawn by
+layout/sa_in.tcl without taps in a ptap ring at 74.9 um2, and sa_tail, the example 1:2
 mirror, at 28.7 um2. Neither is drawn at the sizes of sa_top, which are given in sa_top sizing. Arrays, the
 layout of sa_top and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists
 everything that is not built or not met.

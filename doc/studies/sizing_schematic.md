@@ -58,7 +58,7 @@ The levels are listed below in volts (run S1, `benches/sizing/sensor_level.sh`).
 | ff     |       1.98 |             125 |  1.240 |   1.123 |    1.357 |
 
 Note that the sensor output follows the supply. At ss and 1.8 V the same deck gives 1.050, 1.033 and
-1.021 V at -40, 27 and 125 C, so the figure of about 0.86 V at ss and -40 C in the benchmatch architecture (section 7) holds
+1.021 V at -40, 27 and 125 C, so the figure of about 0.86 V at ss and -40 C in the benchmatch architecture holds
 only roughly (0.889 V at 1.62 V). The lowest common mode that any bench sees is 0.745 V (ss, 125 C).
 
 ## 3. Testbenches
