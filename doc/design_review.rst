@@ -108,7 +108,7 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - CI could not end within 60 minutes on 2 cores.
      - high
      - Coarse then fine ramp, 200-sample checks outside CI, a 45-minute budget measured and kept.
-     - doc/ci_budget.md, measured on a clean clone held to 2 cores.
+     - benchmatch CI budget, measured on a clean clone held to 2 cores.
      - covered for what is built
    * - B2
      - A static 1:2 mirror tail met neither the energy nor the decision time row.
