@@ -43,16 +43,24 @@ proc bm::check {name args} {
 proc bm::check::symmetry {cell} {
     centroid $cell
     mirror $cell
+    axis $cell
     wire $cell
     devices $cell
     capacitance $cell
     return ""
 }
 
+# A group declared from two children of a parent lies on both sides of the
+# axis, so its centroids differ in x by design and only y is compared.
 proc bm::check::centroid {cell} {
     set inputs [inputs $cell]
     dict for {group fingers} [dict get $inputs groups] {
-        report [centroid_figures $group $fingers]
+        set figures [centroid_figures $group $fingers]
+        if {$group in [dict get $inputs declared]} {
+            not_compared $group "centroid x" "a group of two children is a mirrored pair, judged by its mirror image"
+            set figures [lrange $figures 1 end]
+        }
+        report $figures
     }
     return ""
 }
@@ -65,11 +73,23 @@ proc bm::check::mirror {cell} {
     return ""
 }
 
+# The centre line of every matched group against the centre line of all of
+# them, for a cell of more than one group (a parent), so that every matched
+# pair of the cell is mirrored about one vertical axis.
+proc bm::check::axis {cell} {
+    set inputs [inputs $cell]
+    set groups [dict get $inputs groups]
+    if {[dict size $groups] > 1} {
+        report [axis_figures $cell $groups]
+    }
+    return ""
+}
+
 proc bm::check::wire {cell} {
     variable command
     set inputs [inputs $cell]
     bm::draw::require_magic $command
-    set path [part {bm::extract::in_flat $cell [dict get $inputs layout] [scratch $cell layout] layout}]
+    set path [part {bm::extract::in_flat $cell [dict get $inputs layout] [scratch $cell layout] layout [dict get $inputs labels]}]
     set layout [read_layout $path]
     set nets [layout_nets $layout]
     dict for {group fingers} [dict get $inputs groups] {
@@ -90,7 +110,7 @@ proc bm::check::devices {cell} {
     variable command
     set inputs [inputs $cell]
     bm::draw::require_magic $command
-    set netlist [part {bm::extract::in_flat $cell [dict get $inputs layout] [scratch $cell plain] plain}]
+    set netlist [part {bm::extract::in_flat $cell [dict get $inputs layout] [scratch $cell plain] plain [dict get $inputs labels]}]
     set devices [bm::netlist::read $netlist]
     dict for {group fingers} [dict get $inputs groups] {
         if {[ratioed $group $fingers]} continue
@@ -104,12 +124,16 @@ proc bm::check::devices {cell} {
     return ""
 }
 
+# The nets of a cell of several groups (a parent) are mirrored by the maps of
+# all its groups at once, because a net of one group faces the nets of the
+# others. Their couplings are then compared once, under the cell's name.
 proc bm::check::capacitance {cell} {
     variable command
     set inputs [inputs $cell]
     bm::draw::require_magic $command
-    set netlist [part {bm::extract::in_flat $cell [dict get $inputs layout] [scratch $cell coupling] coupling}]
+    set netlist [part {bm::extract::in_flat $cell [dict get $inputs layout] [scratch $cell coupling] coupling [dict get $inputs labels]}]
     set capacitances [bm::netlist::capacitances $netlist]
+    set maps [dict create]
     dict for {group fingers} [dict get $inputs groups] {
         if {[ratioed $group $fingers]} continue
         set bridged [mirror_group $group $fingers]
@@ -117,9 +141,33 @@ proc bm::check::capacitance {cell} {
             not_compared $group capacitance "every net of a mirror is its own image; its wire image and drains are compared"
             continue
         }
-        report [capacitance_figures $group [mirror_map $group $fingers] $capacitances]
+        dict set maps $group [mirror_map $group $fingers]
+    }
+    if {[dict size $maps] == 1} {
+        dict for {group map} $maps {
+            report [capacitance_figures $group $map $capacitances]
+        }
+    } elseif {[dict size $maps] > 1} {
+        report [capacitance_figures $cell [joint_map $maps] $capacitances]
     }
     return ""
+}
+
+# One mirror map of several groups' maps. A net that two groups map onto
+# different images is refused.
+proc bm::check::joint_map {maps} {
+    set joint [dict create]
+    set owners [dict create]
+    dict for {group map} $maps {
+        dict for {net image} $map {
+            if {[dict exists $joint $net] && [dict get $joint $net] ne $image} {
+                error "bm::check symmetry: group [dict get $owners $net] maps net $net onto [dict get $joint $net] and group $group onto $image"
+            }
+            dict set joint $net $image
+            dict set owners $net $group
+        }
+    }
+    return $joint
 }
 
 # shared parts
@@ -151,8 +199,10 @@ proc bm::check::layout_nets {layout} {
 # inputs
 
 # Layout and position log of a cell in the build folder, checked: a dict of
-# cell, layout, log, fingers and groups (group name to its fingers). A log
-# whose mirror map is not one to one is refused here, before any figure.
+# cell, layout, log, fingers, groups (group name to its fingers), and for a
+# parent the labels of its children's ports in its flat copy and the groups
+# declared from two children. A log whose mirror map is not one to one is
+# refused here, before any figure.
 proc bm::check::inputs {cell} {
     variable command
     bm::check_name $command CELL $cell
@@ -168,18 +218,44 @@ proc bm::check::inputs {cell} {
 
     # Equal times pass, because a log written in the same second as its layout
     # is not older on a file system that keeps whole seconds.
+    set parent [bm::parent::is_parent $command $layout]
+    set labels {}
+    set declared {}
+    if {$parent} {
+        set children [bm::parent::children $command $layout]
+        foreach child $children {
+            foreach path [list [dict get $child layout] [dict get $child log]] {
+                if {[file mtime $log] < [file mtime $path]} {
+                    error "$command: position log $log is older than $path; run bm::positions $cell"
+                }
+            }
+            if {[dict get $child group] ne "" && [dict get $child group] ni $declared} {
+                lappend declared [dict get $child group]
+            }
+        }
+        set labels [bm::parent::labels $children]
+        set expected [bm::parent::log_text $cell $children]
+    }
     if {[file mtime $log] < [file mtime $layout]} {
-        error "$command: position log $log is older than its layout $layout; draw $cell again"
+        set remedy [expr {$parent ? "run bm::positions $cell" : "draw $cell again"}]
+        error "$command: position log $log is older than its layout $layout; $remedy"
     }
 
     set fingers [read_log $log $cell]
+
+    # A child moved by hand and saved in the second of the log is found by
+    # the log's text, which no time can show.
+    if {$parent && [bm::draw::read_text $log] ne $expected} {
+        error "$command: position log $log does not follow the placements in $layout; run bm::positions $cell"
+    }
     set groups [matched_groups $fingers]
     dict for {group members} $groups {
         if {[llength [fingers_of $members A]] == [llength [fingers_of $members B]]} {
             mirror_map $group $members
         }
     }
-    return [dict create cell $cell layout $layout log $log fingers $fingers groups $groups]
+    return [dict create cell $cell layout $layout log $log fingers $fingers groups $groups \
+                labels $labels declared $declared]
 }
 
 # A ratioed group (a mirror's reference A and output B) has no net pairs to
@@ -240,16 +316,25 @@ proc bm::check::bridged_pairs {group fingers} {
     dict get [mapping $group $fingers] bridged
 }
 
+# When every finger's mirror image is a finger of the other letter, only the
+# fingers at each other's image are compared, as a group of two mirrored
+# children needs. Otherwise every A finger is compared with every B finger.
 proc bm::check::mapping {group fingers} {
-    set as [lsort -unique [lmap finger [fingers_of $fingers A] {terminals $finger}]]
-    set bs [lsort -unique [lmap finger [fingers_of $fingers B] {terminals $finger}]]
+    set couples [image_couples $fingers]
+    if {[llength $couples] == 0} {
+        set as [lsort -unique [lmap finger [fingers_of $fingers A] {terminals $finger}]]
+        set bs [lsort -unique [lmap finger [fingers_of $fingers B] {terminals $finger}]]
+        foreach a $as {
+            foreach b $bs {
+                lappend couples [list $a $b]
+            }
+        }
+    }
     set common {}
-    foreach a $as {
-        foreach b $bs {
-            foreach one $a two $b {
-                if {$one eq $two && $one ni $common} {
-                    lappend common $one
-                }
+    foreach couple $couples {
+        foreach one [lindex $couple 0] two [lindex $couple 1] {
+            if {$one eq $two && $one ni $common} {
+                lappend common $one
             }
         }
     }
@@ -258,28 +343,55 @@ proc bm::check::mapping {group fingers} {
         dict set map $net $net
     }
     set bridged {}
-    foreach a $as {
-        foreach b $bs {
-            foreach one $a two $b {
-                if {$one eq $two} {
-                    continue
+    foreach couple $couples {
+        foreach one [lindex $couple 0] two [lindex $couple 1] {
+            if {$one eq $two} {
+                continue
+            }
+            if {$one in $common || $two in $common} {
+                if {[list $one $two] ni $bridged} {
+                    lappend bridged [list $one $two]
                 }
-                if {$one in $common || $two in $common} {
-                    if {[list $one $two] ni $bridged} {
-                        lappend bridged [list $one $two]
-                    }
-                    continue
+                continue
+            }
+            foreach {net image} [list $one $two $two $one] {
+                if {[dict exists $map $net] && [dict get $map $net] ne $image} {
+                    error "bm::check symmetry: group $group maps net $net onto both [dict get $map $net] and $image"
                 }
-                foreach {net image} [list $one $two $two $one] {
-                    if {[dict exists $map $net] && [dict get $map $net] ne $image} {
-                        error "bm::check symmetry: group $group maps net $net onto both [dict get $map $net] and $image"
-                    }
-                    dict set map $net $image
-                }
+                dict set map $net $image
             }
         }
     }
     dict create map $map bridged $bridged
+}
+
+# Terminals {A's B's} of each A finger and the B finger at its mirror image,
+# when every A and B finger lands on one of the other letter; else nothing.
+proc bm::check::image_couples {fingers} {
+    variable position_tolerance
+    set a [fingers_of $fingers A]
+    set b [fingers_of $fingers B]
+    if {[llength $a] != [llength $b]} {
+        return {}
+    }
+    set centre [mean [lmap finger [concat $a $b] {dict get $finger x}]]
+    set couples {}
+    foreach one $a {
+        set x [expr {2 * $centre - [dict get $one x]}]
+        set y [dict get $one y]
+        set image ""
+        foreach two $b {
+            if {[within $x [dict get $two x] $position_tolerance] && [within $y [dict get $two y] $position_tolerance]} {
+                set image $two
+                break
+            }
+        }
+        if {$image eq ""} {
+            return {}
+        }
+        lappend couples [list [terminals $one] [terminals $image]]
+    }
+    lsort -unique $couples
 }
 
 # A group without a matched net pair whose halves differ only in bridged
@@ -389,6 +501,26 @@ proc bm::check::centroid_figures {group fingers} {
         set two [mean [lmap finger $b {dict get $finger $axis}]]
         lappend figures [figure $group "centroid $axis" A B [format %.4f $one] [format %.4f $two] um \
                              [within $one $two $position_tolerance] $limit]
+    }
+    return $figures
+}
+
+# Centre line of each group, the mean x of its A and B fingers, against the
+# cell's, the mean x of every group's A and B fingers.
+proc bm::check::axis_figures {cell groups} {
+    variable position_tolerance
+    set all {}
+    set centres [dict create]
+    dict for {group fingers} $groups {
+        set xs [lmap finger [concat [fingers_of $fingers A] [fingers_of $fingers B]] {dict get $finger x}]
+        lappend all {*}$xs
+        dict set centres $group [mean $xs]
+    }
+    set axis [mean $all]
+    set figures {}
+    dict for {group centre} $centres {
+        lappend figures [figure $group axis $group $cell [format %.4f $centre] [format %.4f $axis] um \
+                             [within $centre $axis $position_tolerance] "more than $position_tolerance um apart"]
     }
     return $figures
 }

@@ -58,8 +58,9 @@ proc bm::extract::saved_copy {cell layout folder} {
 
 # Flattens the saved cell as ${cell}_flat into an emptied folder and saves it
 # there. Returns the flat layout, or for kind plain or coupling the netlist
-# extracted from it. Both cells are removed afterwards.
-proc bm::extract::in_flat {cell layout folder kind} {
+# extracted from it. Both cells are removed afterwards. Labels maps names of
+# the flat cell's labels onto port labels of other names (a parent's).
+proc bm::extract::in_flat {cell layout folder kind {labels {}}} {
     set flat ${cell}_flat
     set copy ${cell}_saved
     set shown [cellname list window]
@@ -90,6 +91,11 @@ proc bm::extract::in_flat {cell layout folder kind} {
         if {![file isfile $path]} {
             bm::layout::fail "Magic did not save $flat into $folder"
         }
+        if {[dict size $labels] > 0} {
+            relabel $path $labels
+            bm::draw::forget $flat
+            load $path
+        }
         if {$kind eq "layout"} {
             return $path
         }
@@ -102,6 +108,27 @@ proc bm::extract::in_flat {cell layout folder kind} {
             bm::draw::forget $name
         }
     }
+}
+
+# Renames the labels of a saved flat cell that labels names and makes each a
+# port, numbered after the cell's last port. Magic's flatten keeps a child's
+# port as a plain label named INSTANCE.PORT.
+proc bm::extract::relabel {path labels} {
+    set text [bm::draw::read_text $path]
+    set number 0
+    foreach {- value} [regexp -all -inline -line {^port ([0-9]+) } $text] {
+        set number [expr {max($number, $value)}]
+    }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(rlabel \S+ (s )?[-0-9]+ [-0-9]+ [-0-9]+ [-0-9]+ [0-9]+ )(\S+)$} $line -> head - name]
+            && [dict exists $labels $name]} {
+            lappend lines $head[dict get $labels $name] "port [incr number] nsew"
+            continue
+        }
+        lappend lines $line
+    }
+    bm::draw::write_text $path [join $lines \n]
 }
 
 # Extracts the loaded flat cell into folder and writes its netlist: plain for

@@ -109,8 +109,10 @@ proc bm::layout::table {path header count} {
 }
 
 # Every transistor of a position log as a dict of the header's fields and its
-# letter and line number. Lengths stay in um.
-proc bm::layout::read_log {path cell} {
+# letter and line number. Lengths stay in um. A log of a child placed in a
+# parent need not hold both letters (matched 0), because a single device or
+# one side of a matched group is a child too.
+proc bm::layout::read_log {path cell {matched 1}} {
     variable log_header
     variable roles
     if {![file isfile $path]} {
@@ -165,7 +167,10 @@ proc bm::layout::read_log {path cell} {
         lappend fingers $finger
     }
 
-    foreach letter {A B} {
+    if {!$matched && [llength $fingers] == 0} {
+        fail "$path holds no transistor"
+    }
+    foreach letter [expr {$matched ? {A B} : {}}] {
         if {[llength [lsearch -all -exact [lmap finger $fingers {
             expr {[dict get $finger role] eq "finger" ? [dict get $finger letter] : ""}
         }] $letter]] == 0} {
