@@ -216,8 +216,7 @@ proc bm::check::inputs {cell} {
         error "$command: no position log of $cell at $log"
     }
 
-    # Equal times pass, because a log written in the same second as its layout
-    # is not older on a file system that keeps whole seconds.
+    # a parent's children and their labels
     set parent [bm::parent::is_parent $command $layout]
     set labels {}
     set declared {}
@@ -236,6 +235,9 @@ proc bm::check::inputs {cell} {
         set labels [bm::parent::labels $children]
         set expected [bm::parent::log_text $cell $children]
     }
+
+    # Equal times pass, because a log written in the same second as its layout
+    # is not older on a file system that keeps whole seconds.
     if {[file mtime $log] < [file mtime $layout]} {
         set remedy [expr {$parent ? "run bm::positions $cell" : "draw $cell again"}]
         error "$command: position log $log is older than its layout $layout; $remedy"

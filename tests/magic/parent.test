@@ -204,14 +204,22 @@ test parent-4.3 {a child whose log is missing is refused by bm::positions and th
     list [refusal {bm::positions par_lonely}] [refusal {bm::check symmetry par_lonely}]
 } -match glob -result {{bm::positions: par_lone, placed as only in par_lonely, has no position log at *par_lone.positions} {bm::check symmetry: par_lone, placed as only in par_lonely, has no position log at *}}
 
-test parent-4.4 {a net map naming a port the child lacks is refused and leaves no parent} {
+test parent-4.4 {a place that fails at the parent's log leaves the parent's files and cell as they were} -body {
+    children
+    set paths [lmap extension {mag positions} {file join $parent_build par_lonely.$extension}]
+    set before [lmap path $paths {bm::draw::read_text $path}]
+    set message [refusal {bm::place par_lonely par_in -at {20 0}}]
+    list $message [expr {[lmap path $paths {bm::draw::read_text $path}] eq $before}] [cellname list children par_lonely]
+} -match glob -result {{bm::place: par_lone, placed as only in par_lonely, has no position log at *} 1 par_lone}
+
+test parent-4.5 {a net map naming a port the child lacks is refused and leaves no parent} {
     children
     list [refusal {bm::place par_bad par_in -at {0 0} -nets {da X}}] \
         [file exists [file join $parent_build par_bad.mag]] [file exists [file join $parent_build par_bad.positions]] \
         [bm::draw::exists par_bad]
 } {{bm::place: -nets names port 'da', which 'par_in' lacks; its ports are X, LN, Y, LP, TAIL} 0 0 0}
 
-test parent-4.5 {a parent saved after its log is refused until bm::positions writes the log again} -body {
+test parent-4.6 {a parent saved after its log is refused until bm::positions writes the log again} -body {
     parent_of par_saved
     set log [file join $parent_build par_saved.positions]
     file mtime $log [expr {[file mtime [file join $parent_build par_saved.mag]] - 1}]
@@ -220,7 +228,7 @@ test parent-4.5 {a parent saved after its log is refused until bm::positions wri
     list $before [bm::check::centroid par_saved]
 } -match glob -result {{bm::check symmetry: position log * is older than its layout *; run bm::positions par_saved} {}}
 
-test parent-4.6 {a child drawn again after the parent's log makes the log stale} -body {
+test parent-4.7 {a child drawn again after the parent's log makes the log stale} -body {
     bm::pair par_fresh {*}$unit
     bm::place par_redrawn par_fresh -at {0 0}
     bm::draw::forget par_redrawn
@@ -232,7 +240,7 @@ test parent-4.6 {a child drawn again after the parent's log makes the log stale}
     refusal {bm::check symmetry par_redrawn}
 } -match glob -result {bm::check symmetry: position log * is older than *par_fresh.*; run bm::positions par_redrawn}
 
-test parent-4.7 {a child moved by hand is followed by bm::positions, and then fails the axis} -body {
+test parent-4.8 {a child moved by hand is followed by bm::positions, and then fails the axis} -body {
     parent_of par_moved
     load par_moved
     units internal
@@ -245,7 +253,7 @@ test parent-4.7 {a child moved by hand is followed by bm::positions, and then fa
     list $refused [refusal {bm::check::axis par_moved}]
 } -result {1 {bm::check symmetry: input axis of input and par_moved is 0.0000 um against 0.0500 um, more than 0.001 um apart}}
 
-test parent-4.8 {bm::place keeps the caller's window cell and box} {
+test parent-4.9 {bm::place keeps the caller's window cell and box} {
     children
     load par_in
     units internal

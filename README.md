@@ -5,7 +5,8 @@ carry two designs proved with it, a low-offset StrongARM sense amplifier (sa_top
 whose access transistors are read as sub-threshold Vth sensors (puf_macro). The supply is 1.8 V.
 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
-from a placement pattern, bm::mirror, bm::guardring, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
+from a placement pattern, bm::mirror, bm::guardring, bm::place and bm::positions, which build a parent cell of
+such cells and its position log, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
 example blocks signed off for drc, lvs and pex, and the sized schematic of sa_top (spice/sa_top.spice). The
 blocks are sa_in, the example nfet pair of the user's lines in the benchmatch architecture (section 1,
 Design), drawn by layout/sa_in.tcl without taps in a ptap ring at 74.9 um2, and sa_tail, the example 1:2
@@ -61,8 +62,8 @@ The files that the commands write into the build folder are listed below. Nothin
 
 | File                 | Written by                     | Contents                                               |
 |----------------------|--------------------------------|--------------------------------------------------------|
-| NAME.mag             | bm::pair, bm::mirror           | the cell, and its ring once bm::guardring has run      |
-| NAME.positions       | bm::pair, bm::mirror           | position log, one transistor a line                    |
+| NAME.mag             | bm::pair, bm::mirror, bm::place | the cell, and its ring once bm::guardring has run     |
+| NAME.positions       | bm::pair, bm::mirror, bm::place, bm::positions | position log, one transistor a line    |
 | NAME.rings           | bm::guardring                  | ring record, one ring a line                           |
 | LEAF.mag             | any drawing command            | a leaf of a size that is not committed                 |
 | .benchmatch/NAME     | bm::check, bm::guardring       | flat copies and extractions, removed when the call ends well |
@@ -197,6 +198,71 @@ equal counts has its gate and source common to both halves, so its drains ref an
 extracted diffusion, and a one-row mirror also compares each net's li, metal and contacts against its own
 mirror image (figure image). Its capacitance figure, and the wire figure of a two-row mirror, print "not
 compared" with the reason, because ref carries every gate and out none.
+
+A parent cell is built from cells of the build folder by bm::place, and its routing is drawn in Magic by
+hand. The lines below place an input-like pair and a cross-coupled latch about x = 0 of the parent top, and
+write the parent's log again after the routing has been drawn and saved.
+
+    % bm::pair in_pair -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AB/BA -dummies 1 -tap none -nets {X LN Y LP TAIL VSS}
+    % bm::pair latch -dev nfet_01v8 -w 1.0 -l 0.5 -nf 4 -pattern AB/BA -dummies 1 -tap none -nets {LP LN LN LP VSS VSS}
+    % bm::place top in_pair -at {-3.26 0} -name input
+    % bm::place top latch -at {-3.26 6.0} -name latch
+    % bm::positions top
+    % bm::check symmetry top
+
+`bm::place PARENT CHILD -at {x y} [-orient O] [-nets {PORT NET ...}] [-group G -side A|B] [-name INSTANCE]`
+places CHILD, a cell of the build folder with its position log, into PARENT, saves PARENT into the build
+folder and writes its log. PARENT is created when it does not exist. The options are listed below.
+
+| Option   | Value                                                                          | Default           |
+|----------|--------------------------------------------------------------------------------|-------------------|
+| -at      | x and y of the child's origin in the parent, in um on the 0.005 um grid, from -1000 to 1000 | required |
+| -orient  | R0 (as drawn), MY (x to -x), MX (y to -y) or R180                              | R0                |
+| -nets    | pairs of a port of the child and the net of the parent that it joins           | names kept        |
+| -group   | the matched group of this child and a child placed with the other side         | none              |
+| -side    | A or B, the letter of every transistor of the child in the group               |                   |
+| -name    | the instance name                                                              | Magic's (CHILD_0) |
+
+A child turned by 90 degrees is refused, because the gates of every cell the package draws are vertical
+and the check mirrors about a vertical axis. A coordinate past 1 mm is taken for a typing error. The net
+map, group and side of each instance are kept in the parent as its cell property bm_place_INSTANCE, so they
+stay with the layout. An instance copied by hand in Magic has no such property, so its ports keep their
+names and it has no group of two children.
+
+`bm::positions PARENT` writes PARENT.positions again from the saved layout alone: the use lines and
+transforms of its instances, their properties, and each child's log and ports. It must be run after the
+routing is drawn or an instance is moved by hand and saved. bm::check refuses a parent's log that is older
+than the parent's layout or than a child's layout or log, and one whose text differs from what
+bm::positions would write now, so a child moved by hand within the second of the log is found as well.
+
+Every transistor of every child is one row of the parent's log, in the format of a drawn cell's log, with
+x and y in the parent's coordinates and the nets in the parent's names. A child's own group takes the
+name of its instance (input above), or INSTANCE/GROUP for a group that is not named after the child. The
+transistors of a group of two children are numbered again by letter. Every finger or single device takes
+the letter of its side, and dummies stay D. A child missing from the build folder, a child log that is
+missing, garbled or older than its layout, and a net map that names a port the child lacks are each refused
+in one line, and a refused call leaves the parent's files as they were.
+
+For a parent, `bm::check symmetry` flattens the parent and gives each child's port label the name of the
+parent's net that it joins, so the wire, device and capacitance figures are taken on whole nets, the
+children's routing and the parent's together. A matched pair such as LN and LP therefore fails the wire
+figure when the parent's wire of one of them is longer (test parent-1.3). A parent of two or more groups
+adds the figures below to those of a drawn cell, the axis after the mirror image.
+
+| Figure        | Compared                                                                           | Within    |
+|---------------|------------------------------------------------------------------------------------|-----------|
+| axis          | centre line of each group (mean x of its A and B fingers) against the parent's (mean x of the A and B fingers of every group) | 0.001 um |
+| capacitance   | coupling of each matched net to every other net, mirrored by the maps of all groups at once and printed once under the parent's name | 0.01 fF |
+
+A group of two children lies on both sides of the axis, so its centroid x is printed as not compared. Its
+mirror image figure finds each A finger's image on a B finger, and its nets are then paired finger by finger
+at those images, so a child whose transistors sit on several nets can be one side of the group. A net that two
+groups map onto different images is refused.
+
+A pair of two or more rows has the spines of its common nets (its source, and its body when that is the
+source) at its left end only, so a parent that places it is not mirrored there. The parent of test
+parent-1.1 places two such pairs, and its largest capacitance difference is 0.0067 fF (LN-X against LP-Y),
+within the 0.01 fF of the figure.
 
 `bm::budget CELL` reads the schematic spice/CELL.spice and the kit's model files and prints the offset,
 energy and decision-time budgets of each device group as `name = number` lines. The offset budget applies
@@ -351,6 +417,7 @@ The package's files are listed below by job.
 | draw.tcl      | painting plans into cells, saving, leaves and transactions                   |
 | pair.tcl, mirror.tcl, bundle.tcl | bm::pair, bm::mirror and bm::bundle                       |
 | layout.tcl, connect.tcl, extract.tcl | reader of saved cells and tables, nets of a flat layout, flat copies and extraction |
+| parent.tcl    | bm::place, bm::positions and the position logs of parent cells               |
 | check.tcl     | bm::check and the symmetry check                                             |
 | ring.tcl, ringcheck.tcl | guard ring drawing and bm::guardring, and bm::check ring           |
 | netlist.tcl, budget.tcl | the netlist reader and bm::budget                                  |
