@@ -281,9 +281,9 @@ proc bm::draw::leaf {command name shapes folder {force 0}} {
     return $name
 }
 
-proc bm::draw::leaf_names {dev w l} {
+proc bm::draw::leaf_names {dev w l {kinds {unit dummy end}}} {
     set names [dict create]
-    foreach kind {unit dummy end} {
+    foreach kind $kinds {
         dict set names $kind [bm::leaf::name $kind $dev $w $l]
     }
     set tap [dict get [bm::leaf::device bm::draw $dev] tap]
@@ -297,6 +297,16 @@ proc bm::draw::pair_leaves {command dev w l folder {force 0}} {
     foreach kind {unit dummy} {
         leaf $command [dict get $names $kind] [bm::leaf::unit_shapes $kind $dev $w $l] $folder $force
     }
+    leaf $command [dict get $names end] [bm::leaf::end_shapes $dev $w] $folder $force
+    set tap [dict get [bm::leaf::device bm::draw $dev] tap]
+    leaf $command [dict get $names tap] [bm::leaf::tap_shapes $tap $w] $folder $force
+    return $names
+}
+
+# leaves of a single device or a short row
+proc bm::draw::device_leaves {command dev w l folder {force 0}} {
+    set names [leaf_names $dev $w $l {finger end}]
+    leaf $command [dict get $names finger] [bm::leaf::finger_shapes $dev $w $l] $folder $force
     leaf $command [dict get $names end] [bm::leaf::end_shapes $dev $w] $folder $force
     set tap [dict get [bm::leaf::device bm::draw $dev] tap]
     leaf $command [dict get $names tap] [bm::leaf::tap_shapes $tap $w] $folder $force

@@ -55,8 +55,9 @@ proc bm::leaf::name {kind dev w l} {
     set base [unit_name $dev $w $l]
     switch -- $kind {
         unit  { return $base }
-        dummy { return ${base}_dummy }
-        end   { return ${base}_end }
+        dummy  { return ${base}_dummy }
+        end    { return ${base}_end }
+        finger { return ${base}_finger }
     }
     error "bm::leaf::name: unknown kind $kind"
 }
@@ -148,6 +149,56 @@ proc bm::leaf::unit_shapes {kind dev w l} {
 # A rectangle with its corners in order.
 proc bm::leaf::shape {layer x1 y1 x2 y2} {
     list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+# Gate contact of a single finger, centred on it above the diffusion: the pc
+# box in x, and heights in nm above the diffusion. The poly pad keeps licon.8
+# across the finger and licon.8a along it, so that it widens a 0.15 um finger
+# by no more than 0.06 um a side and clears the next finger by poly.2.
+proc bm::leaf::finger_pad {dev l} {
+    variable rule
+    set levels [gate_levels $dev]
+    set size [dict get $rule licon.1]
+    set c1 [expr {int(floor(($l - $size) / 10.0)) * 5}]
+    set c2 [expr {$c1 + $size}]
+    set bottom [dict get $levels contact_bottom]
+    set top [dict get $levels contact_top]
+    set across [dict get $rule licon.8]
+    set along [dict get $rule licon.8a]
+    set spread [dict get $rule li.5]
+    dict create c1 $c1 c2 $c2 middle [expr {($c1 + $c2) / 2}] \
+        contact_bottom $bottom contact_top $top \
+        poly [list [expr {min(0, $c1 - $across)}] [expr {$bottom - $along}] \
+                   [expr {max($l, $c2 + $across)}] [expr {$top + $along}]] \
+        li [list [expr {$c1 - $spread}] $bottom [expr {$c2 + $spread}] $top] \
+        m1 [list [expr {($c1 + $c2) / 2 - $bm::leaf::strap_width / 2}] [dict get $levels pad_bottom] \
+                 [expr {($c1 + $c2) / 2 + $bm::leaf::strap_width / 2}] [dict get $levels pad_top]]
+}
+
+# Single finger: the gate with its own contact above the diffusion, then the
+# contact strip on its right. The strip on its left belongs to the row end or
+# to the finger before. Flipped, the contact lies below the row.
+proc bm::leaf::finger_shapes {dev w l} {
+    variable rule
+    variable contact_region
+    set info [device bm::leaf $dev]
+    set pad [finger_pad $dev $l]
+    set shapes [list [list [dict get $info diff] 0 0 [expr {$l + $contact_region}] $w]]
+    lassign [dict get $pad poly] x1 y1 x2 y2
+    lappend shapes [list poly 0 [expr {-[dict get $rule poly.8]}] $l [expr {$w + $y1}]]
+    lappend shapes [list poly $x1 [expr {$w + $y1}] $x2 [expr {$w + $y2}]]
+    lappend shapes {*}[column $info $l $w]
+    set c1 [dict get $pad c1]
+    set c2 [dict get $pad c2]
+    set bottom [expr {$w + [dict get $pad contact_bottom]}]
+    set top [expr {$w + [dict get $pad contact_top]}]
+    lappend shapes [list pc $c1 $bottom $c2 $top]
+    lassign [dict get $pad li] x1 y1 x2 y2
+    lappend shapes [list li $x1 [expr {$w + $y1}] $x2 [expr {$w + $y2}]]
+    lappend shapes [list mcon $c1 $bottom $c2 $top]
+    lassign [dict get $pad m1] x1 y1 x2 y2
+    lappend shapes [list m1 $x1 [expr {$w + $y1}] $x2 [expr {$w + $y2}]]
+    return $shapes
 }
 
 proc bm::leaf::end_shapes {dev w} {

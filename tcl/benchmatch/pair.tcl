@@ -94,8 +94,8 @@ proc bm::unit_sizes {command options} {
 
 # The leaves of a cell, whose name must differ from theirs, because a cell
 # named after its own leaf would contain itself.
-proc bm::own_leaves {command name dev w l} {
-    set leaves [bm::draw::leaf_names $dev $w $l]
+proc bm::own_leaves {command name dev w l {kinds {unit dummy end}}} {
+    set leaves [bm::draw::leaf_names $dev $w $l $kinds]
     if {$name in [dict values $leaves]} {
         bm::refuse $command NAME "must differ from the names of its leaves ([join [dict values $leaves] {, }]), not '$name'"
     }
@@ -164,7 +164,10 @@ proc bm::pair {name args} {
 }
 
 # Draws a planned cell and its log into the build folder as one transaction.
+# The settings may name the procedures that draw the leaves and write the log.
 proc bm::build_cell {command settings plan} {
+    set draw_leaves [expr {[dict exists $settings draw_leaves] ? [dict get $settings draw_leaves] : "bm::draw::pair_leaves"}]
+    set write_log [expr {[dict exists $settings write_log] ? [dict get $settings write_log] : "bm::pair_log"}]
     set name [dict get $settings name]
 
     # A cell placed in another cannot be replaced without changing that cell.
@@ -182,11 +185,11 @@ proc bm::build_cell {command settings plan} {
         lappend paths [file join $folder $leaf.mag]
     }
     bm::draw::transaction $name $paths {
-        set leaves [bm::draw::pair_leaves $command [dict get $settings dev] [dict get $settings w] \
+        set leaves [$draw_leaves $command [dict get $settings dev] [dict get $settings w] \
                         [dict get $settings l] $folder]
         set properties [expr {[dict exists $settings properties] ? [dict get $settings properties] : {}}]
         bm::draw::planned_cell $name $plan $leaves [dict get $settings nets] $folder $properties
-        bm::draw::write_text $log [bm::pair_log $settings $plan]
+        bm::draw::write_text $log [$write_log $settings $plan]
         bm::ring::drop $command $name $rings
     }
     return $name

@@ -2,7 +2,7 @@
 # pkgIndex.tcl   package index of benchmatch
 # ----------------------------------------------------------------------
 package ifneeded benchmatch 0.1 [list apply {{dir} {
-    foreach part {benchmatch rules pattern leaf tile place route draw pair mirror bundle netlist layout connect extract check ring ringcheck budget} {
+    foreach part {benchmatch rules pattern leaf tile place route draw pair mirror device bundle netlist layout connect extract check ring ringcheck budget} {
         source [file join $dir $part.tcl]
     }
     package provide benchmatch 0.1

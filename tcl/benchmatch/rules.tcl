@@ -20,6 +20,7 @@ namespace eval bm::rules {
     dict set table licon.5c         60      ;# diffusion around a contact, along the finger
     dict set table licon.7         120      ;# tap around a contact
     dict set table licon.8          50      ;# poly around a poly contact
+    dict set table licon.8a         80      ;# poly around a poly contact, in one direction
     dict set table licon.11         55      ;# contact to gate
     dict set table licon.14        190      ;# poly contact to ndiff
     dict set table licon.9+psdm.5a 235      ;# poly contact to pdiff, with the implant

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# settings.test   arguments of bm::pair and their refusals
+# settings.test   arguments of the drawing commands and their refusals
 # ----------------------------------------------------------------------
 
 source [file join $::bm_test_root tests common.tcl]
@@ -305,3 +305,113 @@ test settings-7.5 {a source that is the body, and nets that repeat otherwise} {
 test settings-7.6 {a mirror named after its own leaf} {
     string match {bm::mirror: NAME must differ*} [refusal {bm::mirror_settings nfet_01v8_w2p0_l0p5 {-dev nfet_01v8 -ratio 1:2}}]
 } 1
+
+# single devices
+
+test settings-8.1 {a device of one finger by default, strips from a source at the left} {
+    set s [bm::device_settings d {-dev nfet_01v8 -w 1.0 -l 0.15}]
+    list [dict get $s gates] [dict get $s strips] [dict get $s body] [dict get $s ports]
+} {g {s d} b {d g s b}}
+
+test settings-8.2 {three fingers of a source that is the body} {
+    set s [bm::device_settings d {-dev nfet_01v8 -w 1.0 -l 0.15 -nf 3 -nets {TAIL CLKI VSS VSS}}]
+    list [dict get $s strips] [dict get $s ports]
+} {{VSS TAIL VSS TAIL} {TAIL CLKI VSS}}
+
+test settings-8.3 {nf at its upper limit} {
+    llength [dict get [bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 16}] gates]
+} 16
+
+test settings-8.4 {nf one past its upper limit} {
+    refusal {bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 17}}
+} {bm::device: -nf accepts a whole number from 1 to 16, not '17'}
+
+test settings-8.5 {nf of zero} {
+    refusal {bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 0}}
+} {bm::device: -nf accepts a whole number from 1 to 16, not '0'}
+
+test settings-8.6 {w one grid step below the kit minimum, and l one past its upper limit} {
+    list [refusal {bm::device_settings d {-dev pfet_01v8 -w 0.415 -l 0.15}}] \
+        [refusal {bm::device_settings d {-dev pfet_01v8 -w 0.42 -l 20.005}}]
+} {{bm::device: -w accepts a length in um from 0.42 to 100 on the 0.005 um grid, not '0.415'} {bm::device: -l accepts a length in um from 0.15 to 20 on the 0.005 um grid, not '20.005'}}
+
+test settings-8.7 {three nets, a drain that is the source, and a garbled list} {
+    lmap nets {{D G S} {D G D B} "D G S \{B"} {
+        string match {bm::device: -nets accepts 4 net names in the order d g s b*} \
+            [refusal {bm::device_settings d [list -dev nfet_01v8 -w 0.42 -l 0.15 -nets $nets]}]
+    }
+} {1 1 1}
+
+test settings-8.8 {the longest device the end taps reach, 14.85 um} {
+    dict get [bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 1.51 -nf 16}] tap
+} ends
+
+test settings-8.9 {a device one grid step longer in l} {
+    refusal {bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 1.515 -nf 16}}
+} {bm::device: -tap ends would reach 14.89 um into the row, more than the 14.85 um that LU.2 allows; use -tap none inside a guard ring}
+
+test settings-8.10 {unknown tap mode, device and option} {
+    list [refusal {bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 0.15 -tap sides}}] \
+        [refusal {bm::device_settings d {-dev nfet_01v8_lvt -w 0.42 -l 0.15}}] \
+        [string match {bm::device: -pattern is not an option*} [refusal {bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 0.15 -pattern AB}}]]
+} {{bm::device: -tap accepts ends or none, not 'sides'} {bm::device: -dev accepts nfet_01v8, pfet_01v8, not 'nfet_01v8_lvt'} 1}
+
+test settings-8.11 {a device named after its own finger leaf} {
+    refusal {bm::device_settings nfet_01v8_w0p42_l0p15_finger {-dev nfet_01v8 -w 0.42 -l 0.15}}
+} {bm::device: NAME must differ from the names of its leaves (nfet_01v8_w0p42_l0p15_finger, nfet_01v8_w0p42_l0p15_end, ptap_h0p42), not 'nfet_01v8_w0p42_l0p15_finger'}
+
+test settings-8.12 {one finger is contacted above, its drain and source on tracks over and below it} {
+    set s [bm::device_settings d {-dev nfet_01v8 -w 0.42 -l 0.15 -tap none}]
+    list [dict get $s sides] [dict get $s tracks]
+} {top {g {top 0} s {inner 0} d {bottom 0}}}
+
+# short rows
+
+set nor_p {-dev pfet_01v8 -w 0.42 -l 0.15 -gates {SP OUTP} -nets {VDD STACKN OUTN VDD}}
+
+test settings-9.1 {the series pfets of the NOR2: gates on both sides, the stack node over the diffusion} {
+    set s [bm::row_settings r $nor_p]
+    list [dict get $s sides] [dict get $s tracks] [dict get $s ports]
+} {{top bottom} {STACKN {inner 0} SP {top 0} OUTP {bottom 0} OUTN {top 1} VDD {bottom 1}} {VDD SP STACKN OUTP OUTN}}
+
+test settings-9.2 {the parallel nfets of the NOR2 tie their end strips to the taps} {
+    set s [bm::row_settings r {-dev nfet_01v8 -w 0.42 -l 0.15 -gates {SP OUTP} -nets {VSS OUTN VSS VSS}}]
+    list [dict get $s tracks] [bm::row_tied $s 0] [bm::row_tied $s 1] [bm::row_tied $s 2]
+} {{OUTN {inner 0} SP {top 0} OUTP {bottom 0} VSS {top 1}} 1 0 1}
+
+test settings-9.3 {the same row without taps needs two tracks over the diffusion} {
+    refusal {bm::row_settings r {-dev nfet_01v8 -w 0.42 -l 0.15 -gates {SP OUTP} -nets {VSS OUTN VSS VSS} -tap none}}
+} {bm::row: -w 0.42 holds 1 track over the diffusion, and the strips VSS, OUTN need one each there; use a wider -w or fewer gate changes}
+
+test settings-9.4 {the smallest w that holds two tracks over the diffusion, and one grid step less} {
+    list [dict size [dict get [bm::row_settings r {-dev nfet_01v8 -w 0.72 -l 0.15 -gates {A B C} -nets {N0 N1 N2 N3 VSS}}] tracks]] \
+        [string match {bm::row: -w 0.715 holds 1 track*} [refusal {bm::row_settings r {-dev nfet_01v8 -w 0.715 -l 0.15 -gates {A B C} -nets {N0 N1 N2 N3 VSS}}}]]
+} {7 1}
+
+test settings-9.5 {gates at their upper limit and one past it} {
+    list [llength [dict get [bm::row_settings r {-dev nfet_01v8 -w 4.0 -l 0.15 -gates {A B A B A B A B} -nets {N0 N1 N2 N3 N4 N5 N6 N7 N8 VSS}}] gates]] \
+        [refusal {bm::row_settings r {-dev nfet_01v8 -w 4.0 -l 0.15 -gates {A B A B A B A B A} -nets {N0}}}]
+} {8 {bm::row: -gates accepts 1 to 8 gate net names, left to right, not 'A B A B A B A B A'}}
+
+test settings-9.6 {no gates, a garbled gate list and a gate that is a strip} {
+    list [refusal {bm::row_settings r {-dev nfet_01v8 -w 0.42 -l 0.15 -gates {} -nets {A B C}}}] \
+        [string match {bm::row: -gates accepts*} [refusal {bm::row_settings r {-dev nfet_01v8 -w 0.42 -l 0.15 -gates "A \{B" -nets {A B C}}}]] \
+        [string match {bm::row: -nets accepts 3 net names*} [refusal {bm::row_settings r {-dev nfet_01v8 -w 0.42 -l 0.15 -gates {G} -nets {G S B}}}]]
+} {{bm::row: -gates is required} 1 1}
+
+test settings-9.7 {a strip the same as its neighbour, and one net too few} {
+    list [string match {bm::row: -nets accepts*} [refusal {bm::row_settings r {-dev nfet_01v8 -w 0.42 -l 0.15 -gates {A B} -nets {N0 N0 N1 VSS}}}]] \
+        [string match {bm::row: -nets accepts 4 net names*} [refusal {bm::row_settings r {-dev nfet_01v8 -w 0.42 -l 0.15 -gates {A B} -nets {N0 N1 N2}}}]]
+} {1 1}
+
+test settings-9.8 {a gate net between two others on one side, at l 0.15 and at l 0.22} {
+    list [refusal {bm::row_settings r {-dev nfet_01v8 -w 1.0 -l 0.15 -gates {A B C A} -nets {N0 N1 N2 N3 N4 VSS}}}] \
+        [dict get [bm::row_settings r {-dev nfet_01v8 -w 1.0 -l 0.22 -gates {A B C A} -nets {N0 N1 N2 N3 N4 VSS}}] sides]
+} {{bm::row: -gates puts the contacts of C and A side by side at -l 0.15, closer than poly.2 and li.3 allow; order the gates so that no net is left between two others, or use a longer -l} {top bottom top top}}
+
+test settings-9.9 {a gate contact blocks its neighbouring strips below l 0.52 and not from there} {
+    set options {-dev nfet_01v8 -w 0.42 -l 0.515 -gates {A B} -nets {N0 N1 N0 VSS} -tap none}
+    set short [refusal {bm::row_settings r $options}]
+    dict set options -l 0.52
+    list [string match {bm::row: -w 0.42 holds 1 track*} $short] [dict get [bm::row_settings r $options] tracks]
+} {1 {A {top 0} B {bottom 0} N0 {inner 0} N1 {top 1}}}

@@ -5,7 +5,7 @@ carry two designs proved with it, a low-offset StrongARM sense amplifier (sa_top
 whose access transistors are read as sub-threshold Vth sensors (puf_macro). The supply is 1.8 V.
 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
-from a placement pattern, bm::mirror, bm::guardring, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
+from a placement pattern, bm::mirror, bm::device and bm::row for single devices and short rows, bm::guardring, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
 example blocks signed off for drc, lvs and pex, and the sized schematic of sa_top (spice/sa_top.spice). The
 blocks are sa_in, the example nfet pair of the user's lines in the benchmatch architecture (section 1,
 Design), drawn by layout/sa_in.tcl without taps in a ptap ring at 74.9 um2, and sa_tail, the example 1:2
@@ -61,8 +61,8 @@ The files that the commands write into the build folder are listed below. Nothin
 
 | File                 | Written by                     | Contents                                               |
 |----------------------|--------------------------------|--------------------------------------------------------|
-| NAME.mag             | bm::pair, bm::mirror           | the cell, and its ring once bm::guardring has run      |
-| NAME.positions       | bm::pair, bm::mirror           | position log, one transistor a line                    |
+| NAME.mag             | bm::pair, bm::mirror, bm::device, bm::row | the cell, and its ring once bm::guardring has run |
+| NAME.positions       | bm::pair, bm::mirror, bm::device, bm::row | position log, one transistor a line         |
 | NAME.rings           | bm::guardring                  | ring record, one ring a line                           |
 | LEAF.mag             | any drawing command            | a leaf of a size that is not committed                 |
 | .benchmatch/NAME     | bm::check, bm::guardring       | flat copies and extractions, removed when the call ends well |
@@ -198,6 +198,72 @@ extracted diffusion, and a one-row mirror also compares each net's li, metal and
 mirror image (figure image). Its capacitance figure, and the wire figure of a two-row mirror, print "not
 compared" with the reason, because ref carries every gate and out none.
 
+`bm::device NAME -dev DEV -w W -l L [-nf N] [-nets {d g s b}] [-tap ends|none]` draws one transistor of N
+fingers, and `bm::row NAME -dev DEV -w W -l L -gates {G1 ... Gk} -nets {N0 ... Nk B} [-tap ends|none]` draws k
+fingers on one diffusion, each with its own gate net, as a series stack or as devices that share a strip. They
+draw the small devices of sa_top from the package's own leaves. The lines below draw its tail, one reset pfet,
+and the pfets and nfets of one NOR2 of the SR latch. An inverter is two bm::device cells, because its nfet and
+pfet lie in different wells.
+
+    % bm::device tail -dev nfet_01v8 -w 1.0 -l 0.15 -nets {TAIL CLKI VSS VSS}
+    % bm::device reset_x -dev pfet_01v8 -w 0.42 -l 0.15 -nets {X CLKI VDD VDD}
+    % bm::row nor_p -dev pfet_01v8 -w 0.42 -l 0.15 -gates {SP OUTP} -nets {VDD STACKN OUTN VDD}
+    % bm::row nor_n -dev nfet_01v8 -w 0.42 -l 0.15 -gates {SP OUTP} -nets {VSS OUTN VSS VSS}
+
+The options of both commands are listed below with their limits.
+
+| Option    | Value                                                                                   | Limits          |
+|-----------|-----------------------------------------------------------------------------------------|-----------------|
+| -dev      | nfet_01v8 or pfet_01v8                                                                  |                 |
+| -w        | finger width in um, on the 0.005 um grid                                                | 0.42 to 100     |
+| -l        | finger length in um, on the 0.005 um grid                                               | 0.15 to 20      |
+| -nf       | bm::device only, fingers of the transistor, 1 by default                                | 1 to 16         |
+| -gates    | bm::row only, the gate net of each finger from left to right                           | 1 to 8 gates    |
+| -nets     | bm::device: d g s b (the default), distinct but for a source that is the body. bm::row: the k+1 diffusion strips from left to right and then the body, no strip the same as its neighbour and no strip or body a gate net | |
+| -tap      | ends (a tap column at each row end, the default) or none (the body is tied by a ring)   | row reach 14.85 |
+
+The limits of -w, -l and the tap reach are those of bm::pair, for the same reasons. -nf stops at 16 and -gates
+at 8 because the commands are meant for small devices. A larger device is drawn in rows with dummies by
+bm::pair or bm::mirror. The largest of each, 16 fingers of pfet 0.42/0.15 um and 8 gates of pfet 4.0/0.15 um,
+passed Magic's full rules (device-1.8, device-1.12). The strips of bm::device alternate from a source at the
+left end, so an even finger count has the source at both ends.
+
+Each finger is a leaf of its own, a gate with its contact centred on it above the diffusion and the contact
+strip on its right (DEV_wW_lL_finger), and the row starts with the end leaf of bm::pair. A leaf flipped about
+the middle of the diffusion has its contact below the row. The first gate net is contacted above the row, and
+every new gate net on the side opposite its left neighbour, so that contacts of two nets never stand side by
+side at l 0.15 um. A gate net keeps the side it was given first. Below l 0.52 um, neighbouring fingers of one gate
+net, such as the fingers of a bm::device, are joined by poly, li and metal1 between their contacts. Longer
+fingers are joined by their track only.
+
+Every net has one metal2 track from one cell edge to the other, labelled at its left end, as in bm::pair. A
+gate net's track lies over its contacts. Below l 0.52 um a gate contact leaves no room for the metal1 straps of
+the strips on both sides of its finger, so each strip reaches a track over the diffusion or one beyond a side
+without such a contact. The diffusion holds (w + 0.08 um) / 0.40 um tracks, rounded down, so 1 at w 0.42 um
+and 2 from w 0.72 um. The strips that are blocked on both sides take those tracks first and the other strips
+fill the rest, then the sides. A strip at a row end whose net is the body is tied to its tap column by a
+metal1 bar instead. The body is labelled at the left tap column when it is no strip, and with -tap none it
+gets its port from the ring. A pfet's nwell is at least 0.84 um tall (nwell.1).
+
+Two rows are refused because they cannot be routed. A row whose blocked strips need more tracks over the
+diffusion than w holds is refused on -w (the NOR2 nfets drawn with -tap none at w 0.42 um, settings-9.3). A
+gate net left between two others on one side, such as C in `-gates {A B C A}`, is refused on -gates below l
+0.22 um, where two contacts side by side break poly.2 and li.3 (settings-9.8).
+
+The position log has one line a finger, named M1 to Mk from the left with role single. The drain and source of
+a bm::device follow -nets. In a bm::row the left strip is the source unless the right strip is the body, and a
+parent that needs other names can map them. The sizes below are the Magic boxes that device.test prints. The
+kit generator's figures for the same devices are given in benchmatch layout area.
+
+| Cell                                                  | With taps, um   | Without taps, um |
+|-------------------------------------------------------|-----------------|------------------|
+| nfet 0.42/0.15 (clock buffer and inverter nfets)      | 2.07 x 1.23     | 0.75 x 1.23      |
+| nfet 1.0/0.15, source at the body (tail)              | 2.07 x 1.59     | 0.75 x 1.59      |
+| pfet 0.42/0.15, source at the body (reset)            | 2.43 x 1.26     | 1.07 x 1.26      |
+| pfet 0.84/0.15, source at the body (clock buffer)     | 2.43 x 1.51     | 1.07 x 1.51      |
+| NOR2 series pfets 0.42/0.15                           | 2.86 x 2.19     | 1.50 x 2.19      |
+| NOR2 parallel nfets 0.42/0.15                         | 2.50 x 1.74     | refused          |
+
 `bm::budget CELL` reads the schematic spice/CELL.spice and the kit's model files and prints the offset,
 energy and decision-time budgets of each device group as `name = number` lines. The offset budget applies
 the kit's size factor of nfet_01v8 to each finger and refers the latch pairs to the input. For a pair of nf
@@ -323,7 +389,7 @@ and benches/mirror_ratio in test magic/mirror-2.1. The scripts are listed below.
 | benches/studies/decision_vs_cm.sh CORNER             | decision time of a study StrongARM against common mode           |
 | benches/studies/sram_read_margin.sh CORNER VDD SEEDS | read and write margins of the 6T cell over seeds                 |
 | benches/studies/drain_capacitance_offset.sp          | sa_top offset shift from an input-pair drain load (`ngspice -b`) |
-| benches/studies/kit_generator_area.tcl               | area of the kit generator's nfet (a Magic script)                |
+| benches/studies/kit_generator_area.tcl               | area of the kit generator's devices (a Magic script)             |
 
 ## 6. Repository
 
@@ -350,6 +416,7 @@ The package's files are listed below by job.
 | pattern.tcl, leaf.tcl, tile.tcl, place.tcl, route.tcl | patterns, leaf drawings, tiles, rows, and straps, dummy bars, spines, body and labels |
 | draw.tcl      | painting plans into cells, saving, leaves and transactions                   |
 | pair.tcl, mirror.tcl, bundle.tcl | bm::pair, bm::mirror and bm::bundle                       |
+| device.tcl    | bm::device and bm::row, with their track plan                                |
 | layout.tcl, connect.tcl, extract.tcl | reader of saved cells and tables, nets of a flat layout, flat copies and extraction |
 | check.tcl     | bm::check and the symmetry check                                             |
 | ring.tcl, ringcheck.tcl | guard ring drawing and bm::guardring, and bm::check ring           |

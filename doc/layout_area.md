@@ -32,7 +32,29 @@ figure, and 1.08 times by Magic's box. The ring's sides are rounded up to whole 
 makes it 0.24 um taller than it needs to be. The first layout of sa_in, with its tracks beside the row and its ports
 on spines, covered 115.34 um2.
 
-## 2. Not compared
+## 2. Single devices against the kit's generator
 
-The kit's generator was run only for the nfet sizes above. Its figures for pfets, for cross-coupled pairs and
-for separate sources were not taken, because it draws none of those as one device.
+A bm::device of one finger is its diffusion, 0.71 um long at l 0.15 um, with the gate contact above it and one
+track below, so it is 1.23 um tall at w 0.42 um. The kit's generator draws the same device unrouted, with no
+metal2, and its guard ring (guard 1) stands for the tap columns. The areas are listed below. The bm::device
+figures are the Magic boxes that the suite device.test prints, and the kit figures are the boxes printed by
+benches/studies/kit_generator_area.tcl, run once outside CI for these sizes.
+
+| Device                     | bm::device, taps | bm::device, no taps | Kit, no ring   | Kit, ring      |
+|----------------------------|------------------|---------------------|----------------|----------------|
+| nfet 0.42/0.15             | 2.07 x 1.23, 2.55 | 0.75 x 1.23, 0.92  | 0.73 x 1.30, 0.95 | 2.11 x 2.52, 5.32 |
+| nfet 1.0/0.15              | 2.07 x 1.59, 3.29 | 0.75 x 1.59, 1.19  | 0.73 x 1.88, 1.37 | 2.11 x 3.10, 6.54 |
+| pfet 0.42/0.15             | 2.43 x 1.26, 3.05 | 1.07 x 1.26, 1.34  | 1.09 x 1.42, 1.55 | 2.11 x 2.61, 5.51 |
+| pfet 0.84/0.15             | 2.43 x 1.51, 3.66 | 1.07 x 1.51, 1.61  | 1.09 x 1.84, 2.01 | 2.11 x 3.03, 6.39 |
+
+Sizes are in um and areas in um2. Without taps, bm::device covers 0.80 to 0.97 times the kit generator's bare
+device while it also carries a metal2 track for every terminal. With its tap columns it covers 0.48 to 0.57
+times the kit generator's ringed device, whose ring encloses the device on four sides. The NOR2's series pfets
+(bm::row, 2.86 x 2.19 um with taps, 1.50 x 2.19 um without) and its parallel nfets (2.50 x 1.74 um with taps)
+were not compared, because the kit's generator draws no row of two gate nets.
+
+## 3. Not compared
+
+The kit's generator was run only for the nfet pair sizes of section 1 and the single devices of section 2.
+Its figures for pfet pairs, for cross-coupled pairs and for separate sources were not taken, because it draws
+none of those as one device.
