@@ -450,7 +450,7 @@ proc bm::row_log {settings plan} {
     foreach finger [dict get $plan fingers] {
         lassign $finger x y gate drain source
         incr index
-        lappend lines [join [list [dict get $settings name] [dict get $settings name] M$index single $model \
+        lappend lines [join [list [dict get $settings name] [dict get $settings name] S$index single $model \
             [apply $um [dict get $settings w]] [apply $um [dict get $settings l]] \
             [apply $um $x] [apply $um $y] $gate $drain $source] " "]
     }

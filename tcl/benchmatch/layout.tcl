@@ -142,8 +142,8 @@ proc bm::layout::read_log {path cell} {
         if {![regexp {^([A-Za-z]+)([0-9]+)$} $device -> letter]} {
             fail "$where has device $device, not a letter and a number"
         }
-        if {$letter ni {A B D}} {
-            fail "$where has device $device, whose letter $letter is not A, B or D"
+        if {$letter ni {A B D S}} {
+            fail "$where has device $device, whose letter $letter is not A, B, D or S"
         }
         dict set finger letter $letter
 
@@ -153,6 +153,9 @@ proc bm::layout::read_log {path cell} {
         }
         if {($letter eq "D") != ($role eq "dummy")} {
             fail "$where has device $device in role $role; D devices and only they are dummies"
+        }
+        if {($letter eq "S") != ($role eq "single")} {
+            fail "$where has device $device in role $role; S devices and only they are singles"
         }
         if {[dict get $finger cell] ne $cell} {
             fail "$where is of cell [dict get $finger cell], not $cell"

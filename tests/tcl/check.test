@@ -79,8 +79,8 @@ test check-1.5 {an unknown role is refused} {
         [refusal {bm::check::read_log [case symmetry_role.positions] sym}]
 } 1
 
-test check-1.6 {a letter other than A, B or D is refused} {
-    string match {*symmetry_letter.positions line 9 has device C4, whose letter C is not A, B or D} \
+test check-1.6 {a letter other than A, B, D or S is refused} {
+    string match {*symmetry_letter.positions line 9 has device C4, whose letter C is not A, B, D or S} \
         [refusal {bm::check::read_log [case symmetry_letter.positions] sym}]
 } 1
 
@@ -107,6 +107,29 @@ test check-1.10 {a dummy that is not a D device is refused} {
     close $handle
     string match {*line 2 has device A1 in role dummy;*} [refusal {bm::check::read_log $path sym}]
 } 1
+
+# A parent's log holds its single devices beside its pairs.
+proc log_with {lines} {
+    set path [file join $::bm_test_root build tests check_single.positions]
+    set handle [open $path w]
+    puts $handle "# cell group device role model w l x y gate drain source"
+    puts $handle "sym sym A1 finger m 1.0 0.5 2.09 0.5 ga da s"
+    puts $handle "sym sym B1 finger m 1.0 0.5 2.87 0.5 gb db s"
+    foreach line $lines {
+        puts $handle $line
+    }
+    close $handle
+    return $path
+}
+
+test check-1.11 {single devices are read beside the fingers, and only S devices are singles} {
+    set fingers [bm::check::read_log [log_with {"sym tail S1 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS"}] sym]
+    list [llength $fingers] [llength [bm::check::fingers_of $fingers A]] \
+        [string match {*line 4 has device A2 in role single; S devices and only they are singles} \
+             [refusal {bm::check::read_log [log_with {"sym tail A2 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS"}] sym}]] \
+        [string match {*line 4 has device S1 in role finger; S devices and only they are singles} \
+             [refusal {bm::check::read_log [log_with {"sym tail S1 finger m 1.0 0.15 4.0 0.5 CLKI TAIL VSS"}] sym}]]
+} {3 1 1 1}
 
 # inputs in the build folder
 

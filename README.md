@@ -250,7 +250,8 @@ diffusion than w holds is refused on -w (the NOR2 nfets drawn with -tap none at 
 gate net left between two others on one side, such as C in `-gates {A B C A}`, is refused on -gates below l
 0.22 um, where two contacts side by side break poly.2 and li.3 (settings-9.8).
 
-The position log has one line a finger, named M1 to Mk from the left with role single. The drain and source of
+The position log has one line a finger, named S1 to Sk from the left with role single, and the log reader
+of the checks takes S devices in role single beside a pair's A, B and D devices. The drain and source of
 a bm::device follow -nets. In a bm::row the left strip is the source unless the right strip is the body, and a
 parent that needs other names can map them. The sizes below are the Magic boxes that device.test prints. The
 kit generator's figures for the same devices are given in benchmatch layout area.
