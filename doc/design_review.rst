@@ -536,3 +536,70 @@ use, found the faults below. Each has a test that fails without its fix.
        one folder, but a leaf drawn again elsewhere got another time and the mismatch came back.
      - magic/folders-2.4 and 2.5.
      - fixed
+
+7. Findings of the amplifier's layout commands
+==============================================
+
+Drawing the parts that sa_top needs beyond the matched pairs, and judging a cell made of other cells, found the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 30 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - V1
+     - A cell made of other cells had no position log, so bm::check symmetry could not judge the amplifier
+       as a whole, and no figure held its matched groups to one axis.
+     - high
+     - bm::place places a cell into a parent with its net map and group, and bm::positions writes the
+       parent's log again from the saved layout. The check relabels the children's ports in the flat copy,
+       so wire, device and capacitance figures are taken on whole nets, and an axis figure holds every
+       group's centre line to the parent's within 0.001 um.
+     - tcl/parent-1.1 to 6.5, magic/parent-1.1 to 4.9 (a jog on LN fails 1.3, a child 0.05 um off the axis
+       fails 1.4).
+     - fixed for parents of pairs and mirrors; sa_top open (cell:sa_top)
+   * - V2
+     - A bm::pair of two or more rows has the spines of its common nets (its source, and its body when tied)
+       at its left end only, so a parent that places it is not mirrored there. The parent of parent-1.1
+       already differs by 0.0067 fF (LN to X against LP to Y) of the 0.01 fF allowed.
+     - medium
+     - None yet. Routing near those spines in sa_top may fail the capacitance figure, which the check will
+       show on sa_top itself.
+     - magic/parent-1.1 (figure printed).
+     - open (cell:sa_top)
+   * - V3
+     - The tail, reset pfets, clock buffer, output inverters and NOR2 latch of design C are single fingers,
+       which the two-finger unit leaf cannot draw.
+     - high
+     - A one-finger leaf (DEV_wW_lL_finger) drawn by the package, and bm::device and bm::row, which draw one
+       transistor of 1 to 16 fingers or a row of 1 to 8 gates on one diffusion.
+     - magic/device-1.1 to 1.13 and 3.3 (DRC and extraction against hand schematics), device-2.1 to 2.3
+       (wrong sizes fail to match), tcl/settings-8.1 to 9.9.
+     - fixed
+   * - V4
+     - In a row of several gate nets, contacts of two nets side by side at l 0.15 um break poly.2 and li.3.
+     - medium
+     - Gate contacts alternate sides, and a net left between two others on one side is refused on -gates
+       below l 0.22 um.
+     - tcl/settings-9.8, magic/device-1.12.
+     - fixed
+   * - V5
+     - Below l 0.52 um a gate contact blocks the metal1 straps of the strips on both sides of its finger.
+     - medium
+     - Those strips use tracks over the diffusion, and a row that needs more of them than w holds is refused
+       on -w (the NOR2 nfets at w 0.42 um with -tap none).
+     - tcl/settings-9.3, 9.4 and 9.9, magic/device-1.13.
+     - fixed
+   * - V6
+     - The log reader of the checks took only A, B and D devices, so a parent holding single devices was
+       refused.
+     - medium
+     - Single devices are logged as S1 to Sk with role single, and the reader takes them.
+     - tcl/check-1.11, magic/device-4.1.
+     - fixed
