@@ -112,6 +112,25 @@ proc bm::options {command arguments defaults required} {
     return $result
 }
 
+# Four net names in the order of roles, distinct but for a source that is
+# the body. Returns whether the source is the body.
+proc bm::four_nets {command names roles} {
+    set accepts "accepts 4 net names in the order $roles, distinct but for a source that is the body, not '$names'"
+    if {[catch {llength $names}] || [llength $names] != 4} {
+        bm::refuse $command -nets $accepts
+    }
+    foreach net $names {
+        if {![bm::is_name $net]} {
+            bm::refuse $command -nets $accepts
+        }
+    }
+    set tied [expr {[lindex $names 2] eq [lindex $names 3]}]
+    if {[llength [lsort -unique $names]] != 4 - $tied} {
+        bm::refuse $command -nets $accepts
+    }
+    return $tied
+}
+
 # the caller's session
 
 # DRC state and style, units, snap, box and the window's cell of a Magic

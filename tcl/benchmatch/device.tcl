@@ -25,20 +25,8 @@ proc bm::device_settings {name arguments} {
     set nf [bm::to_count $command -nf [dict get $options -nf] 1 [dict get $device_most -nf]]
 
     set names [dict get $options -nets]
-    set accepts "accepts 4 net names in the order d g s b, distinct but for a source that is the body, not '$names'"
-    if {[catch {llength $names}] || [llength $names] != 4} {
-        bm::refuse $command -nets $accepts
-    }
-    foreach net $names {
-        if {![bm::is_name $net]} {
-            bm::refuse $command -nets $accepts
-        }
-    }
+    bm::four_nets $command $names {d g s b}
     lassign $names drain gate source body
-    set tied [expr {$source eq $body}]
-    if {[llength [lsort -unique $names]] != 4 - $tied} {
-        bm::refuse $command -nets $accepts
-    }
 
     # strips alternate from a source at the left end
     set strips {}

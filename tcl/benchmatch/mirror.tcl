@@ -82,20 +82,8 @@ proc bm::mirror_settings {name arguments} {
     }
 
     set names [dict get $options -nets]
-    set accepts "accepts 4 net names in the order $mirror_roles, distinct but for a source that is the body, not '$names'"
-    if {[catch {llength $names}] || [llength $names] != 4} {
-        bm::refuse $command -nets $accepts
-    }
-    foreach net $names {
-        if {![bm::is_name $net]} {
-            bm::refuse $command -nets $accepts
-        }
-    }
+    set tied [bm::four_nets $command $names $mirror_roles]
     lassign $names ref out source body
-    set tied [expr {$source eq $body}]
-    if {[llength [lsort -unique $names]] != 4 - $tied} {
-        bm::refuse $command -nets $accepts
-    }
 
     # The reference is A, diode connected, and every gate is the reference.
     set nets [dict create da $ref ga $ref db $out gb $ref s $source b $body]
