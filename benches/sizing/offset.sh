@@ -25,6 +25,8 @@ stop=$(awk -v p="$period" 'BEGIN { printf "%g", 93*p }')
 reltol=${RELTOL:-1e-4}
 tstep=${TSTEP:-100p}
 [ "$reltol$tstep" = 1e-4100p ] || name="${name}_tol${reltol}_$tstep"
+# RUN names the folder, so runs of several schematics can go side by side
+[ -z "${RUN:-}" ] || name="${RUN}_$name"
 work="$root/build/sizing/offset/$name"
 rm -rf "$work"
 mkdir -p "$work"
