@@ -8,6 +8,7 @@ sa_top outputs through reset and evaluation, both signs
 .include ../../../spice/sa_top.spice
 
 .param supply = 1.8
+.param overdrive = 1m
 .temp 27
 
 * ----------------------------------------------------------------------
@@ -21,11 +22,11 @@ Vload  VLOAD   0 dc {supply}
 * clock, 5 ns period, evaluate from 1 ns + k 5 ns for 2.5 ns
 Vclk CLK 0 pulse(0 {supply} 1n 50p 50p 2.45n 5n)
 
-* inputs, 1 mV in the order + + - - + - + - + +, switched during reset
+* inputs, the overdrive in the order + + - - + - + - + +, switched during reset
 Vcm   CM   0 dc 1.0
 Vdiff DIFF 0 pwl(0 1 5.5n 1 5.6n 1 10.5n 1 10.6n -1 15.5n -1 15.6n -1 20.5n -1 20.6n 1 25.5n 1 25.6n -1 30.5n -1 30.6n 1 35.5n 1 35.6n -1 40.5n -1 40.6n 1 45.5n 1 45.6n 1)
-Binp  INP  0 v = v(CM) + 0.5e-3*v(DIFF)
-Binn  INN  0 v = v(CM) - 0.5e-3*v(DIFF)
+Binp  INP  0 v = v(CM) + 0.5*{overdrive}*v(DIFF)
+Binn  INN  0 v = v(CM) - 0.5*{overdrive}*v(DIFF)
 
 * amplifier and load
 XSA   VDD VDD_CLK 0 CLK INP INN OUTP OUTN sa_top
@@ -75,6 +76,14 @@ while j < 2
     meas tran outreset find v(outp) at=$&treset
     meas tran outnend find v(outn) at=$&tend
     echo cycle $&level $&k $&sg $&outend $&outnend $&outreset
+
+    * internal nodes at the end of the reset that precedes evaluation k
+    let tstart = 1e-9 + k*5e-9
+    meas tran rx find v(xsa.x) at=$&tstart
+    meas tran ry find v(xsa.y) at=$&tstart
+    meas tran rlp find v(xsa.lp) at=$&tstart
+    meas tran rln find v(xsa.ln) at=$&tstart
+    echo reset $&level $&k $&rx $&ry $&rlp $&rln
     let k = k + 1
   end
   destroy all
