@@ -9,9 +9,16 @@ for table in "$@"; do
     [ -f "$table" ] || { echo "offset_pool: no table $table" >&2; exit 1; }
 done
 
+# SEEDS=FIRST-LAST pools only the seeds in that range (1-40 for the
+# specification's sample count).
+seeds=${SEEDS:-1-1000000000}
+first=${seeds%-*}
+last=${seeds#*-}
+
 # A seed seen twice, a row that is not ok, or an unread line fails the pool.
-awk '
+awk -v first="$first" -v last="$last" '
     FNR == 1 { next }
+    $1 < first || $1 > last { next }
     NF != 7 { print "offset_pool: unread line " FILENAME ":" FNR > "/dev/stderr"; failed = 1; exit }
     {
         if ($1 in seen) { print "offset_pool: seed " $1 " twice" > "/dev/stderr"; failed = 1; exit }
