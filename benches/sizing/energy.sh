@@ -13,6 +13,7 @@ schematic=${2:-$root/spice/sa_top.spice}
 schematic=$(cd "$(dirname "$schematic")" && pwd)/$(basename "$schematic")
 level=${LEVEL:-high}
 sign=${SIGN:-alternate}
+overdrive=${OVERDRIVE:-1m}
 rm -rf "$work"
 mkdir -p "$work"
 
@@ -26,6 +27,8 @@ esac
 sed "s/^\.param level = .*/.param level = $level/" "$here/energy.sp" > "$work/deck.sp"
 sed -i "s#^\.include \.\./\.\./\.\./spice/sa_top\.spice\$#.include $schematic#" "$work/deck.sp"
 grep -q "^\.include $schematic\$" "$work/deck.sp"
+sed -i "s/0\.5e-3\*v(DIFF)/0.5*$overdrive*v(DIFF)/" "$work/deck.sp"
+[ "$(grep -c "0\.5\*$overdrive\*v(DIFF)" "$work/deck.sp")" -eq 2 ] || { echo "energy: overdrive edit failed" >&2; exit 1; }
 
 # +1 mV in every cycle instead of alternating signs
 if [ "$sign" = repeat ]; then
@@ -69,7 +72,7 @@ fi
 (cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || true
 
 # result
-awk -v level="$level" -v sign="$sign" '
+awk -v level="$level" -v sign="$sign" -v overdrive="$overdrive" '
     $1 == "energy" { vdd = $2; clk = $3; per = $4; seen++ }
     $1 == "group" { group[++groups] = $2; value[groups] = $3; split_sum += $3 }
     $1 == "decision" {
@@ -78,7 +81,7 @@ awk -v level="$level" -v sign="$sign" '
     }
     END {
         if (seen != 1 || count != 8) { print "energy: incomplete run" > "/dev/stderr"; exit 1 }
-        printf "tt, 1.8 V, 27 C, common mode %s V, 5 ns period, 8 decisions, %s sign\n", level, sign
+        printf "tt, 1.8 V, 27 C, common mode %s V, 5 ns period, 8 decisions, %s sign, overdrive %s\n", level, sign, overdrive
         printf "VDD      %7.1f fJ a decision\n", vdd / 8 * 1e15
         printf "VDD_CLK  %7.1f fJ a decision\n", clk / 8 * 1e15
         printf "total    %7.1f fJ a decision\n", per * 1e15
