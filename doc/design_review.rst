@@ -192,10 +192,11 @@ faults. They are listed below in the same form.
      - high
      - The amplifier never sees a common mode above the sensor's range, and every row holds over the whole
        range of each mode, with offset and energy measured at the high end and decision time at both ends.
-     - The common-mode study of sa_top sizing, section 7 (runs C1 to C3 of the offset study): the high end
+     - The common-mode study of sa_top sizing, section 10 (runs C1 to C3 of the offset study): the high end
        had the larger energy (by 55 to 58 fJ) and the larger offset sigma at all nine corners and
        temperatures, and the sizing measured offset and energy there and decision time at both ends (runs
-       L1 to L4, MC4, MC6, E1 and D1). The sram testbench's read common mode is not built yet.
+       L1 to L4, MC4, MC6, E1 and D1 of design A, CO1 to CO6, CE1 and CD1 of design C). The sram
+       testbench's read common mode is not built yet.
      - covered on the schematic. The testbenches of the drawn sa_top are open (benchmatch:spec:offset_sigma,
        benchmatch:spec:energy, benchmatch:spec:decision_time, benchmatch:spec:sram_pattern)
    * - C3
@@ -215,8 +216,8 @@ faults. They are listed below in the same form.
        stated gradient), so six fingers a side is no common centroid.
      - medium
      - The sizing chooses even unit counts a side, or a two-row pattern whose centroids coincide.
-     - The sizes of sa_top sizing, section 1: 8 fingers a side (ABBABAAB) for the input pair and 4 (AB/BA)
-       for the latch pairs, each drawn by layout/area_budget.tcl. magic/symmetry-3.1 shows AABBAABB
+     - The sizes of sa_top sizing, section 1: 4 fingers a side (AB/BA in two rows) for every pair of design
+       C, each drawn by layout/area_budget.tcl (runs CA1 to CA3). magic/symmetry-3.1 shows AABBAABB
        failing its centroid, and symmetry-2.2 to 2.4 pass ABBABAAB pairs.
      - covered for the sizes. bm::check symmetry on the drawn sa_top is open (cell:sa_top).
    * - C5
@@ -449,3 +450,62 @@ Drawing the pair over its devices, in pfet and cross-coupled forms, found the ca
        finger. AABBAABB maps A onto B too, and fails its centroid instead.
      - tcl/check-6.1 to 6.10, magic/symmetry-2.2 and 3.1.
      - fixed
+
+6. Findings of the review of the energy floor
+=============================================
+
+The sizing's conclusion that energy and offset cannot both be met, and the floor of about 267 fJ that a
+schematic probe put on it, were reviewed (benchmatch design review, review of the energy floor after the
+sizing). The floor and the three findings are listed below in the same form, each with the run of design C
+that answers it (sa_top sizing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 30 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - Floor
+     - Design A met offset and decision time at 454.5 fJ, and the probe put the floor near 267 fJ, above the
+       250 fJ limit, from the input pair's inversion charge at the gate area that the offset needs.
+     - high
+     - The pair's energy is given against its sigma from the kit's mismatch constant, the size factor of the
+       finger drawn and Cox, and design C is sized to the offset target with the rest of the circuit as small
+       as the decision time and the outputs allow.
+     - sa_top sizing, sections 6.2 and 6.5: E sigma^2 of the pair is 773 to 826 fJ mV2 by formula and 679 to
+       723 fJ mV2 by runs CW1 to CW3 and CP1 to CP3. Design C takes 239.8 fJ (run CE1) at 3.109 mV (run
+       CO6), and the floor at the offset target with its latch pairs is about 222 fJ.
+     - open for the 200 fJ target and for the drawn sa_top (benchmatch:spec:energy). The schematic is
+       inside the 250 fJ limit by less than the junction charge that extraction will add.
+   * - E1
+     - The floor took the mismatch constant of one finger size as fixed, while the kit's size factor falls
+       as a finger widens.
+     - high
+     - The floor uses the factor of the finger drawn, and the input pair has the fewest and widest fingers
+       that still form a centroid, two units a side.
+     - sa_top sizing, sections 3 and 6.2: F is 1.276 at w 4.6 l 0.3, and 200 samples of the pair alone gave
+       2.488 mV against 2.577 mV by formula (run CP2), 3 to 4 % under at all three areas (CP1 to CP3).
+     - covered on the schematic
+   * - E2
+     - Fewer, wider fingers beat the probe's best point, but neither wide-finger point was run in Monte
+       Carlo or at the ss high end.
+     - high
+     - Design C starts from the drawable wide-finger point (4 x w 5.27 l 0.25, AB/BA) and shrinks toward the
+       offset target.
+     - sa_top sizing, sections 3, 4 and 7.4: the wide-finger point reproduced at 271.5 fJ and 1500 ps (run
+       CX1). Design C's 200-sample offset is 2.794 to 3.109 mV at the six conditions (CO1 to CO6), and its
+       decision at the ss high end takes 763 to 996 ps (CD1).
+     - covered on the schematic. The drawn sa_top is open (cell:sa_top).
+   * - E3
+     - The energy condition (high end, 1 mV, alternating signs) is stricter than the row's tt, 1.8 V and
+       27 C, and its price was not known.
+     - medium
+     - The row is judged at that condition, and the record gives the figure at the nominal sensor level, at
+       a repeated sign and at a larger overdrive. No requirement is eased.
+     - sa_top sizing, section 6.4: 239.8 fJ at the row's condition (CE1), 220.6 fJ at the sensor level
+       (CE4), 231.1 fJ at a repeated sign (CE7), 211.9 fJ at both (CE8) and 233.4 fJ at 10 mV (CE9).
+     - covered on the schematic. The energy testbench of the drawn sa_top is open (benchmatch:spec:energy).
