@@ -8,7 +8,7 @@ and everything else on VDD. The node names are those of the project's sa_top con
 stack nodes named STACKN (OUTN side) and STACKP (OUTP side). The subcircuit holds kit primitives only, one
 instance a finger, with no m= and no ideal element.
 
-The sizes of design A, the version in the repository (MD5 5566a891), are listed below (w and l per finger in
+The sizes of design A (MD5 5566a891), which spice/sa_top_design_a.spice keeps since design C replaced it in spice/sa_top.spice (sa_top sizing, section 1), are listed below (w and l per finger in
 um, fingers a side for pairs).
 
 | Group               | Instances            | Model      | Fingers |    w |     l |
@@ -300,3 +300,4 @@ Every change of size in spice/sa_top.spice is listed below, newest last (times U
 | 23:28 | Input pair 8 x w 2.8 l 0.355 a side (same gate area as w 2.0 l 0.5), reset pfets w 0.42, NOR2 n 0.42 p 0.84. Latch pairs, tail and clock buffer unchanged | The starting sizes were too slow at ss, -40 C, 0.772 V. The shorter, wider input pair keeps the gate area, so its budget sigma moves by 1.3 %. The latch pairs are kept because the offset study has no margin to give |
 | 23:30 | Reset pfets back to w 1.0 | At w 0.42 the reset was incomplete at ss, -40 C in a 2.5 ns reset, and the amplifier repeated +1 mV decisions at 1.006 V (4 of 20 cycles wrong in both_high). The file then has MD5 5566a891 |
 | 23:41 | No change. Design B of section 5 meets energy and decision time but is estimated at about 5.5 mV of offset, so spice/sa_top.spice stays at design A | The energy and offset targets cannot both be met by sizing (section 5) |
+| 12-22 03:36 | Design C (MD5 751596de): input pair 4 x w 4.6 l 0.3, nfet latch 4 x w 0.8 l 0.3, pfet latch 4 x w 0.42 l 0.15, tail 1 x w 1.0, reset pfets w 0.42, clock buffer n 0.42 p 0.42 then n 0.42 p 0.84, output inverters and NOR2 n 0.42 p 0.42. Design A moves to spice/sa_top_design_a.spice | Wide input fingers need less gate area for the same sigma, and a weaker tail raises the gain ahead of the latch, so design C meets the offset target at 239.8 fJ (sa_top sizing, sections 6 and 7) |
