@@ -17,7 +17,7 @@ instance a finger, no m= and no ideal element. Its ports are listed below.
 
 The sizes chosen, design C (MD5 751596de), are listed below (w and l per finger in um). Every matched pair
 has two units a side, drawn by bm::pair as AB/BA in two rows, which maps onto itself with A and B exchanged
-and so balances its coupling (design review table, finding D1). No pair has dummies (section 8).
+and so balances its coupling (benchmatch design review table, finding D1). No pair has dummies (section 8).
 
 | Group                | Model      | Fingers  | w            | l     | Pattern | Dummies |
 |----------------------|------------|---------:|--------------|-------|---------|--------:|
@@ -194,7 +194,7 @@ widest finger, where F^2 falls by 6.3 %. At design C the pair alone takes 112.6 
 
 ### 6.3 Energy against common mode
 
-The same deck was run at other common modes (`LEVEL=low`, `nominal`, or a voltage), runs CE2 to CE6. The
+The same deck was run at other common modes (`LEVEL=low`, `nominal`, or a voltage), runs CE2 to CE5. The
 results at tt, 27 C are listed below.
 
 | Run | Common mode (V)             | Total (fJ) | X, Y reset (fJ) | LP, LN reset (fJ) |
@@ -373,7 +373,7 @@ and 5.3 mV above it inside, and 13.5 and 4.4 mV for the nfet latch's finger. Eve
 has one end finger and one inner finger in each row, and the model's term is symmetric in sa and sb, so the
 shifts are equal on both sides and add no offset in the model. They change each side's current equally. What
 the model leaves out (the etch and implant at a diffusion end) is what dummies would guard against, and
-section 9 lists it as not run.
+section 13 lists it as not run.
 
 The input pair is drawn as two rows of w 4.6, so its box is tall and narrow, and the budget lays the other
 boxes out at its width. The total is inside the 200 um2 limit and 15 % over the 160 um2 target. The area row
@@ -461,8 +461,8 @@ benches/sizing. A variant named in the command was made by `variant.sh OUT 'PATT
 | CD2, CD3   | `CORNER=tt SUPPLY=1.8 decision.sh record/decision_tt`, `CORNER=ff SUPPLY=1.98 decision.sh record/decision_ff` |
 | CH1, CH2   | `both_high.sh`, `OVERDRIVE=50u both_high.sh`                                                     |
 | CE1        | `BREAKDOWN=1 energy.sh`                                                                          |
-| CE2 to CE6 | `LEVEL=low`, `1.0`, `nominal`, `1.1` with `BREAKDOWN=1 energy.sh`                                 |
-| CE7, CE8   | `SIGN=repeat` at the high end and `LEVEL=nominal`                                                |
+| CE2 to CE5 | `LEVEL=low`, `1.0`, `nominal`, `1.1` with `BREAKDOWN=1 energy.sh`                                 |
+| CE7, CE8   | `SIGN=repeat BREAKDOWN=1 energy.sh`, at the high end and with `LEVEL=nominal`                    |
 | CE9        | `OVERDRIVE=10m BREAKDOWN=1 energy.sh` (50 mV gave 231.5 fJ)                                      |
 | CQ1        | .op of one nfet_01v8 w 4.6 l 0.3 at tt with source and drain at ground and the gate at 1.166 V (and 0.932, 1.049 V), printing qg, qb and cgdo |
 | CW1, CW3   | variant `XIN[PN][1-4] w=3.8` and `w=5.4`, then `BREAKDOWN=1 energy.sh` and `decision.sh`         |
