@@ -112,9 +112,9 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - A static 1:2 mirror tail met neither the energy nor the decision time row.
      - high
      - The tail is chosen by a schematic sweep before layout, and sa_tail is signed off on its own.
-     - The tail sweep of sa_top sizing, section 4 (run T1): the clocked tail at 2 to 16 fingers took 1324 to
-       1710 ps and 433 to 533 fJ, the 1:2 mirror at 25 to 400 uA 1309 to 2016 ps or wrong decisions and 717
-       to 5946 fJ. The clocked tail is kept.
+     - The tail sweep of sa_top schematic sizing, section 4.5 (run T1): the clocked tail at 2 to 16 fingers
+       took 1324 to 1710 ps and 433 to 533 fJ, the 1:2 mirror at 25 to 400 uA 1309 to 2016 ps or wrong
+       decisions and 717 to 5946 fJ. The clocked tail is kept.
      - covered. sa_tail is signed off on its own for drc, lvs and pex, and its extracted ratio is 2.000 at
        equal drain voltages (magic/mirror-2.1).
    * - B3
@@ -478,7 +478,8 @@ that answers it (sa_top sizing).
        as the decision time and the outputs allow.
      - sa_top sizing, sections 6.2 and 6.5: E sigma^2 of the pair is 773 to 826 fJ mV2 by formula and 679 to
        723 fJ mV2 by runs CW1 to CW3 and CP1 to CP3. Design C takes 239.8 fJ (run CE1) at 3.109 mV (run
-       CO6), and the floor at the offset target with its latch pairs is about 222 fJ.
+       CO6). The offset target itself is reached near 4 x w 4.3 at about 230 fJ with no margin,
+       interpolated between runs CW1 and CW2, because a smaller pair also lowers the gain ahead of the latch.
      - open for the 200 fJ target and for the drawn sa_top (benchmatch:spec:energy). The schematic is
        inside the 250 fJ limit by less than the junction charge that extraction will add.
    * - E1

@@ -365,7 +365,9 @@ dummies are set with BM_AREA_DUMMIES. The runs are listed below.
 | CA3 | design C  | 0, 0, 0                                                       |  6.70 x 11.19       |     183.46 |
 | A4  | design A  | 0, 0, 0                                                       |                     |     185.96 |
 
-Design C is budgeted without dummies (CA3). The kit models the edge effect as the stress of the diffusion
+Design C is budgeted without dummies (CA3). bm::check symmetry passed the three pairs as CA3 drew them
+(run CY1), with every centroid, mirror image, wire, device and coupling figure equal on both sides (the
+largest coupling difference is 0.0009 fF, LP and LN to the substrate of the pfet latch). The kit models the edge effect as the stress of the diffusion
 length on each side of a gate (its sa and sb). In an AB/BA row without dummies the end fingers have 0.28 um
 of diffusion on the outer side and 2.02 um on the inner one, and the inner fingers 0.86 and 1.44 um. An .op
 of the input finger at 1.166 V (run CL1) gives a threshold 16.2 mV above a finger without stress at the end
@@ -478,6 +480,7 @@ before it was committed, and those of CX1 to CX13 by a scratch generator of whol
 CS1 to CS6 and every run of design C itself used the committed runners.
 | CA1 to CA3 | `BM_SCRIPT=layout/area_budget.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/run.tcl`, with `BM_AREA_DUMMIES` set to `input_pair D nfet_latch D pfet_latch D` |
 | CB1        | `bm::budget sa_top`, then with `-corner ff -vdd 1.98 -temp 125 -cm 1.357` and `-corner ss -vdd 1.62 -temp -40 -cm 0.772`, in tclsh with TCLLIBPATH set to tcl |
+| CY1        | `bm::check symmetry` on area_input_pair, area_nfet_latch and area_pfet_latch in Magic after CA3, with BM_BUILD set to build/area_budget |
 | CL1        | .op at tt of nfet_01v8 fingers (w 4.6 and 0.8, l 0.3, gate at 1.166 V, drain at 0.9 V) with sa and sb as drawn and without them |
 
 ## 13. Not run
