@@ -30,7 +30,7 @@ grep -q "^\.include $schematic\$" "$work/deck.sp"
 sed -i "s/0\.5e-3\*v(DIFF)/0.5*$overdrive*v(DIFF)/" "$work/deck.sp"
 [ "$(grep -c "0\.5\*$overdrive\*v(DIFF)" "$work/deck.sp")" -eq 2 ] || { echo "energy: overdrive edit failed" >&2; exit 1; }
 
-# +1 mV in every cycle instead of alternating signs
+# the same sign in every cycle instead of alternating ones
 if [ "$sign" = repeat ]; then
     sed -i -e 's/^Vdiff DIFF 0 pwl(.*/Vdiff DIFF 0 dc 1/' -e 's/^  let sg = .*/  let sg = 1/' "$work/deck.sp"
     grep -q "^Vdiff DIFF 0 dc 1$" "$work/deck.sp"

@@ -127,7 +127,7 @@ reset, OUTN was its complement at the end of every evaluation, and the results a
 | CH2 | 50 uV     | ss, -40 C           |           0.772 |                       0.020 |                                1.616 |      0 of 10 |
 | CH2 | 50 uV     | ss, -40 C           |           1.006 |                       0.020 |                                1.616 |      0 of 10 |
 
-Every reset completes within 4 mV of the supply in the 2.5 ns reset half-period, with the reset pfets at the
+Every reset completes within 5 mV of the supply in the 2.5 ns reset half-period, with the reset pfets at the
 kit's minimum width, and the amplifier follows the sign sequence at 50 uV.
 
 ## 6. Energy
