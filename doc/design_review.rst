@@ -478,8 +478,9 @@ that answers it (sa_top sizing).
        as the decision time and the outputs allow.
      - sa_top sizing, sections 6.2 and 6.5: E sigma^2 of the pair is 773 to 826 fJ mV2 by formula and 679 to
        723 fJ mV2 by runs CW1 to CW3 and CP1 to CP3. Design C takes 239.8 fJ (run CE1) at 3.109 mV (run
-       CO6). The offset target itself is reached near 4 x w 4.3 at about 230 fJ with no margin,
-       interpolated between runs CW1 and CW2, because a smaller pair also lowers the gain ahead of the latch.
+       CO6), whose parts run alone put the expected sigma at 3.31 mV. By the 200-seed figures the target
+       is reached near 4 x w 4.3 at about 230 fJ with no margin, interpolated between runs CW1 and CW2,
+       because a smaller pair also lowers the gain ahead of the latch.
      - open for the 200 fJ target and for the drawn sa_top (benchmatch:spec:energy). The schematic is
        inside the 250 fJ limit by less than the junction charge that extraction will add.
    * - E1

@@ -55,6 +55,8 @@ listed below with the figure of design C, the run that made it and the section t
 | Outputs        | OUTP and OUTN never both high, reset complete             | never   |         | 0 of 40 cycles at 1 mV and at 50 uV  | CH1, CH2 | yes        |
 
 Design C meets the offset and decision-time targets and takes 239.8 fJ, 47 % less than design A. The
+offset target is met by the 200-seed record, and the sum of its parts at ff and 125 C puts the expected
+sigma at 3.31 mV, at the target (section 3). The
 energy lies inside the 250 fJ limit by 10.2 fJ but misses the 200 fJ target. That margin is smaller than the
 junction charge that extraction is expected to add (section 6.5). The area budget lies inside the limit and above the
 target.
@@ -90,9 +92,13 @@ specification's 4 mV limit for 40 samples. An extracted netlist numbers the devi
 them other draws, so sign-off's 40-sample figure will scatter about the 200-sample sigma by the spread of a
 40-sample estimate (0.78 to 1.22 of it).
 
-The kit formula gives the input pair alone 2.577 mV at its finger (size factor 1.276), and 200 samples of
-the pair's threshold difference gave 2.488 mV (run CP2). The rest of the 3.109 mV, about 1.7 mV in
-quadrature, comes from the latch pairs referred through the gain ahead of them (section 7.3).
+Runs CO6-P and CO6-L repeat CO6 with the mismatch of the input pair alone and of the latch pairs alone
+(`MISMATCH_ONLY`). They give 2.750 and 2.066 mV, and seed by seed their sum follows CO6 with a spread of
+0.177 mV, so the single devices and any interaction between the parts add little. On these 200 seeds the
+two parts are correlated by -0.19, although their draws are independent, and that lowers CO6. With the pair
+at its formula sigma (2.577 mV at a size factor of 1.276) and the latch pairs as sampled, independent parts
+give 3.31 mV. Design C therefore meets the target by the 200-seed record, as the specification's method
+counts it, but its expected sigma at ff and 125 C lies at the target with no margin.
 
 ## 4. Decision time
 
@@ -233,8 +239,8 @@ longer while a small input resolves). Every figure at a milder condition is stil
 
 The energy is the pair's share, which section 6.2 fixes for a given pair sigma, plus the rest of the
 circuit. In design C the rest is 127.2 fJ (239.8 less 112.6 fJ), and the latch pairs in it are as small as
-the gain ahead of them allows at 1.6 ns (section 7.3). A pair shrunk to the last of the 3.3 mV target
-reaches about 230 fJ at no margin (section 7.1), not the 222 fJ that a fixed latch term would allow, because
+the gain ahead of them allows at 1.6 ns (section 7.3). By the 200-seed figures, a pair shrunk to the last of the 3.3 mV
+target reaches about 230 fJ at no margin (section 7.1), not the 222 fJ that a fixed latch term would allow, because
 the gain ahead of the latch falls with the pair. Meeting 200 fJ needs the rest of the circuit near 100 fJ
 at the same latch offset, and no point run came near that (section 7.4). The energy target is out of reach
 in this schematic.
@@ -265,9 +271,9 @@ CW3, CP1 to CP3 and CO6 for the middle, CW1-O and CW3-O for the other two, 200 s
 | CW3 | 4 x w 5.4      |           6.48 |       265.3 |          1517 |                        2.267 | 2.794 (2.544 to 3.098), 40: 3.010   |
 
 The offset column gives the 95 % interval and the sigma of seeds 1 to 40. Only the two larger pairs meet
-3.3 mV. What the latch pairs add in quadrature to the pair's formula sigma grows as the pair shrinks, 2.14 mV
-at w 3.8 against 1.74 at w 4.6 and 1.52 at w 5.4, because a narrower pair also has less gain ahead of the
-latch. The pair's energy therefore buys offset twice. Interpolated between CW1 and CW2, the target is met
+3.3 mV. The offset falls faster than the pair's formula sigma, 1.24, 1.21 and 1.19 times it from the
+narrowest to the widest pair, because a narrower pair also has less gain ahead of the latch. The pair's
+energy therefore buys offset twice. These figures carry the seeds' chance correlation of section 3. Interpolated between CW1 and CW2, the target is met
 near w 4.3 at about 230 fJ with no margin. w 4.6 keeps 6 % of margin for 10 fJ, and w 5.4 would add 25.5 fJ
 for 10 % more.
 
@@ -401,7 +407,8 @@ slowest at 27 C is 600 ps at tt and 392 ps at ff. The shifts are for 10 mV at th
 the 0.05 mV grid of the flip points, so a shift of 0.050 mV means one step or less. The nfet latch's shift
 grows from ss to ff and with temperature, as the offset sigma does, while the pfet latch's stays under
 0.5 mV everywhere. The input pair alone is 2.577 mV by the kit formula at every condition, because the kit's
-mismatch does not depend on corner or temperature.
+mismatch does not depend on corner or temperature. At ff, 1.98 V and 125 C the input pair alone gave
+2.750 mV and the latch pairs alone 2.066 mV over the 200 seeds (runs CO6-P and CO6-L).
 
 bm::budget as it stands gives design C 3.042 mV at tt, 27 C and 1.166 V and 4.237 mV at ff, 1.98 V, 125 C
 and 1.357 V (36 % over CO6), 197 fJ at the energy condition (18 % under CE1) and 733 ps at ss, 1.62 V,
@@ -458,6 +465,7 @@ benches/sizing. A variant named in the command was made by `variant.sh OUT 'PATT
 | Run        | Command                                                                                          |
 |------------|--------------------------------------------------------------------------------------------------|
 | CO1 to CO6 | section 3                                                                                        |
+| CO6-P, CO6-L | `MISMATCH_ONLY='XIN[PN]'` and `MISMATCH_ONLY='X(NLP|NLN|PLP|PLN)'` with `offset.sh ff_mm 125 1 100 high 0 1.98` and `101 200` |
 | CO3a       | `offset.sh ss_mm -40 1 100 high 0 1.62` and `101 200`, 4 ns clock                                |
 | CD1        | `decision.sh`                                                                                    |
 | CD2, CD3   | `CORNER=tt SUPPLY=1.8 decision.sh record/decision_tt`, `CORNER=ff SUPPLY=1.98 decision.sh record/decision_ff` |
@@ -489,5 +497,5 @@ The schematic devices carry no source and drain areas, so junction capacitance i
 energy and time figure until extraction. The SRAM read level, kickback and noise were not run, and the
 inputs of every run are ideal sources. The edge effects that the kit does not model (etch and implant at a
 diffusion end) were not estimated, so the choice of no dummies rests on the stress term alone. The offset
-of design C was not run at the low end of the range or at 27 C, and the gain ahead of the latch was read
-at ff, 1.98 V, 125 C only in the attempts. Design B's offset was estimated, not measured.
+of design C was not run at the low end of the range or at 27 C, its parts were run alone at ff, 1.98 V and
+125 C only, and the gain ahead of the latch was read at that condition only in the attempts. Design B's offset was estimated, not measured.
