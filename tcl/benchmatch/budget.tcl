@@ -7,7 +7,7 @@ namespace eval bm::budget {
     variable mirror {INP INN X Y LP LN SP SN OUTP OUTN ONMID OPMID ga gb da db sa sb}
 
     variable defaults [dict create -schematic "" -corner tt -vdd 1.8 -temp 27 -cm 1.166 \
-                           -period 10e-9 -bias 0 -quiet 0]
+                           -period 10e-9 -bias 0 -junctions 1 -overdrive 1e-3 -quiet 0]
 
     # kit files read so far, by corner, and model cards found in them
     variable kits [dict create]
@@ -18,8 +18,8 @@ namespace eval bm::budget {
 
     variable epsilon0 8.854e-12
 
-    # length in um of the bin that gives long-channel device figures
-    variable long_length 10.0
+    # operating points by kit section, supply, temperature, common mode and devices
+    variable point_cache [dict create]
 }
 
 # random functions of the kit's expressions
@@ -408,47 +408,160 @@ proc bm::budget::groups {devices} {
 # device estimates
 # ----------------------------------------------------------------------
 
-# Mobility, threshold and saturation velocity of a device at a temperature,
-# taken from its long-channel bin at the same width. The kit's short bins fit
-# these one by one to values that are not physical (vsat 12.9 km/s at l 0.5).
-# The threshold, as a magnitude, carries the corner's delvto without mismatch.
-proc bm::budget::long_card {kit model w l temperature} {
-    variable long_length
-    variable draw
-    set card [card $kit $model $w $long_length]
-    set draw 0.0
-    set shift [evaluate $kit [locals $kit $model $w $l] [dict get [device $kit $model] transistor delvto]]
-    dict with card {
-        set ratio [expr {($temperature + 273.15) / ($tnom + 273.15)}]
-        set u0 [expr {$u0 * $ratio ** $ute}]
-        set vth0 [expr {abs($vth0 + $shift) + $kt1 * ($ratio - 1.0)}]
+# The kit's own model of every device the budgets need, at the bias of the
+# phase where it acts, from one ngspice run of single fingers. Trip points are
+# found by iteration: a threshold depends on the bias it sets.
+proc bm::budget::points {kit devices pairs settings} {
+    variable point_cache
+    set vdd [dict get $settings -vdd]
+    set key [list [dict get $kit section] $vdd [dict get $settings -temp] [dict get $settings -cm] $devices]
+    if {[info exists point_cache] && [dict exists $point_cache $key]} {
+        return [dict get $point_cache $key]
     }
-    return $card
-}
+    set corner [string range [dict get $kit section] 0 end-3]
+    set input [dict get $pairs input_pair]
+    set nlatch [dict get $pairs nfet_latch]
+    set tails [lsearch -all -inline -exact -index 1 [lmap device $devices {list $device [dict get $device d]}] TAIL]
+    if {[llength $tails] == 0} {
+        error "bm::budget: no tail device (drain TAIL), which the latch pairs' gains need"
+    }
+    set half [expr {$vdd / 2.0}]
 
-# Saturation current of nf fingers, square law with velocity saturation.
-proc bm::budget::current {kit model w l nf vgs temperature} {
-    set card [dict merge [card $kit $model $w $l] [long_card $kit $model $w $l $temperature]]
-    dict with card {
-        set overdrive [expr {$vgs - $vth0}]
-        if {$overdrive <= 0} {
-            return 0.0
+    set lines [list "* bm::budget operating points" \
+        ".lib [file join [kit_dir] sky130.lib.spice] $corner" \
+        "Vdd vdd 0 dc $vdd" "Vhalf half 0 dc $half" "Vcm cm 0 dc [dict get $settings -cm]"]
+
+    # nfet latch trip, gate and drain at VDD and the source its threshold below
+    lappend lines [finger ntrip vdd vdd ntrip 0 $nlatch] "Vntrip ntrip 0 dc [expr {$vdd - 0.7}]"
+
+    # integration, the tail on and both input sides at the common mode
+    foreach tail $tails {
+        lappend lines [finger tail[llength $lines] tail vdd 0 0 [lindex $tail 0]]
+    }
+    for {set index 1} {$index <= 2 * [dict get $input nf]} {incr index} {
+        lappend lines [finger in$index xin cm tail 0 $input]
+    }
+    lappend lines "Vx xin 0 dc [expr {$vdd - 0.35}]"
+
+    # regeneration, both latch pairs at the node voltage where the pfets trip
+    set platch {}
+    if {[dict exists $pairs pfet_latch]} {
+        set platch [dict get $pairs pfet_latch]
+        lappend lines [finger ptrip ptrip ptrip vdd vdd $platch] "Vptrip ptrip 0 dc [expr {$vdd - 0.7}]" \
+            [finger regp lreg lreg vdd vdd $platch] [finger regn lreg lreg nsrc 0 $nlatch] \
+            "Vlreg lreg 0 dc [expr {$vdd - 0.7}]" "Vnsrc nsrc 0 dc 0.1"
+    }
+
+    # drivers of the clock and output path at full gate drive into VDD/2
+    set drivers {}
+    foreach {net gate kind stack} {CLKB CLK nfet 1 CLKI CLKB pfet 1 SP LP pfet 1 OUTN SP nfet 1 OUTP OUTN pfet 2} {
+        set found {}
+        foreach device $devices {
+            if {[dict get $device g] eq $gate && [string match *${kind}* [dict get $device model]]
+                && $net in [list [dict get $device d] [dict get $device s]]} {
+                set found $device
+            }
         }
-        set field [expr {2.0 * $vsat / $u0}]
-        return [expr {0.5 * $u0 * $cox * $nf * $w / $l * $overdrive ** 2
-                      / (1.0 + $overdrive / ($field * $l * 1e-6))}]
+        if {$found eq ""} {
+            continue
+        }
+        set name drive_$net
+        if {$kind eq "nfet"} {
+            lappend lines [finger $name half vdd 0 0 $found]
+        } elseif {$stack == 1} {
+            lappend lines [finger $name half 0 vdd vdd $found]
+        } else {
+            lappend lines [finger stack_$net mid_$net 0 vdd vdd $found] [finger $name half 0 mid_$net vdd $found]
+        }
+        dict set drivers $net [dict create name $name gate $gate model [dict get $found model]]
     }
+
+    set nmodel [dict get $nlatch model]
+    set lines [concat $lines [list ".control" "set num_threads=1" "option temp=[dict get $settings -temp]" \
+        "let k = 0" "while k < 8" "op" \
+        "let vn = [vector ntrip $nmodel vth]" "let vs = $vdd - vn" "alter vntrip dc=\$&vs"]]
+    if {$platch ne ""} {
+        set pmodel [dict get $platch model]
+        lappend lines "let vp = abs([vector ptrip $pmodel vth])" "let vl = $vdd - vp" \
+            "alter vptrip dc=\$&vl" "alter vlreg dc=\$&vl"
+    }
+    lappend lines "let vxm = $vdd - vn / 2" "alter vx dc=\$&vxm" "let k = k + 1" "end"
+    if {$platch ne ""} {
+
+        # X ends the integration as far down as LP, but not below TAIL
+        lappend lines "let vtail = v(tail)" "let vend = $vdd - vn - vp" "if vend < vtail" "let vend = vtail" "end" \
+            "alter vnsrc dc=\$&vend" "echo point x_end \$&vend"
+    }
+
+    # every op starts a plot of its own, so the trips are read again
+    lappend lines "op" "let vn = [vector ntrip $nmodel vth]"
+    if {$platch ne ""} {
+        lappend lines "let vp = abs([vector ptrip $pmodel vth])" "echo point vp \$&vp" \
+            "echo point gm_pfet_latch \$&[vector regp $pmodel gm]" "echo point gm_nfet_latch \$&[vector regn $nmodel gm]"
+    }
+    set imodel [dict get $input model]
+    lappend lines "let vtail = v(tail)" "echo point vn \$&vn" "echo point tail \$&vtail" \
+        "echo point id_input \$&[vector in1 $imodel id]" "echo point gm_input \$&[vector in1 $imodel gm]" \
+        "echo point vth_input \$&[vector in1 $imodel vth]"
+    dict for {net driver} $drivers {
+        lappend lines "echo point drive_$net \$&[vector [dict get $driver name] [dict get $driver model] id]"
+    }
+    lappend lines ".endc" ".end"
+
+    set values [run_points [join $lines \n]]
+    set result [dict create drivers [dict keys $drivers]]
+    foreach {name value} $values {
+        dict set result $name [expr {abs($value)}]
+    }
+    foreach name [concat {vn tail id_input gm_input vth_input} [expr {$platch ne "" ? {vp gm_pfet_latch gm_nfet_latch} : {}}]] {
+        if {![dict exists $result $name] || [dict get $result $name] <= 0} {
+            error "bm::budget: ngspice gave no $name at [dict get $kit section], $vdd V, [dict get $settings -temp] C"
+        }
+    }
+    dict set point_cache $key $result
+    return $result
 }
 
-# Square-law transconductance of nf fingers at a current.
-proc bm::budget::transconductance {kit model w l nf current temperature} {
-    set card [long_card $kit $model $w $l $temperature]
-    expr {sqrt(2.0 * [dict get $card u0] * [dict get $card cox] * $nf * $w / $l * $current)}
+proc bm::budget::finger {name d g s b pair} {
+    format "X%s %s %s %s %s %s w=%s l=%s" $name $d $g $s $b [dict get $pair model] [dict get $pair w] [dict get $pair l]
 }
 
-# Capacitance of a net from the gates and diffusion on it. Each terminal is
-# taken as half of a shared contacted strip, the way bm::pair draws fingers.
-proc bm::budget::node_capacitance {kit devices net} {
+proc bm::budget::vector {name model quantity} {
+    return "@m.x$name.m$model\[$quantity\]"
+}
+
+# Runs a deck in a scratch folder of its own, because ngspice drops files where
+# it runs, and returns the name and value of every point line.
+proc bm::budget::run_points {deck} {
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    set folder [file join $base bm_budget_[pid]_[clock clicks]]
+    file mkdir $folder
+    set handle [open [file join $folder points.sp] w]
+    puts $handle $deck
+    close $handle
+    set failed [catch {exec sh -c {cd "$1" && ngspice -b points.sp 2>&1} sh $folder} text]
+    set values {}
+    foreach {line name value} [regexp -all -inline -line {^point\s+(\S+)\s+(\S+)\s*$} $text] {
+        if {![string is double -strict $value]} {
+            set failed 1
+            break
+        }
+        lappend values $name $value
+    }
+    if {$failed || [llength $values] == 0} {
+        error "bm::budget: ngspice gave no operating points, its deck and log are in $folder"
+    }
+    file delete -force $folder
+    return $values
+}
+
+# Capacitance of a net from the gates, overlaps and diffusion on it. Each
+# terminal's junction is taken as half of a shared contacted strip, the way
+# bm::pair draws fingers, unless junctions are left out.
+proc bm::budget::node_capacitance {kit devices net {junctions 1}} {
     set strip [expr {$bm::leaf::contact_region * 1e-9}]
     set total 0.0
     foreach device $devices {
@@ -460,8 +573,12 @@ proc bm::budget::node_capacitance {kit devices net} {
             set total [expr {$total + [dict get $card cox] * $width * $l * 1e-6
                              + ([dict get $card cgso] + [dict get $card cgdo]) * $width}]
         }
-        foreach terminal {d s} {
-            if {[dict get $device $terminal] eq $net} {
+        foreach terminal {d s} overlap {cgdo cgso} {
+            if {[dict get $device $terminal] ne $net} {
+                continue
+            }
+            set total [expr {$total + [dict get $card $overlap] * $width}]
+            if {$junctions} {
                 set total [expr {$total + [dict get $card cjs] * $width * $strip / 2.0
                                  + [dict get $card cjsws] * $strip + [dict get $card cjswgs] * $width}]
             }
@@ -503,47 +620,37 @@ proc bm::budget::flop_input {kit} {
 # budgets
 # ----------------------------------------------------------------------
 
-# Currents, transconductances and gains at the switching points. The tail
-# current is the lower of the tail's at VDD and the input pair's at the common
-# mode. X and Y fall by the nfet latch's threshold before it conducts, so the
-# input pair's gain by then is gm_in Vthn / I, and LP and LN fall by the pfet
-# latch's threshold before it conducts, which adds gm_nlatch |Vthp| / I.
+# Currents and gains of the phases of an evaluation. The input pair discharges
+# X and Y at the side current until X has fallen by the nfet latch's threshold,
+# and then X with LP until LP has fallen by the pfet latch's, where both latch
+# pairs regenerate. The nfet latch pair conducts as a cascode from its trip on,
+# so its threshold difference counts against the X difference at the trip,
+# gm_in Vthn / I times the input's. The pfet latch pair's counts against the LP
+# difference at its own trip, gm_in (Vthn + |Vthp|) / I times the input's, in
+# proportion to its share of the latch's gm.
 proc bm::budget::operating {kit devices pairs settings} {
-    set vdd [dict get $settings -vdd]
-    set temperature [dict get $settings -temp]
-    set input [dict get $pairs input_pair]
-    set tails [lsearch -all -inline -index 1 [lmap device $devices {list $device [dict get $device d]}] TAIL]
-    if {[llength $tails] == 0} {
-        error "bm::budget: no tail device (drain TAIL), which the latch pairs' gains need"
+    set points [points $kit $devices $pairs $settings]
+    set nf [dict get $pairs input_pair nf]
+    set side [expr {$nf * [dict get $points id_input]}]
+    set gm [expr {$nf * [dict get $points gm_input]}]
+    set trip [dict get $points vn]
+    set result [dict create points $points side $side tail_current [expr {2.0 * $side}] \
+        tail_voltage [dict get $points tail] gm_input_pair $gm vth_input_pair [dict get $points vth_input] \
+        trip_nfet_latch $trip integration_gain [expr {$gm * $trip / $side}]]
+    dict set result gain_nfet_latch [dict get $result integration_gain]
+    if {![dict exists $pairs pfet_latch]} {
+        return $result
     }
-    set tail [lindex $tails 0 0]
 
-    set through_tail [current $kit [dict get $tail model] [dict get $tail w] [dict get $tail l] \
-                          [llength $tails] $vdd $temperature]
-    set through_input [expr {2.0 * [current $kit [dict get $input model] [dict get $input w] [dict get $input l] \
-                                        [dict get $input nf] [dict get $settings -cm] $temperature]}]
-    set tail_current [expr {min($through_tail, $through_input)}]
-    if {$tail_current <= 0} {
-        error "bm::budget: no tail current at a common mode of [dict get $settings -cm] V"
-    }
-    set side [expr {$tail_current / 2.0}]
-    set result [dict create tail_current $tail_current side $side]
-
-    foreach role {input_pair nfet_latch pfet_latch} {
-        if {![dict exists $pairs $role]} {
-            continue
-        }
-        dict with pairs $role {
-            dict set result gm_$role [transconductance $kit $model $w $l $nf $side $temperature]
-            dict set result vth_$role [dict get [long_card $kit $model $w $l $temperature] vth0]
-        }
-    }
-    set latch [expr {[dict exists $pairs nfet_latch] ? "nfet_latch" : "input_pair"}]
-    dict set result integration_gain [expr {[dict get $result gm_input_pair] * [dict get $result vth_$latch] / $side}]
-    dict set result latch_gain 1.0
-    if {[dict exists $pairs nfet_latch] && [dict exists $pairs pfet_latch]} {
-        dict set result latch_gain [expr {[dict get $result gm_nfet_latch] * [dict get $result vth_pfet_latch] / $side}]
-    }
+    set trip_p [dict get $points vp]
+    set gm_n [expr {[dict get $pairs nfet_latch nf] * [dict get $points gm_nfet_latch]}]
+    set gm_p [expr {[dict get $pairs pfet_latch nf] * [dict get $points gm_pfet_latch]}]
+    set gain [expr {$gm * ($trip + $trip_p) / $side}]
+    dict set result vth_pfet_latch $trip_p
+    dict set result gm_nfet_latch $gm_n
+    dict set result gm_pfet_latch $gm_p
+    dict set result latch_gain $gain
+    dict set result gain_pfet_latch [expr {$gain * ($gm_n + $gm_p) / $gm_p}]
     return $result
 }
 
@@ -559,16 +666,9 @@ proc bm::budget::offset {kit pairs operating} {
             set terms [mismatch $kit $model $w $l]
             set sigma [expr {sqrt(2.0) * [dict get $terms a] * [dict get $terms factor] / sqrt($w * $l * $nf)}]
         }
-        switch $role {
-            input_pair {
-                set gain 1.0
-            }
-            nfet_latch {
-                set gain [dict get $operating integration_gain]
-            }
-            pfet_latch {
-                set gain [expr {[dict get $operating integration_gain] * [dict get $operating latch_gain]}]
-            }
+        set gain 1.0
+        if {$role ne "input_pair"} {
+            set gain [dict get $operating gain_$role]
         }
         set referred [expr {$sigma / $gain}]
         set squares [expr {$squares + $referred ** 2}]
@@ -589,7 +689,7 @@ proc bm::budget::energy {kit devices operating settings} {
     set vdd [dict get $settings -vdd]
     set c [dict create]
     foreach net {X Y LP LN TAIL SP SN OUTP OUTN ONMID OPMID CLKB CLKI} {
-        dict set c $net [node_capacitance $kit $devices $net]
+        dict set c $net [node_capacitance $kit $devices $net [dict get $settings -junctions]]
     }
     dict set c OUTP [expr {[dict get $c OUTP] + [flop_input $kit]}]
 
@@ -621,39 +721,39 @@ proc bm::budget::energy {kit devices operating settings} {
 
 proc bm::budget::decision {kit devices operating capacitance settings} {
     set vdd [dict get $settings -vdd]
-    set temperature [dict get $settings -temp]
     set side [dict get $operating side]
+    set points [dict get $operating points]
     dict with capacitance {}
 
-    # X and Y fall by Vthn, then LP and LN by |Vthp|, each at the side current
-    set integration [expr {$X * [dict get $operating vth_nfet_latch] / $side}]
-    set latch_integration [expr {$LP * [dict get $operating vth_pfet_latch] / $side}]
+    # clock buffer, then X by Vthn and X with LP by |Vthp| at the side current
+    set clock 0.0
+    foreach net {CLKB CLKI} {
+        set clock [expr {$clock + [stage $points $capacitance $net $vdd]}]
+    }
+    set integration [expr {$X * [dict get $operating trip_nfet_latch] / $side}]
+    set latch_integration [expr {($X + $LP) * [dict get $operating vth_pfet_latch] / $side}]
 
-    set gain [expr {[dict get $operating integration_gain] * [dict get $operating latch_gain]}]
+    set gain [dict get $operating latch_gain]
     set tau [expr {$LP / ([dict get $operating gm_nfet_latch] + [dict get $operating gm_pfet_latch])}]
-    set regeneration [expr {$tau * max(0.0, log($vdd / 2.0 / ($gain * 1e-3)))}]
+    set regeneration [expr {$tau * max(0.0, log($vdd / 2.0 / ($gain * [dict get $settings -overdrive])))}]
 
     # SP rises, OUTN falls and OUTP rises through its two series pfets
     set stages 0.0
-    foreach {net gate side_of stack} {SP LP pfet 1 OUTN SP nfet 1 OUTP OUTN pfet 2} {
-        set driver {}
-        foreach device $devices {
-            if {[dict get $device g] eq $gate && [string match *$side_of* [dict get $device model]]
-                && $net in [list [dict get $device d] [dict get $device s]]} {
-                set driver $device
-            }
-        }
-        if {$driver eq ""} {
-            error "bm::budget: no $side_of driving $net from $gate"
-        }
-        set drive [expr {[current $kit [dict get $driver model] [dict get $driver w] [dict get $driver l] 1 \
-                              $vdd $temperature] / $stack}]
-        set stages [expr {$stages + [dict get $capacitance $net] * $vdd / 2.0 / $drive}]
+    foreach net {SP OUTN OUTP} {
+        set stages [expr {$stages + [stage $points $capacitance $net $vdd]}]
     }
 
-    dict create integration $integration latch_integration $latch_integration gain $gain tau $tau \
-        regeneration $regeneration sr_latch $stages \
-        total [expr {$integration + $latch_integration + $regeneration + $stages}]
+    dict create clock $clock integration $integration latch_integration $latch_integration gain $gain \
+        tau $tau regeneration $regeneration sr_latch $stages \
+        total [expr {$clock + $integration + $latch_integration + $regeneration + $stages}]
+}
+
+# Time for a driver at full gate drive to swing its net by half the supply
+proc bm::budget::stage {points capacitance net vdd} {
+    if {![dict exists $points drive_$net] || [dict get $points drive_$net] <= 0} {
+        error "bm::budget: no device drives $net in the decision path"
+    }
+    expr {[dict get $capacitance $net] * $vdd / 2.0 / [dict get $points drive_$net]}
 }
 
 # ----------------------------------------------------------------------
@@ -677,6 +777,22 @@ proc bm::budget::compare {name measured budget tolerance} {
     if {abs($ratio - 1.0) > $tolerance} {
         error [format "%s: measured %.4g against a budget of %.4g, %.1f %% off, more than %.1f %%" \
                    $name $measured $budget [expr {100.0 * ($ratio - 1.0)}] [expr {100.0 * $tolerance}]]
+    }
+    return $ratio
+}
+
+# Passes when a budget lies within a fraction of the run it models, else
+# raises one line.
+proc bm::budget::against {name budget run tolerance} {
+    foreach value [list $budget $run $tolerance] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "bm::budget::against: $name needs positive numbers, not '$value'"
+        }
+    }
+    set ratio [expr {$budget / $run}]
+    if {abs($ratio - 1.0) > $tolerance} {
+        error [format "%s: budget %.4g against a run of %.4g, %+.1f %% off, more than %.1f %%" \
+                   $name $budget $run [expr {100.0 * ($ratio - 1.0)}] [expr {100.0 * $tolerance}]]
     }
     return $ratio
 }
@@ -724,8 +840,11 @@ proc bm::budget {cell args} {
         return $result
     }
     budget::show $settings operating.tail_current_ua [expr {[dict get $operating tail_current] * 1e6}]
+    budget::show $settings operating.tail_voltage_v [dict get $operating tail_voltage]
     budget::show $settings operating.integration_gain [dict get $operating integration_gain]
-    budget::show $settings operating.latch_gain [dict get $operating latch_gain]
+    if {[dict exists $operating latch_gain]} {
+        budget::show $settings operating.latch_gain [dict get $operating latch_gain]
+    }
     dict set result operating $operating
     if {![dict exists $pairs nfet_latch] || ![dict exists $pairs pfet_latch]} {
         return $result
@@ -741,7 +860,7 @@ proc bm::budget {cell args} {
 
     # decision time
     set decision [budget::decision $kit $devices $operating [dict get $energy capacitance] $settings]
-    foreach key {integration latch_integration regeneration sr_latch total} {
+    foreach key {clock integration latch_integration regeneration sr_latch total} {
         budget::show $settings decision.${key}_ps [expr {[dict get $decision $key] * 1e12}]
     }
     budget::show $settings decision.tau_ps [expr {[dict get $decision tau] * 1e12}]

@@ -95,9 +95,9 @@ test budget-3.2 {a bias current adds VDD times the current times the period} {
     format %.1f [expr {[dict get $energy bias] * 1e15}]
 } 180.0
 
-test budget-3.3 {the decision time is the two integrations, regeneration and the SR latch} {
+test budget-3.3 {the decision time is the clock, the two integrations, regeneration and the SR latch} {
     set decision [dict get [budget_of budget_amplifier.spice] decision]
-    expr {abs([dict get $decision integration] + [dict get $decision latch_integration]
+    expr {abs([dict get $decision clock] + [dict get $decision integration] + [dict get $decision latch_integration]
               + [dict get $decision regeneration] + [dict get $decision sr_latch] - [dict get $decision total]) < 1e-21}
 } 1
 
@@ -159,5 +159,99 @@ test budget-5.4 {a measured sigma 15.01 % below the budget fails} {
 test budget-5.5 {an empty measurement is refused, never passed} {
     refusal {bm::budget::compare sa_in "" 3.5729e-3 0.15}
 } {bm::budget::compare: sa_in needs positive numbers, not ''}
+
+# design C against its runs
+
+# Rows of a runs file as dicts, refused if a row is not seven fields with
+# numbers where numbers belong.
+proc read_runs {path} {
+    set handle [open $path r]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 7 || [lindex $fields 0] ni {offset decision}} {
+            close $handle
+            error "runs: row cannot be read: $line"
+        }
+        lassign $fields figure corner supply temp cm measured run
+        foreach value [list $supply $temp $cm $measured] {
+            if {![string is double -strict $value]} {
+                close $handle
+                error "runs: '$value' is not a number in: $line"
+            }
+        }
+        lappend rows [dict create figure $figure corner $corner supply $supply temp $temp cm $cm \
+                          measured $measured run $run]
+    }
+    close $handle
+    return $rows
+}
+
+# The runs' schematic carries no source and drain areas, so neither does the budget.
+proc design_c {row} {
+    set result [bm::budget sa_top -corner [dict get $row corner] -vdd [dict get $row supply] \
+                    -temp [dict get $row temp] -cm [dict get $row cm] -junctions 0 -quiet 1]
+    if {[dict get $row figure] eq "offset"} {
+        return [dict get $result offset total]
+    }
+    dict get $result decision total
+}
+
+proc against_run {figure corner temp {scale 1.0}} {
+    foreach row [read_runs [case budget_design_c_runs.txt]] {
+        if {[dict get $row figure] eq $figure && [dict get $row corner] eq $corner && [dict get $row temp] == $temp} {
+            set name "[dict get $row run] $figure $corner [dict get $row temp] C"
+            return [format %.3f [bm::budget::against $name [expr {$scale * [design_c $row]}] \
+                                     [dict get $row measured] 0.30]]
+        }
+    }
+    error "no run of $figure at $corner $temp C"
+}
+
+foreach {corner temp} {tt -40 tt 125 ss -40 ss 125 ff -40 ff 125} {
+    test budget-6.offset.$corner.$temp "design C's offset at $corner, $temp C is within 30 % of its run" -body {
+        refusal {against_run offset $corner $temp}
+    } -match glob -result {accepted: *}
+}
+
+foreach temp {-40 27 125} {
+    test budget-6.decision.$temp "design C's decision time at ss, 1.62 V, $temp C is within 30 % of CD1" -body {
+        refusal {against_run decision ss $temp}
+    } -match glob -result {accepted: *}
+}
+
+test budget-6.1 {budgets 29.9 % above and below a run pass, 30.1 % fail} {
+    list [format %.3f [bm::budget::against run 1.299 1.0 0.30]] [format %.3f [bm::budget::against run 0.701 1.0 0.30]] \
+        [refusal {bm::budget::against run 1.301 1.0 0.30}] [refusal {bm::budget::against run 0.699 1.0 0.30}] \
+        [refusal {bm::budget::against run 1.0 "" 0.30}]
+} {1.299 0.701 {run: budget 1.301 against a run of 1, +30.1 % off, more than 30.0 %} {run: budget 0.699 against a run of 1, -30.1 % off, more than 30.0 %} {bm::budget::against: run needs positive numbers, not ''}}
+
+test budget-6.2 {an offset budget doubled fails against CO6} {
+    string match {CO6 offset ff 125 C: budget * % off, more than 30.0 %} [refusal {against_run offset ff 125 2.0}]
+} 1
+
+test budget-6.3 {an offset budget halved fails against CO1} {
+    string match {CO1 offset tt -40 C: budget * % off, more than 30.0 %} [refusal {against_run offset tt -40 0.5}]
+} 1
+
+test budget-6.4 {a decision budget doubled fails against CD1 at 27 C} {
+    string match {CD1 decision ss 27 C: budget * % off, more than 30.0 %} [refusal {against_run decision ss 27 2.0}]
+} 1
+
+test budget-6.5 {a decision budget halved fails against CD1 at 125 C} {
+    string match {CD1 decision ss 125 C: budget * % off, more than 30.0 %} [refusal {against_run decision ss 125 0.5}]
+} 1
+
+test budget-6.6 {a runs row without its measured figure is refused} {
+    refusal {read_runs [case budget_runs_garbled.txt]}
+} {runs: row cannot be read: offset      tt      1.80    -40   1.175        CO1}
+
+test budget-6.7 {the runs file holds the six offset and three decision conditions} {
+    lmap row [read_runs [case budget_design_c_runs.txt]] {dict get $row run}
+} {CO1 CO2 CO3 CO4 CO5 CO6 CD1 CD1 CD1}
 
 cleanupTests

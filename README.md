@@ -334,18 +334,24 @@ within the 0.01 fF of the figure.
 
 `bm::budget CELL` reads the schematic spice/CELL.spice and the kit's model files and prints the offset,
 energy and decision-time budgets of each device group as `name = number` lines. The offset budget applies
-the kit's size factor of nfet_01v8 to each finger and refers the latch pairs to the input. For a pair of nf
-fingers a side it is sqrt(2) A f / sqrt(w l nf), with A the kit's Vth mismatch constant of the model and f
-its size factor at w and l. The decision-time budget is still 3 times shorter than the schematic runs
-(pending row api:bm::budget). The sizes of sa_top, what they meet and what they miss are given in sa_top
-sizing.
+the kit's size factor of nfet_01v8 at the w and l of the finger drawn. For a pair of nf fingers a side it
+is sqrt(2) A f / sqrt(w l nf), with A the kit's Vth mismatch constant of the model and f its size factor.
+The latch pairs are referred to the input by the gain that the input pair builds at X and Y by the nfet
+latch's trip and at LP and LN by the pfet latch's. Currents, gm and thresholds at each phase come from
+ngspice operating points of single fingers under the kit's models, so ngspice must be on the path. The
+decision time is the clock buffer, the integration of X and then of X with LP at the side current, the
+latch's regeneration and the SR latch. With `-junctions 0`, as in design C's schematic runs, the offset
+lies within 10 % of all six offset runs and the decision time within 17 % at ss, 1.62 V, 27 and 125 C,
+while it is 42.7 % long at -40 C (pending row api:bm::budget). The sizes of sa_top, what they meet and what
+they miss are given in sa_top sizing, and the budget against each run in sa_top budgets.
 
 The budget is checked in CI by its input-pair term only, on sa_in. Test magic/budget-1.1 draws sa_in by
 layout/sa_in.tcl, extracts it and runs benches/pair_sigma/pair_sigma.sp on it over 200 fixed-seed tt_mm
 samples. Both gates and both drains are held at 0.9 V, and each sample's Vth difference is its difference of
 drain currents over the mean transconductance of a side. The standard deviation of the 200 differences must
-lie within 15 % of the sigma that bm::budget gives for spice/sa_in.spice, 3.57 mV (test tcl/budget-2.1). The
-latch terms, the energy and the decision time are not compared with any measurement in CI.
+lie within 15 % of the sigma that bm::budget gives for spice/sa_in.spice, 3.57 mV (test tcl/budget-2.1).
+Tests tcl/budget-6 compare design C's offset and decision-time budgets with its runs, kept in
+tests/cases/budget_design_c_runs.txt, within 30 %. The energy is not compared with any run in CI.
 
 A second call with the name of an existing cell replaces it on disk and in memory. A cell that is placed in
 another cell is refused instead, because replacing it would change that cell. Any argument that cannot be

@@ -410,10 +410,10 @@ grows from ss to ff and with temperature, as the offset sigma does, while the pf
 mismatch does not depend on corner or temperature. At ff, 1.98 V and 125 C the input pair alone gave
 2.750 mV and the latch pairs alone 2.066 mV over the 200 seeds (runs CO6-P and CO6-L).
 
-bm::budget as it stands gives design C 3.042 mV at tt, 27 C and 1.166 V and 4.237 mV at ff, 1.98 V, 125 C
-and 1.357 V (36 % over CO6), 197 fJ at the energy condition (18 % under CE1) and 733 ps at ss, 1.62 V,
--40 C and 0.772 V (2.1 times under CD1), run CB1. Its latch terms and decision time are still to be fitted
-to these runs (pending row api:bm::budget).
+Before its operating points were taken from the kit's models, bm::budget gave design C 4.237 mV at ff,
+1.98 V, 125 C and 1.357 V (36 % over CO6) and 733 ps at ss, 1.62 V, -40 C and 0.772 V (2.1 times under
+CD1), run CB1. It now lies within 10 % of every offset run and within 17 % of the decision time at 27 and
+125 C, and is 42.7 % long at -40 C (sa_top budgets, section 6, run B11, pending row api:bm::budget).
 
 ## 10. Common-mode range
 
@@ -455,7 +455,8 @@ Its offset runs are listed below (high end, each corner's supply, 200 seeds).
 | L4  | `offset.sh ff_mm 125 1 200 high 0 1.98`                      |           1.357 |      2.700 |     2.459 to 2.995 |
 
 It took 454.5 fJ (run E1 of sa_top schematic sizing) and 1468 ps, and its area budget was 185.96 um2
-without dummies and 241.35 um2 with 2, 1 and 1 dummy units (runs A4 and A1, made by the same script).
+without dummies and 241.29 um2 with 2, 1 and 1 dummy units (run A4, and run B10 of sa_top budgets, made by
+the same script).
 
 ## 12. Runs
 
