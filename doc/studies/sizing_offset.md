@@ -12,7 +12,7 @@ temperature run. At ss the sigma is larger by only 7 to 9 %, which 20 seeds do n
 
 ## 2. Which pair sets the offset
 
-At the starting sizes (sa_top.spice 9720ed70, the 23:01 version of the changelog) the input pair sets
+At the starting sizes (version S of spice/sa_top.spice, MD5 9720ed70, in sa_top schematic sizing, section 9) the input pair sets
 most of the offset and the nfet latch pair most of the rest. Each group was given its own mismatch alone
 by the MISMATCH_ONLY option of the runner (section 3.3), at ff, 125 C, high end (1.192 V), seeds 1 to 40.
 Every run draws the same values for every device, so the rows below are paired. In G4 seed 14 was
@@ -34,8 +34,7 @@ inverters and NOR2). Against the budget's sigma(dVth) of 2.16 mV (input pair), 4
 A smaller input gate area raises G2 as 1/sqrt(w l nf) times the kit's size factor, and a shorter or
 narrower nfet latch raises G3 in the same way. The pfet latch contributes least.
 
-G1 at 3.17 mV from 40 samples first suggested that the starting sizes had no margin to give. The 200-sample runs of section 5 are made on one copy of spice/sa_top.spice (design A, 5566a891), taken
-when they started at 23:42 UTC. The first of them, at ff, 125 C (run MC1), gave a sigma of 2.456 mV (95 %
+G1 at 3.17 mV from 40 samples first suggested that the starting sizes had no margin to give. The 200-sample runs of section 5 are made on one copy of spice/sa_top.spice (design A, MD5 5566a891). The first of them, at ff, 125 C (run MC1), gave a sigma of 2.456 mV (95 %
 interval 2.236 to 2.723 mV). Seeds 1 to 40 of the same run give 2.966 mV, and they follow G1 seed by seed
 (correlation 0.99), so the first 40 seeds happen to lie on the high side, and design A has about 0.8 mV
 of margin at that condition rather than none. Section 5 gives the other conditions.
@@ -165,7 +164,7 @@ of the NOR2 stack nodes and the spacing of the lines.
 | NOR2 SR latch    | XONA, XONB, XOPA, XOPB; XONPA, XONPB, XOPPA, XOPPB | n w 0.5, p w 1.0 | n w 0.42, p w 0.84 |
 
 Runs G1 to G4, M1, M2, R1, T1, C1 and C2 used 9720ed70. Runs MC1 to MC6 and C3 used 5566a891, design A,
-which the schematic study keeps as its final version (its changelog at 23:41).
+version A of the changelog in sa_top schematic sizing, section 9.
 
 ### 5.2 Results
 

@@ -33,7 +33,7 @@ The results of design A against the targets are summarized below.
 | Decision time | 1.6 ns                 | 1.468 ns (ss, -40 C, 0.772 V) | D1  | yes |
 | Energy        | 200 fJ                 | 454.5 fJ                      | E1  | no  |
 | Both high     | never                  | highest min(OUTP, OUTN) 0.109 V | H1 | yes |
-| Offset sigma  | 3.3 mV                 | measured in sizing_offset.md  |     |     |
+| Offset sigma  | 3.3 mV                 | measured in the offset study  |     |     |
 
 ## 2. Common-mode range
 
@@ -183,8 +183,9 @@ meet the decision time, and more fingers add clock energy for little gain.
 The energy target cannot be met at a gate area that keeps the offset target. The input pair's inversion
 charge costs about 21 fJ per um2 of gate a side at the high end (run X-in1 against X-base), the clock
 buffer and its load take 24.8 to 52.8 fJ (runs X-b2 and E1), and the latch pairs' gates switch every cycle
-too. The offset study found the starting sizes already at 3.17 mV over 40 samples (sizing_offset.md, G1), with the input
-pair at 8 um2 a side. At that area the input pair alone costs about 165 fJ.
+too. The offset study found the starting sizes already at 3.17 mV over 40 samples (sa_top offset and common-mode study, run G1), with the input
+pair at 8 um2 a side. At that area the input pair alone is estimated at about 165 fJ, the slope of X-in1
+against X-base times 8 um2, which was not run on its own.
 
 The two ends of the trade are listed below. Design B was run through the same decks (runs D2, E3, H2).
 Its offset was not measured. The estimate uses the budget's sigma(dVth) of each pair and the input-referred
@@ -259,7 +260,7 @@ regenerates. A tail that charges a capacitor (X-dyn) stops the pair at the commo
 which at ss and -40 C leaves almost no charge to move X and Y. A longer nfet latch lowers its own sigma
 but raises the capacitance on LP and LN and lowers the gain ahead of it, so it lost on every count. The
 reset pfets must stay at w 1.0 in design A, because at w 0.42 the reset was incomplete in 2.5 ns at ss,
--40 C (section 9, 23:30).
+-40 C (section 9, version A).
 
 ## 7. Runs
 
@@ -283,7 +284,7 @@ The runs are listed below. Commands are given from the repository root.
 
 ## 8. Not run
 
-Offset was not measured here (see sizing_offset.md), and the figures of section 5 are estimates. The
+Offset was not measured here (sa_top offset and common-mode study), and the figures of section 5 are estimates. The
 decision time was run at ss only and the energy at tt only, as the targets ask. The SRAM read level was
 not simulated, so the high end is the sensor output plus three sigmas only. No parasitics, junction areas,
 noise or kickback were included. The variants of section 6 were run at -40 C only, except design B, which
@@ -291,13 +292,13 @@ was run in full.
 
 ## 9. Changelog
 
-Every change of size in spice/sa_top.spice is listed below, newest last (times UTC, 2026-12-21).
+Every version of spice/sa_top.spice is listed below, oldest first. A version is named by its letter and,
+where it was recorded or can be recovered from git history, by the first eight digits of its MD5. Version
+N was never committed and its MD5 was not recorded.
 
-| Time  | Change | Reason |
-|-------|--------|--------|
-| 23:01 | First version at the starting sizes: input pair 8 x w 2.0 l 0.5, nfet latch 4 x w 2.0 l 0.3, pfet latch 4 x w 2.0 l 0.15, tail 4 x w 1.0 l 0.15, reset pfets w 1.0, output inverters n 0.5 p 1.0, NOR2 n 0.5 p 1.0, clock buffer n 0.42 p 0.84 then n 1.0 p 2.0 (all l 0.15 where not given) | Starting point |
-| 23:13 | No change. The first versions of the energy and decision decks (a flip-flop on each output, 10 ns decision period) gave 443 fJ and 1778 ps at the starting sizes. The latch pairs' widths and the input pair's gate area were expected to come down | The offset budget must allow for narrower latch pairs and less input gate area |
-| 23:28 | Input pair 8 x w 2.8 l 0.355 a side (same gate area as w 2.0 l 0.5), reset pfets w 0.42, NOR2 n 0.42 p 0.84. Latch pairs, tail and clock buffer unchanged | The starting sizes were too slow at ss, -40 C, 0.772 V. The shorter, wider input pair keeps the gate area, so its budget sigma moves by 1.3 %. The latch pairs are kept because the offset study has no margin to give |
-| 23:30 | Reset pfets back to w 1.0 | At w 0.42 the reset was incomplete at ss, -40 C in a 2.5 ns reset, and the amplifier repeated +1 mV decisions at 1.006 V (4 of 20 cycles wrong in both_high). The file then has MD5 5566a891 |
-| 23:41 | No change. Design B of section 5 meets energy and decision time but is estimated at about 5.5 mV of offset, so spice/sa_top.spice stays at design A | The energy and offset targets cannot both be met by sizing (section 5) |
-| 12-22 03:36 | Design C (MD5 751596de): input pair 4 x w 4.6 l 0.3, nfet latch 4 x w 0.8 l 0.3, pfet latch 4 x w 0.42 l 0.15, tail 1 x w 1.0, reset pfets w 0.42, clock buffer n 0.42 p 0.42 then n 0.42 p 0.84, output inverters and NOR2 n 0.42 p 0.42. Design A moves to spice/sa_top_design_a.spice | Wide input fingers need less gate area for the same sigma, and a weaker tail raises the gain ahead of the latch, so design C meets the offset target at 239.8 fJ (sa_top sizing, sections 6 and 7) |
+| Version | MD5      | Sizes                                                               | Reason |
+|---------|----------|---------------------------------------------------------------------|--------|
+| S       | 9720ed70 | Starting sizes: input pair 8 x w 2.0 l 0.5, nfet latch 4 x w 2.0 l 0.3, pfet latch 4 x w 2.0 l 0.15, tail 4 x w 1.0 l 0.15, reset pfets w 1.0, output inverters n 0.5 p 1.0, NOR2 n 0.5 p 1.0, clock buffer n 0.42 p 0.84 then n 1.0 p 2.0 (all l 0.15 where not given) | Starting point. The first versions of the energy and decision decks (a flip-flop on each output, 10 ns decision period) gave 443 fJ and 1778 ps on it, and the sizes were kept while the offset budget was set up for narrower latch pairs and less input gate area |
+| N       |          | Input pair 8 x w 2.8 l 0.355 a side (same gate area as w 2.0 l 0.5), reset pfets w 0.42, NOR2 n 0.42 p 0.84. Latch pairs, tail and clock buffer as in S | S was too slow at ss, -40 C, 0.772 V. The shorter, wider input pair keeps the gate area, so its budget sigma moves by 1.3 %. The latch pairs are kept because the offset study has no margin to give |
+| A       | 5566a891 | N with the reset pfets back at w 1.0 (design A)                     | At w 0.42 the reset was incomplete at ss, -40 C in a 2.5 ns reset, and the amplifier repeated +1 mV decisions at 1.006 V (4 of 20 cycles wrong in both_high). Design B of section 5 meets energy and decision time but is estimated at about 5.5 mV of offset, so the file stayed at design A |
+| C       | 751596de | Input pair 4 x w 4.6 l 0.3, nfet latch 4 x w 0.8 l 0.3, pfet latch 4 x w 0.42 l 0.15, tail 1 x w 1.0, reset pfets w 0.42, clock buffer n 0.42 p 0.42 then n 0.42 p 0.84, output inverters and NOR2 n 0.42 p 0.42 (design C). Design A moves to spice/sa_top_design_a.spice | Wide input fingers need less gate area for the same sigma, and a weaker tail raises the gain ahead of the latch, so design C meets the offset target at 239.8 fJ (sa_top sizing, sections 6 and 7) |
