@@ -665,3 +665,28 @@ that answers it (sa_top sizing).
      - sa_top sizing, section 6.4: 239.8 fJ at the row's condition (CE1), 220.6 fJ at the sensor level
        (CE4), 231.1 fJ at a repeated sign (CE7), 211.9 fJ at both (CE8) and 233.4 fJ at 10 mV (CE9).
      - covered on the schematic. The energy testbench of the drawn sa_top is open (benchmatch:spec:energy).
+   * - W1
+     - bm::budget's decision time was about 2.1 times short of design C's runs and its offset 36 % high at
+       ff and 125 C, because its device figures came from the long-channel bin (an input threshold of 0.59 V
+       where the kit's model gives 0.71 V).
+     - high
+     - Currents, gm and thresholds come from ngspice operating points of single fingers under the kit's
+       models at the bias of each phase, the pair sigma uses the size factor of the finger drawn, and the
+       latch pairs are referred through the gain ahead of each. No constant is fitted to the runs.
+     - tcl/budget-6 (each condition within 30 %, a budget doubled or halved fails), run B11 of sa_top budgets:
+       offset 2.4 to 9.0 % under runs CO1 to CO6, decision 15.5 and 16.9 % under run CD1 at 27 and 125 C.
+     - fixed but for W2
+   * - W2
+     - At ss, 1.62 V and -40 C the decision budget is 42.7 % long: both latch pairs sit below threshold at
+       their trip, so the gm the regeneration term takes is too small (1025 ps against about 400 ps).
+     - medium
+     - None yet. The integration terms agree within 5 % of a transient of the point (run B13).
+     - tcl/budget-6.decision.-40 (listed miss).
+     - open (api:bm::budget)
+   * - W3
+     - Run A1 of the area budget was read as design A in one record and the first sizes in another.
+     - low
+     - A1 is named as a run on the first sizes (version S). Runs B9 and B10 repeat it on design C (259.60 um2,
+       as run CA1) and design A (241.29 um2). Schematic versions are named by letter and MD5.
+     - sa_top budgets, section 7; sa_top schematic sizing, section 9.
+     - fixed
