@@ -120,7 +120,7 @@ proc sa_top::box_in {instance} {
 }
 
 # Port label of an instance's net in the parent's nm, as {x1 y1 x2 y2}.
-proc sa_top::port {instance net} {
+proc sa_top::label_box {instance net} {
     variable placed
     set child [lindex [dict get $placed $instance] 0]
     lassign [dict get [ports $child] $net] layer x1 y1 x2 y2
@@ -195,14 +195,14 @@ proc sa_top::m1 {args} {
 
 # Middle y of the track of an instance's net, and its ends in x.
 proc sa_top::track {instance net} {
-    lassign [port $instance $net] x1 y1 x2 y2
+    lassign [label_box $instance $net] x1 y1 x2 y2
     lassign [box_in $instance] b1 - b2 -
     list [expr {($y1 + $y2) / 2}] $b1 $b2
 }
 
 # Middle x of the spine of a pair's net, and its ends in y.
 proc sa_top::spine {instance net} {
-    lassign [port $instance $net] x1 y1 x2 y2
+    lassign [label_box $instance $net] x1 y1 x2 y2
     list [expr {($x1 + $x2) / 2}] $y1 $y2
 }
 
@@ -225,6 +225,16 @@ proc sa_top::width {child} {
     expr {$x2 - $x1}
 }
 
+# A group of two copies of child, side A with its right edge at edge (nm,
+# left of the axis) and side B its mirror image, the B copy's ports renamed.
+proc sa_top::pair_at {group child edge y nets} {
+    lassign [bbox $child] x1 - x2 -
+    set centre [expr {($x1 + $x2) / 2}]
+    set x [expr {$edge - ($x2 - $x1) / 2}]
+    put ${group}_a $child $centre $x $y R0 -group $group -side A
+    put ${group}_b $child $centre [expr {-$x}] $y MY -group $group -side B -nets $nets
+}
+
 proc sa_top::placement {} {
     variable rows [dict create]
 
@@ -239,37 +249,26 @@ proc sa_top::placement {} {
 
     # pfet latch with a reset row each side
     put platch sa_top_platch [centre sa_top_platch] 0 $y
-    lassign [box_in platch] x1 - x2 -
+    lassign [box_in platch] x1 - x2 y2
     set side [expr {$x2 + 600 + [width sa_top_reset] / 2}]
     put reset_a sa_top_reset [device_centre sa_top_reset] -$side $y R0 -group reset -side A
     put reset_b sa_top_reset [device_centre sa_top_reset] $side $y MY -group reset -side B \
         -nets {X Y LN LP}
-    set y [expr {$y + [height sa_top_platch] + 600}]
+    set y $y2
 
-    # output inverters and NOR2 pfets
-    set gap 600
-    set x [expr {$gap / 2 + [width sa_top_inv_p] / 2}]
-    put inv_p_a sa_top_inv_p [device_centre sa_top_inv_p] -$x $y R0 -group inv_p -side A
-    put inv_p_b sa_top_inv_p [device_centre sa_top_inv_p] $x $y MY -group inv_p -side B \
-        -nets {SN SP LN LP}
-    set x [expr {$x + [width sa_top_inv_p] / 2 + $gap + [width sa_top_nor_p] / 2}]
-    put nor_p_a sa_top_nor_p [device_centre sa_top_nor_p] -$x $y R0 -group nor_p -side A
-    put nor_p_b sa_top_nor_p [device_centre sa_top_nor_p] $x $y MY -group nor_p -side B \
-        -nets {SN SP OUTN OUTP STACKP STACKN OUTP OUTN}
+    # output inverters and NOR2 pfets, right edges of the A side given
+    set y [expr {$y + 1050}]
+    pair_at inv_p sa_top_inv_p -500 $y {SN SP LN LP}
+    pair_at nor_p sa_top_nor_p -2020 $y {SN SP OUTN OUTP STACKP STACKN OUTP OUTN}
     set y [expr {$y + [height sa_top_nor_p] + 1000}]
 
     # output inverters and NOR2 nfets
-    set x [expr {$gap / 2 + [width sa_top_inv_n] / 2}]
-    put inv_n_a sa_top_inv_n [device_centre sa_top_inv_n] -$x $y R0 -group inv_n -side A
-    put inv_n_b sa_top_inv_n [device_centre sa_top_inv_n] $x $y MY -group inv_n -side B \
-        -nets {SN SP LN LP}
-    set x [expr {$x + [width sa_top_inv_n] / 2 + $gap + [width sa_top_nor_n] / 2}]
-    put nor_n_a sa_top_nor_n [device_centre sa_top_nor_n] -$x $y R0 -group nor_n -side A
-    put nor_n_b sa_top_nor_n [device_centre sa_top_nor_n] $x $y MY -group nor_n -side B \
-        -nets {SN SP OUTN OUTP OUTP OUTN}
+    pair_at inv_n sa_top_inv_n -500 $y {SN SP LN LP}
+    pair_at nor_n sa_top_nor_n -1740 $y {SN SP OUTN OUTP OUTP OUTN}
     set y [expr {$y + [height sa_top_nor_n] + 600}]
 
     # clock buffer
+    set gap 600
     set x [expr {$gap / 2 + [width sa_top_ck_bn] / 2}]
     put ck_bn sa_top_ck_bn [device_centre sa_top_ck_bn] -$x $y
     put ck_in sa_top_ck_in [device_centre sa_top_ck_in] $x $y
@@ -337,7 +336,7 @@ proc sa_top::route_clock {} {
     m3 -4260 $reset_y 4260 $reset_y
 
     # clock buffer's middle node, across the axis in metal2
-    set cross 29560
+    set cross [expr {[lindex [box_in ck_in] 3] + 500}]
     lassign [box_in ck_bn] bn_x1 - - -
     lassign [track ck_bn CLKB] bn_y
     set left -1700
@@ -357,14 +356,15 @@ proc sa_top::route_clock {} {
     # clock input and clock supply, to pins at the top edge
     set bn_clk [track_via2 ck_bn CLK -780 down]
     set bp_clk [track_via2 ck_bp CLK -780 down]
-    variable top
-    m3 -780 $bn_clk -780 $top
+    m3 -780 $bn_clk -780 $bp_clk
     lassign [track ck_bp VDD_CLK] left_y
     lassign [track ck_ip VDD_CLK] right_y
-    lassign [port ck_ip VDD_CLK] right_x
+    lassign [label_box ck_ip VDD_CLK] right_x
     m2 -700 $left_y -30 $left_y -30 $right_y [expr {$right_x + 130}] $right_y
     via2 -30 [expr {($left_y + $right_y) / 2}] y
-    m3 -30 [expr {($left_y + $right_y) / 2}] -30 $top
+    variable pins
+    dict set pins CLK [list metal3 -780 $bp_clk]
+    dict set pins VDD_CLK [list metal3 -30 [expr {($left_y + $right_y) / 2}]]
 }
 
 # X and Y from the input pair to the nfet latch's sources and the resets,
@@ -399,6 +399,210 @@ proc sa_top::route_latch {} {
     }
 }
 
+# LN and LP to the inverters, SN and SP to the NOR2 gates, and the NOR2
+# outputs across the axis in metal2 on their way to the pins.
+proc sa_top::route_outputs {} {
+    variable via2_m2
+    foreach sign {-1 1} side {a b} net {LN LP} {
+        set x [expr {$sign * 770}]
+        lassign [spine platch $net] spine - spine_top
+        set gap_y [expr {$spine_top + 250}]
+        m1 $spine $spine_top $spine [expr {$gap_y + 130}]
+        via1 $spine $gap_y
+        m2 $spine $gap_y $x $gap_y
+        via2 $x $gap_y
+        track_via2 inv_p_$side LN $x down
+        set n_y [track_via2 inv_n_$side LN $x down]
+        m3 $x $gap_y $x $n_y
+
+        set x [expr {$sign * 1410}]
+        set nor [expr {$sign * 2400}]
+        set p_y [track_via2 inv_p_$side SN $x down]
+        lassign [track inv_n_$side SN] stub_y
+        m2 [expr {$sign * 1100}] $stub_y $x $stub_y
+        set n_y [track_via2 inv_n_$side SN $x down]
+        set nor_p_y [track_via2 nor_p_$side SN $nor down]
+        set nor_n_y [track_via2 nor_n_$side SN $nor down]
+        m3 $x $p_y $x $nor_n_y $nor $nor_n_y
+        m3 $x $nor_p_y $nor $nor_p_y
+    }
+
+    # OUTP leaves on the A side and OUTN on the B side
+    set low [expr {[lindex [box_in nor_p_a] 3] + 260}]
+    set high [expr {$low + 480}]
+    set drain 3040
+    set gate 3740
+    foreach sign {-1 1} side {a b} {
+        set d [expr {$sign * $drain}]
+        set g [expr {$sign * $gate}]
+        set top_y [track_via2 nor_p_$side OUTP $d up]
+        set n_y [track_via2 nor_n_$side OUTP $d up]
+        m3 $d $top_y $d $n_y
+        lassign [track nor_p_$side OUTN] stub_y
+        lassign [label_box nor_p_$side OUTN] x1 - x2 -
+        set inner [expr {$sign < 0 ? $x1 : $x2}]
+        m2 [expr {$inner - $sign * 130}] $stub_y $g $stub_y
+        via2 $g $stub_y
+        set gate_y [track_via2 nor_n_$side OUTN $g down]
+        m3 $g $stub_y $g $gate_y
+    }
+    via2 -$drain $low
+    via2 $gate $low
+    m2 -$drain $low $gate $low
+    via2 $drain $high
+    via2 -$gate $high
+    m2 -$gate $high $drain $high
+
+    # The crossing's via and the NOR2 via of each A side net lie closer than
+    # the metal2 space, so metal2 joins them.
+    set half [expr {$via2_m2 / 2}]
+    paint_box metal2 [expr {-$gate - $half}] $high [expr {-$gate + $half}] [expr {$high + 400}]
+    paint_box metal2 [expr {-$drain - $half}] [expr {$low - 400}] [expr {-$drain + $half}] $low
+    variable pins
+    dict set pins OUTP [list metal2 -$drain $low]
+    dict set pins OUTN [list metal2 $drain $high]
+}
+
+# VDD in metal2 across the gap above the pfet latch, joining the pfet latch's
+# spine, the resets, the inverters and the NOR2 pfets.
+proc sa_top::route_supply {} {
+    variable pins
+    lassign [spine platch VDD] spine - spine_top
+    set y [expr {$spine_top + 700}]
+    m1 $spine $spine_top $spine [expr {$y + 160}]
+    via1 $spine $y
+    set edge [expr {-[lindex [box_in reset_a] 0] + 290}]
+    m2 -$edge $y $edge $y
+    dict set pins VDD [list metal2 -$edge $y]
+    foreach sign {-1 1} side {a b} {
+        set x [expr {$sign * $edge}]
+        lassign [track reset_$side VDD] reset_y
+        lassign [label_box reset_$side VDD] x1 - x2 -
+        set outer [expr {$sign < 0 ? $x1 : $x2}]
+        m2 [expr {$outer + $sign * 130}] $reset_y $x $reset_y
+        via1 $x $reset_y
+        m1 $x $reset_y $x $y
+        via1 $x $y
+
+        set bar [expr {$sign * 1910}]
+        lassign [track nor_p_$side VDD] nor_y
+        lassign [label_box nor_p_$side VDD] x1 - x2 -
+        set nor_end [expr {[lindex [box_in nor_p_$side] [expr {$sign < 0 ? 2 : 0}]] + $sign * 400}]
+        lassign [track inv_p_$side VDD] inv_y
+        lassign [label_box inv_p_$side VDD] x1 - x2 -
+        set inv_start [expr {$sign < 0 ? $x1 : $x2}]
+        m2 $nor_end $nor_y $bar $nor_y
+        m2 [expr {$inv_start - $sign * 130}] $inv_y $bar $inv_y
+        m2 $bar $y $bar $inv_y
+    }
+}
+
+# Middle y of each track that a pair's spine of net reaches, in the parent's
+# nm, found at the vias on the spine in the pair's flat copy.
+proc sa_top::spine_tracks {instance net} {
+    variable placed
+    variable folder
+    set child [lindex [dict get $placed $instance] 0]
+    set scratch [file join $folder .benchmatch sa_top $child]
+    set flat [bm::extract::in_flat $child [file join $folder $child.mag] $scratch layout]
+    set layout [bm::layout::read_mag $flat]
+    file delete -force [file join $folder .benchmatch sa_top]
+    catch {file delete [file join $folder .benchmatch]}
+    set scale [dict get $layout scale]
+    lassign [dict get [ports $child] $net] - x1 - x2 -
+    set ys {}
+    foreach rect [dict get $layout rects] {
+        lassign $rect type a b c d
+        if {$type eq "via1" && round($a * $scale) == $x1 && round($c * $scale) == $x2} {
+            lappend ys [lindex [to_parent $instance 0 [expr {round(($b + $d) * $scale / 2)}]] 1]
+        }
+    }
+    lsort -integer -unique $ys
+}
+
+# The inputs leave at the pair's sides on one of their own tracks.
+proc sa_top::route_inputs {} {
+    variable pins
+    lassign [box_in input] x1 - x2 -
+    foreach net {INP INN} edge [list $x1 $x2] {
+        set y [lindex [spine_tracks input $net] 1]
+        dict set pins $net [list metal2 $edge $y]
+    }
+}
+
+# ----------------------------------------------------------------------
+# ring, VSS and pins
+# ----------------------------------------------------------------------
+
+# Outer and inner boxes of the ring in nm, from its record.
+proc sa_top::ring {} {
+    variable folder
+    variable cell
+    set lines [split [string trim [bm::draw::read_text [file join $folder $cell.rings]]] \n]
+    set values [lrange [regexp -all -inline {\S+} [lindex $lines end]] 2 end]
+    lmap value $values {expr {round($value * 1000)}}
+}
+
+# VSS tracks joined to the ring's metal1 band by metal2 and a via.
+proc sa_top::route_ground {outer inner} {
+    lassign $outer o1 - o2 -
+    lassign $inner i1 - i2 -
+    set band_left [expr {($o1 + $i1) / 2}]
+    set band_right [expr {($o2 + $i2) / 2}]
+    foreach {instance to} {tail both ck_bn left ck_in right nor_n_a left nor_n_b right} {
+        lassign [track $instance VSS] y
+        lassign [box_in $instance] x1 - x2 -
+        if {$to in {left both}} {
+            m2 $band_left $y [expr {$x1 + 130}] $y
+            via1 $band_left $y
+        }
+        if {$to in {right both}} {
+            m2 [expr {$x2 - 130}] $y $band_right $y
+            via1 $band_right $y
+        }
+    }
+
+    # inverters and clock buffer nfets joined on the axis
+    lassign [track inv_n_a VSS] low
+    lassign [track ck_bn VSS] high
+    lassign [box_in inv_n_b] inv -
+    lassign [box_in ck_in] ck -
+    m2 -[expr {$inv + 130}] $low [expr {$inv + 130}] $low
+    m2 -[expr {$ck + 130}] $high [expr {$ck + 130}] $high
+    m2 0 $low 0 $high
+}
+
+# Each pin runs from its point to the ring's outer edge on its side, labelled
+# there as a port. The ring's own port VSS is the first, and the others
+# follow in the schematic's order.
+proc sa_top::draw_pins {outer} {
+    variable pins
+    variable strap
+    variable m3_width
+    lassign $outer o1 - o2 o4
+    set order {VSS VDD VDD_CLK CLK INP INN OUTP OUTN}
+    dict for {net pin} $pins {
+        lassign $pin layer x y
+        set width [expr {$layer eq "metal3" ? $m3_width : $strap}]
+        set half [expr {$width / 2}]
+        if {$layer eq "metal3"} {
+            m3 $x $y $x [expr {$o4 - $half}]
+            paint_box metal3 [expr {$x - $half}] [expr {$o4 - $width}] [expr {$x + $half}] $o4
+            bm::draw::box_at [expr {$x - $half}] [expr {$o4 - $width}] [expr {$x + $half}] $o4
+        } else {
+            set edge [expr {$x < 0 ? $o1 : $o2}]
+            set end [expr {$x < 0 ? $edge + $half : $edge - $half}]
+            m2 $x $y $end $y
+            set x1 [expr {min($edge, $end - $half)}]
+            set x2 [expr {max($edge, $end + $half)}]
+            bm::draw::box_at [expr {$x < 0 ? $o1 : $o2 - $width}] [expr {$y - $half}] \
+                [expr {$x < 0 ? $o1 + $width : $o2}] [expr {$y + $half}]
+        }
+        label $net c $layer
+        port make [expr {[lsearch $order $net] + 1}]
+    }
+}
+
 # ----------------------------------------------------------------------
 # build
 # ----------------------------------------------------------------------
@@ -416,11 +620,26 @@ proc sa_top::build {} {
     units internal
     snap internal
     drc off
-    variable top [expr {[lindex [box_in ck_ip] 3] + 700}]
+    variable pins [dict create]
     well {platch reset_a reset_b inv_p_a inv_p_b nor_p_a nor_p_b}
     well {ck_bp ck_ip}
     route_clock
     route_latch
+    route_outputs
+    route_supply
+    route_inputs
+    select clear
+    bm::draw::save_cell $cell $folder
+    bm::positions $cell
+
+    bm::guardring -around $cell -type ptap -net VSS
+    lassign [ring] o1 o2 o3 o4 i1 i2 i3 i4
+    load $cell
+    units internal
+    snap internal
+    drc off
+    route_ground [list $o1 $o2 $o3 $o4] [list $i1 $i2 $i3 $i4]
+    draw_pins [list $o1 $o2 $o3 $o4]
     select clear
     bm::draw::save_cell $cell $folder
     bm::positions $cell

@@ -82,12 +82,27 @@ proc bm::parent::ports {path} {
     return $ports
 }
 
+# Use lines of a saved cell but those of its ring pieces.
+proc bm::parent::uses {command path} {
+    set pieces {}
+    foreach type {ptap ntap} {
+        foreach kind {corner edge} {
+            lappend pieces [bm::ring::leaf_name $type $kind]
+        }
+    }
+    lmap use [dict get [read_cell $command $path] uses] {
+        if {[dict get $use child] in $pieces} continue
+        set use
+    }
+}
+
 # Layout and log of every cell that a saved cell places, found as Magic finds
-# them: a list of {instance child layout log}.
+# them: a list of {instance child layout log}. The pieces of a guard ring
+# hold no transistor and are judged by bm::check ring, so they are left out.
 proc bm::parent::placed {command path} {
     set known [dict create]
     set result {}
-    foreach use [dict get [read_cell $command $path] uses] {
+    foreach use [uses $command $path] {
         dict with use {
             set layout [file normalize [bm::bundle::child_file $command $path $child $place $known]]
         }
@@ -128,7 +143,7 @@ proc bm::parent::children {command path} {
     set parent [file rootname [file tail $path]]
     set children {}
     set instances {}
-    foreach entry [placed $command $path] use [dict get $cell uses] {
+    foreach entry [placed $command $path] use [uses $command $path] {
         lassign $entry instance child layout log
         lappend instances $instance
         set where "$child, placed as $instance in $parent,"
