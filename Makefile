@@ -10,7 +10,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE    := $(wildcard tcl/benchmatch/*.tcl)
 LEAVES     := $(wildcard leaf/*.mag)
-CELLS      := sa_in sa_tail
+CELLS      := sa_in sa_tail sa_top
 LOGS       := build/logs
 
 export TCLLIBPATH := $(CURDIR)/tcl
