@@ -39,6 +39,8 @@ build/mag/%.mag: export BM_BUILD := $(CURDIR)/build/mag
 build/mag/%.mag: layout/%.tcl $(PACKAGE) $(LEAVES)
 	$(call magic_script,$<,$*)
 
+build/mag/sa_top.mag: spice/sa_top.spice
+
 # tests
 
 unit-tests:

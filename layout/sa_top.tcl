@@ -27,25 +27,63 @@ namespace eval sa_top {
 # children
 # ----------------------------------------------------------------------
 
-proc sa_top::children {} {
-    set in  {-dev nfet_01v8 -w 4.6  -l 0.3  -nf 4 -pattern AB/BA -dummies 0 -tap none}
-    set nl  {-dev nfet_01v8 -w 0.8  -l 0.3  -nf 4 -pattern AB/BA -dummies 0 -tap none -source separate}
-    set pl  {-dev pfet_01v8 -w 0.42 -l 0.15 -nf 4 -pattern AB/BA -dummies 0 -tap ends}
-    set min {-w 0.42 -l 0.15}
+# Model, w and l of each instance of the schematic, and the number of
+# instances of each name without its digits (XINP for XINP1 to XINP4).
+proc sa_top::schematic {path} {
+    if {![file isfile $path]} {
+        error "sa_top: no schematic at $path"
+    }
+    set devices [dict create]
+    set counts [dict create]
+    foreach line [split [bm::draw::read_text $path] \n] {
+        if {![regexp -nocase {^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(\S+)\s+w=(\S+)\s+l=(\S+)\s*$} \
+                  $line -> name model w l]} {
+            continue
+        }
+        dict set devices $name [list $model $w $l]
+        regsub {[0-9]+$} $name "" stem
+        dict incr counts $stem
+    }
+    dict create devices $devices counts $counts
+}
 
-    bm::pair   sa_top_input  {*}$in -nets {X INP Y INN TAIL VSS}
-    bm::pair   sa_top_nlatch {*}$nl -nets {LP LN LN LP X Y VSS}
-    bm::pair   sa_top_platch {*}$pl -nets {LP LN LN LP VDD VDD}
-    bm::device sa_top_tail   -dev nfet_01v8 -w 1.0 -l 0.15 -nets {TAIL CLKI VSS VSS} -tap none
-    bm::row    sa_top_reset  -dev pfet_01v8 {*}$min -gates {CLKI CLKI} -nets {X VDD LN VDD} -tap none
-    bm::device sa_top_inv_p  -dev pfet_01v8 {*}$min -nets {SN LN VDD VDD} -tap none
-    bm::device sa_top_inv_n  -dev nfet_01v8 {*}$min -nets {SN LN VSS VSS} -tap none
-    bm::row    sa_top_nor_p  -dev pfet_01v8 {*}$min -gates {SN OUTN} -nets {VDD STACKP OUTP VDD} -tap none
-    bm::row    sa_top_nor_n  -dev nfet_01v8 {*}$min -gates {SN OUTN} -nets {VSS OUTP VSS VSS}
-    bm::device sa_top_ck_bn  -dev nfet_01v8 {*}$min -nets {CLKB CLK VSS VSS} -tap none
-    bm::device sa_top_ck_in  -dev nfet_01v8 {*}$min -nets {CLKI CLKB VSS VSS} -tap none
-    bm::device sa_top_ck_bp  -dev pfet_01v8 {*}$min -nets {CLKB CLK VDD_CLK VDD_CLK}
-    bm::device sa_top_ck_ip  -dev pfet_01v8 -w 0.84 -l 0.15 -nets {CLKI CLKB VDD_CLK VDD_CLK}
+# -dev, -w and -l of an instance of the schematic.
+proc sa_top::size {name} {
+    variable sizes
+    if {![dict exists $sizes devices $name]} {
+        error "sa_top: the schematic has no instance $name"
+    }
+    lassign [dict get $sizes devices $name] model w l
+    list -dev $model -w $w -l $l
+}
+
+# Fingers a side of a pair, the instances of one half.
+proc sa_top::fingers {stem} {
+    variable sizes
+    if {![dict exists $sizes counts $stem]} {
+        error "sa_top: the schematic has no instance $stem"
+    }
+    dict get $sizes counts $stem
+}
+
+proc sa_top::children {} {
+    set pair {-pattern AB/BA -dummies 0}
+    bm::pair   sa_top_input  {*}[size XINP1] -nf [fingers XINP] {*}$pair -tap none \
+        -nets {X INP Y INN TAIL VSS}
+    bm::pair   sa_top_nlatch {*}[size XNLP1] -nf [fingers XNLP] {*}$pair -tap none -source separate \
+        -nets {LP LN LN LP X Y VSS}
+    bm::pair   sa_top_platch {*}[size XPLP1] -nf [fingers XPLP] {*}$pair -tap ends \
+        -nets {LP LN LN LP VDD VDD}
+    bm::device sa_top_tail   {*}[size XTAIL1] -nets {TAIL CLKI VSS VSS} -tap none
+    bm::row    sa_top_reset  {*}[size XRSTX] -gates {CLKI CLKI} -nets {X VDD LN VDD} -tap none
+    bm::device sa_top_inv_p  {*}[size XSNP] -nets {SN LN VDD VDD} -tap none
+    bm::device sa_top_inv_n  {*}[size XSNN] -nets {SN LN VSS VSS} -tap none
+    bm::row    sa_top_nor_p  {*}[size XOPPA] -gates {SN OUTN} -nets {VDD STACKP OUTP VDD} -tap none
+    bm::row    sa_top_nor_n  {*}[size XOPA] -gates {SN OUTN} -nets {VSS OUTP VSS VSS}
+    bm::device sa_top_ck_bn  {*}[size XCKBN] -nets {CLKB CLK VSS VSS} -tap none
+    bm::device sa_top_ck_in  {*}[size XCKIN] -nets {CLKI CLKB VSS VSS} -tap none
+    bm::device sa_top_ck_bp  {*}[size XCKBP] -nets {CLKB CLK VDD_CLK VDD_CLK}
+    bm::device sa_top_ck_ip  {*}[size XCKIP] -nets {CLKI CLKB VDD_CLK VDD_CLK}
 }
 
 # Box of a child in its own nm, kept from its first reading, because
@@ -520,12 +558,19 @@ proc sa_top::spine_tracks {instance net} {
     lsort -integer -unique $ys
 }
 
-# The inputs leave at the pair's sides on one of their own tracks.
+# The inputs leave at the pair's sides on their tracks nearest its middle.
 proc sa_top::route_inputs {} {
     variable pins
     lassign [box_in input] x1 - x2 -
+    lassign [box_in input] - y1 - y2
+    set middle [expr {($y1 + $y2) / 2}]
     foreach net {INP INN} edge [list $x1 $x2] {
-        set y [lindex [spine_tracks input $net] 1]
+        set nearest [lindex [lsort -integer [lmap y [spine_tracks input $net] {
+            expr {abs($y - $middle)}
+        }]] 0]
+        foreach y [spine_tracks input $net] {
+            if {abs($y - $middle) == $nearest} break
+        }
         dict set pins $net [list metal2 $edge $y]
     }
 }
@@ -607,9 +652,23 @@ proc sa_top::draw_pins {outer} {
 # build
 # ----------------------------------------------------------------------
 
-proc sa_top::build {} {
+# Draws sa_top. A step that fails leaves no sa_top and raises its first line.
+proc sa_top::run {schematic} {
     variable cell
     variable folder
+    set paths [lmap extension {mag positions rings} {file join $folder $cell.$extension}]
+    if {[catch {build $schematic} message]} {
+        catch {bm::draw::forget $cell}
+        file delete {*}$paths
+        error [lindex [split $message \n] 0]
+    }
+    return $cell
+}
+
+proc sa_top::build {schematic} {
+    variable cell
+    variable folder
+    variable sizes [schematic $schematic]
     variable boxes [dict create]
     variable placed [dict create]
     bm::draw::forget $cell
@@ -645,4 +704,11 @@ proc sa_top::build {} {
     bm::positions $cell
 }
 
-sa_top::build
+# The schematic can be another for the tests of refused sizes.
+namespace eval sa_top {
+    variable source [file join $bm::root spice sa_top.spice]
+    if {[info exists ::env(BM_SA_TOP_SCHEMATIC)]} {
+        set source [file normalize $::env(BM_SA_TOP_SCHEMATIC)]
+    }
+    run $source
+}
