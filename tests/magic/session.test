@@ -21,6 +21,14 @@ cd $session
 set number 0
 foreach line $lines {
     incr number
+
+    # sa_top is drawn in the session's folder before the line that checks it
+    if {$number == [llength $lines]} {
+        test session-3.1 {layout/sa_top.tcl builds sa_top in the session's folder from its own cells} -body {
+            uplevel #0 [list source [file join $::bm_test_root layout sa_top.tcl]]
+            list [file exists [file join $session sa_top.mag]] [file exists [file join $session sa_top_input.mag]]
+        } -result {1 1}
+    }
     test session-1.$number $line -body {
         if {[catch {uplevel #0 $line} message]} {
             return "error: $message"
