@@ -20,6 +20,9 @@ foreach {name dev w l nf guard} {
     kit_p084_ring  pfet_01v8 0.84 0.15 1  1
     kit_p042_nf2   pfet_01v8 0.42 0.15 2  0
     kit_n042_nf2   nfet_01v8 0.42 0.15 2  0
+    kit_n460_nf8   nfet_01v8 4.6  0.3  8  0
+    kit_n080_nf8   nfet_01v8 0.8  0.3  8  0
+    kit_p042_nf8   pfet_01v8 0.42 0.15 8  0
 } {
     cellname create holder_$name
     load holder_$name
