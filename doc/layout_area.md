@@ -53,8 +53,43 @@ times the kit generator's ringed device, whose ring encloses the device on four 
 (bm::row, 2.86 x 2.19 um with taps, 1.50 x 2.19 um without) and its parallel nfets (2.50 x 1.74 um with taps)
 were not compared, because the kit's generator draws no row of two gate nets.
 
-## 3. Not compared
+## 3. sa_top
 
-The kit's generator was run only for the nfet pair sizes of section 1 and the single devices of section 2.
-Its figures for pfet pairs, for cross-coupled pairs and for separate sources were not taken, because it draws
-none of those as one device.
+sa_top is drawn by layout/sa_top.tcl at the sizes of design C, with no dummies on its three pairs, in
+one ptap ring. Sign-off gives sa_top.area_um2 = 409.34 um2, and Magic's box of the ringed cell is
+11.98 x 33.22 um (397.98 um2). That is 2.0 times the limit of 200 um2 and 2.6 times the target of
+160 um2.
+
+The drawn cells are compared below with the area budget of layout/area_budget.tcl, run for design C with
+no dummies (BM_AREA_DUMMIES set to 0 for each pair), and with the kit generator's bare devices at the same
+sizes from benches/studies/kit_generator_area.tcl. The input pair is 8 fingers of w 4.6 l 0.3 in the
+kit's figure, the nfet latch 8 of w 0.8 l 0.3, and the pfet latch 8 of w 0.42 l 0.15. The single devices
+are the sum of the 21 fingers, each at its own size.
+
+| Part                                   | Drawn, um2 | Area budget, um2 | Kit generator, um2 |
+|----------------------------------------|------------|------------------|--------------------|
+| input pair, AB/BA, 6.70 x 11.19 um     | 74.97      | 74.97            | 27.45              |
+| nfet latch, AB/BA, 6.45 x 3.59 um      | 23.16      | 23.16            | 8.42               |
+| pfet latch, AB/BA with taps, 5.82 x 2.93 um | 17.05 | 13.19 (no taps)  | 6.38               |
+| single devices and NOR2 rows           | 34.49      | 34.11            | 28.03              |
+| cells together                         | 149.67     | 145.43           | 70.28              |
+| ntap and well                          | in the cells | 6.83           |                    |
+| core inside the ring                   | 361.58     | 152.26           |                    |
+| ring                                   | 36.40      | 31.20            |                    |
+| total                                  | 397.98 (box), 409.34 (signoff) | 183.46 |          |
+
+The cells come within 3 % of the budget, so the excess lies in the floorplan. The cells stand in seven
+rows on the axis (tail, input pair, nfet latch, pfet latch with the resets, the inverter and NOR2 pfets,
+their nfets, and the clock buffer in two rows), 11.16 um wide inside the ring because of the resets
+beside the pfet latch. The gaps between rows hold the metal1 jogs of X, Y, LP and LN, the metal2
+crossings of VDD, OUTP, OUTN and CLKB, and the via stacks to the metal3 routes, 0.6 to 1.05 um each. The
+clock buffer's pfets are on VDD_CLK and keep the 1.27 um nwell space (nwell.2a) from the VDD well. The
+budget instead packs the cells as wide as the widest pair with no routing space. The bm::pair cells
+themselves cover 2.7 times the kit generator's bare devices, because each pair carries a metal2 track for
+every net on each of its two rows and the metal1 spines at its row ends.
+
+## 4. Not compared
+
+The kit's generator was run only for the nfet pair sizes of section 1, the single devices of section 2
+and the devices of sa_top in section 3. Its figures for cross-coupled pairs and for separate sources stand
+in section 3 as one plain device of all the fingers, because it draws neither as one device.
