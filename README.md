@@ -11,9 +11,14 @@ bm::guardring, bm::place and bm::positions, which build a parent cell of such ce
 example blocks signed off for drc, lvs and pex, and the sized schematic of sa_top (spice/sa_top.spice). The
 blocks are sa_in, the example nfet pair of the user's lines in the benchmatch architecture, drawn by
 layout/sa_in.tcl without taps in a ptap ring at 74.9 um2, and sa_tail, the example 1:2
-mirror, at 28.7 um2. Neither is drawn at the sizes of sa_top, which are given in sa_top sizing. Arrays, the
-layout of sa_top and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists
-everything that is not built or not met.
+mirror, at 28.7 um2. Neither is drawn at the sizes of sa_top, which are given in sa_top sizing.
+
+sa_top itself is drawn by layout/sa_top.tcl at the sizes it reads from spice/sa_top.spice, from the
+package's pairs, devices and rows placed about one vertical axis in a ptap ring, with its routing painted
+in the script. It passes drc, lvs and pex in sign-off and bm::check ring, and bm::check symmetry up to its
+capacitance figure. Its area (409.3 um2) is over the limit, and its extracted netlist misses the decision
+time and energy of the schematic (sa_top extracted against its schematic). Arrays and puf_macro are not
+built yet. Each of these is a row of signoff/pending, which lists everything that is not built or not met.
 
 ## 1. Set-up
 
