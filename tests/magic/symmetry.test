@@ -103,6 +103,15 @@ test symmetry-4.3 {a garbled log is refused} {
 set built [file join $::bm_test_root build mag]
 foreach log [lsort [glob -nocomplain -directory $built *.positions]] {
     set cell [file rootname [file tail $log]]
+
+    # single devices and rows hold no matched group to compare
+    set matched [lmap finger [bm::layout::read_log $log $cell 0] {
+        if {[dict get $finger role] ne "finger"} continue
+        set finger
+    }]
+    if {[llength $matched] == 0 && ![bm::parent::is_parent symmetry.test [file join $built $cell.mag]]} {
+        continue
+    }
     set saved $::env(BM_BUILD)
     set ::env(BM_BUILD) $built
     test symmetry-5.$cell "$cell as built passes its centroid, mirror, wire and device figures" {
