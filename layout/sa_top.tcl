@@ -8,15 +8,13 @@ namespace eval sa_top {
     variable cell sa_top
     variable folder [bm::build_dir]
 
-    # metal3 and via2 of the kit, nm
+    # Metal3 wires are as wide as the via2 pad, not the 0.3 um of met3.1, so
+    # that a wire ending on a pad leaves no notch.
     variable m3_width   340
-    variable m3_space   300
     variable via2_size  280
     variable via2_m3    340
     variable via2_m2    380
     variable strap      [bm::rules::nm strap_width]
-    variable m1_space   [bm::rules::nm m1.2]
-    variable m2_space   [bm::rules::nm m2.2]
 
     # instances placed so far: name to child, orientation and origin in nm
     variable placed [dict create]
@@ -274,8 +272,6 @@ proc sa_top::pair_at {group child edge y nets} {
 }
 
 proc sa_top::placement {} {
-    variable rows [dict create]
-
     # tail, input pair and nfet latch on the axis
     set y 0
     put tail sa_top_tail [device_centre sa_top_tail] 0 $y
@@ -333,15 +329,9 @@ proc sa_top::well {instances} {
 # routing
 # ----------------------------------------------------------------------
 
-# Mirrored pair of x: the A side's x and the B side's.
-proc sa_top::sides {x} {
-    list [expr {-abs($x)}] [expr {abs($x)}]
-}
-
 # Via2 on the track of an instance's net at x, its metal2 grown towards the
 # side away from the nearer neighbour track (up or down).
 proc sa_top::track_via2 {instance net x grow} {
-    variable via2_size
     lassign [track $instance $net] y
     set y [expr {$grow eq "up" ? $y + 10 : $y - 10}]
     via2 $x $y
@@ -413,7 +403,7 @@ proc sa_top::route_latch {} {
         lassign [spine nlatch $a] up bottom top
         set y [expr {$high + 350}]
         m1 $low $high $low $y $up $y $up $bottom
-        lassign [box_in [expr {$sign < 0 ? "reset_a" : "reset_b"}]] r1 ry1 r2 -
+        lassign [box_in [expr {$sign < 0 ? "reset_a" : "reset_b"}]] r1 - r2 -
         set edge [expr {$sign < 0 ? $r2 : $r1}]
         set column [expr {$edge - $sign * 240}]
         lassign [track [expr {$sign < 0 ? "reset_a" : "reset_b"}] X] reset_y
