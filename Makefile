@@ -10,7 +10,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE    := $(wildcard tcl/benchmatch/*.tcl)
 LEAVES     := $(wildcard leaf/*.mag)
-CELLS      := sa_in sa_tail
+CELLS      := sa_in sa_tail sa_top
 LOGS       := build/logs
 
 export TCLLIBPATH := $(CURDIR)/tcl
@@ -39,6 +39,8 @@ build/mag/%.mag: export BM_BUILD := $(CURDIR)/build/mag
 build/mag/%.mag: layout/%.tcl $(PACKAGE) $(LEAVES)
 	$(call magic_script,$<,$*)
 
+build/mag/sa_top.mag: spice/sa_top.spice
+
 # tests
 
 unit-tests:
@@ -60,7 +62,11 @@ test: unit-tests
 
 views:
 	@if [ "$(CELL)" != "sa_top" ]; then echo "make views: CELL must be sa_top"; exit 2; fi
-	@echo "make views CELL=sa_top: not built yet, sa_top has no layout (pending row make:views)"; exit 1
+	$(MAKE) build/mag/sa_top.mag
+	@mkdir -p $(LOGS)
+	BM_CELL=sa_top BM_SCRIPT=layout/write_gds.tcl $(MAGIC) tcl/run.tcl < /dev/null > $(LOGS)/views.log 2>&1 \
+	    || { tail -n 20 $(LOGS)/views.log; exit 1; }
+	@echo "make views CELL=sa_top: layout and build/views/sa_top.gds written; LEF, symbol, Verilog and datasheet not built yet (pending row make:views)"; exit 1
 
 clean:
 	rm -rf build

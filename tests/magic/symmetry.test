@@ -103,6 +103,19 @@ test symmetry-4.3 {a garbled log is refused} {
 set built [file join $::bm_test_root build mag]
 foreach log [lsort [glob -nocomplain -directory $built *.positions]] {
     set cell [file rootname [file tail $log]]
+
+    # A cell of single devices and rows holds no matched group, so its test
+    # states that every transistor of its log is single.
+    set matched [lmap finger [bm::layout::read_log $log $cell 0] {
+        if {[dict get $finger role] ne "finger"} continue
+        set finger
+    }]
+    if {[llength $matched] == 0 && ![bm::parent::is_parent symmetry.test [file join $built $cell.mag]]} {
+        test symmetry-5.$cell "$cell as built holds single devices only, with no group to compare" {
+            lsort -unique [lmap finger [bm::layout::read_log $log $cell 0] {dict get $finger role}]
+        } single
+        continue
+    }
     set saved $::env(BM_BUILD)
     set ::env(BM_BUILD) $built
     test symmetry-5.$cell "$cell as built passes its centroid, mirror, wire and device figures" {
