@@ -604,6 +604,47 @@ cases below.
      - Single devices are logged as S1 to Sk with role single, and the reader takes them.
      - tcl/check-1.11, magic/device-4.1.
      - fixed
+   * - V7
+     - bm::positions refused any parent that held a guard ring, because the ring pieces have no log.
+     - medium
+     - A parent's log leaves out the ring's pieces.
+     - magic/sa_top-2.2, symmetry-5.sa_top and session-3.1 (no test of its own yet).
+     - covered
+   * - V8
+     - sa_top fails the capacitance figure of bm::check symmetry by 22 couplings (the first CLK to LN 0.0142 fF
+       against CLK to LP 0). bm::pair is symmetric under a half turn, with A's gate track above each row and
+       B's below, not about the vertical axis, so INP's track lies under the latch's LP track (INP to LP
+       0.347 fF against INN to LN 0.006 fF). Common-net spines at the left end only add LN to VDD 4.21 fF
+       against LP to VDD 3.92 fF.
+     - high
+     - None yet. Meeting 0.01 fF needs a pair drawn mirror-symmetric about its vertical axis, and spines at
+       both ends, not only other routing in sa_top.
+     - magic/sa_top-2.3 (listed miss), session-1.6 (listed miss).
+     - open (cell:sa_top)
+   * - V9
+     - The clock must reach the tail and the four resets by one symmetric tree.
+     - medium
+     - CLKI runs from the clock buffer down the axis in metal3 to the tail, with one branch to both reset rows.
+       The reset group's wire and device figures pass, but CLKI to LN and CLKI to LP differ (1.187 against
+       1.236 fF), which V8 counts.
+     - magic/sa_top-2.3 (listed miss).
+     - open (cell:sa_top)
+   * - V10
+     - A latch output wire lengthened by a drawn jog must be caught.
+     - high
+     - The planted fault latch_output_wire adds a 0.4 um metal3 jog on LN in layout/sa_top.tcl, and the wire
+       figure of bm::check symmetry catches it (LN 3.0515 against LP 2.9155 um2 of metal3).
+     - magic/sa_top-2.2, the fault entry latch_output_wire of sign-off.
+     - covered
+   * - V11
+     - Design C, sized on the schematic, fails once drawn: X and Y carry 19.85 fF of wiring (18.1 fF inside the
+       pair cells) and LP and LN 15.8 fF, so the extracted sa_top makes no decision at 1 mV at ss, 1.62 V, and
+       takes 465.1 fJ with 4 of 8 decisions wrong. The drawn area is 409.34 um2 against 200 um2.
+     - high
+     - None yet. The sizing must carry the drawn wiring load, and the floorplan of seven rows on the axis must
+       shrink.
+     - sa_top extracted against its schematic (study); benchmatch layout area, section 3.
+     - open (benchmatch:spec:area, benchmatch:spec:energy, cell:sa_top)
 
 8. Findings of the review of the energy floor
 =============================================
