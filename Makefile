@@ -22,7 +22,7 @@ define magic_script
 	    || { tail -n 20 $(LOGS)/$(2).log; exit 1; }
 endef
 
-.PHONY: all leaves layout test unit-tests drawing-tests signoff views clean
+.PHONY: all leaves layout test unit-tests drawing-tests bench-tests signoff views clean
 
 all: layout
 
@@ -48,12 +48,16 @@ drawing-tests: layout
 	@mkdir -p $(LOGS)
 	BM_SCRIPT=tests/all.tcl BM_TESTS=tests/magic $(MAGIC) tcl/run.tcl < /dev/null
 
+bench-tests:
+	tclsh tests/all.tcl tests/bench
+
 signoff: layout
 	signoff run signoff/benchmatch.toml
 
 test: unit-tests
 	rm -f $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/mag/%.positions)
 	$(MAKE) drawing-tests
+	$(MAKE) bench-tests
 	signoff run signoff/benchmatch.toml
 
 # views
