@@ -449,3 +449,42 @@ Drawing the pair over its devices, in pfet and cross-coupled forms, found the ca
        finger. AABBAABB maps A onto B too, and fails its centroid instead.
      - tcl/check-6.1 to 6.10, magic/symmetry-2.2 and 3.1.
      - fixed
+
+6. Testbenches of sa_top
+========================
+
+The offset, decision and energy testbenches measure their rows on the schematic of sa_top until its layout
+exists. Each testbench is listed below with the finding it answers, its cross-check and the test that runs
+it. Tests of tests/bench are named bench/SUITE-N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30 12
+
+   * - Testbench
+     - Method
+     - Cross-check
+     - Test or run
+     - State
+   * - offset (benches/offset/offset.sp)
+     - Coarse ramp of 2 mV steps over +-30 mV, then fine ramps of 0.1 mV steps over +-1.5 mV up and down
+       around the coarse flip, in one transient of 93 cycles of 8 ns, at the sensor level plus 0.117 V solved
+       in the same run. A cycle that does not decide, or a flip outside a ramp, is an error (B1, C2).
+     - A DC source of +2.00 and -2.00 mV planted at INP moves vos_mv by the same within 0.05 mV.
+     - bench/offset-1.1 and 1.2 (both moved by exactly 2.000 mV), offset-2.1 (a flip beyond the coarse ramp is
+       reported as an error), range-1.1 and 1.2, inputs-1.1 to 1.4.
+     - covered on the schematic. The row on the drawn sa_top is open (benchmatch:spec:offset_sigma)
+   * - decision (benches/decision/decision.sp)
+     - 1 mV of both signs at both ends of the range, the SR latch preset to the opposite state, CLK from a
+       source with 50 ps edges through sa_top's buffer, time from CLK at 50 % to the flip-flop's D at VDD/2,
+       the slowest of the four. OUTP and OUTN both above VDD/2 is an error (C1, R3, S1).
+     - The flip-flop, clocked 2.2 ns into each evaluation, holds the preset and then captures the right value.
+     - bench/decision-1.1 (all 12 points of the row), decision-1.2, range-1.1.
+     - covered on the schematic. The row on the drawn sa_top is open (benchmatch:spec:decision_time)
+   * - energy (benches/energy/energy.sp)
+     - Integral of v i of VDD and VDD_CLK over 8 decisions of alternating sign at 1 mV, at the high end, with
+       a 5 ns clock. A wrong decision is an error (O5, B5).
+     - The clock term, the total less the VDD term, within 10 % of C VDD^2 by hand from the gates and driver
+       drains on the nodes that VDD_CLK drives.
+     - bench/energy-1.1. Planted fault clock_supply_left_out drops VDD_CLK from e_fj and must fail energy-1.1.
+     - covered on the schematic. The figure misses its row (benchmatch:spec:energy/schematic)

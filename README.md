@@ -7,8 +7,9 @@ whose access transistors are read as sub-threshold Vth sensors (puf_macro). The 
 What is built today is bm::pair, which draws a matched nfet_01v8 or pfet_01v8 pair, plain or cross-coupled,
 from a placement pattern, bm::mirror, bm::guardring, `bm::check symmetry`, `bm::check ring`, `bm::budget`, two
 blocks signed off for drc, lvs and pex (sa_in, the sense amplifier's input pair in its ptap ring, at 74.9 um2,
-and sa_tail, its 1:2 mirror, at 28.7 um2) and the sized schematic of sa_top (spice/sa_top.spice). Arrays, the
-layout of sa_top and puf_macro are not built yet. Each of them is a row of signoff/pending, which lists
+and sa_tail, its 1:2 mirror, at 28.7 um2), the sized schematic of sa_top (spice/sa_top.spice) and the offset,
+decision and energy testbenches that sign-off runs on it. Arrays, the layout of sa_top and puf_macro are not
+built yet. Each of them is a row of signoff/pending, which lists
 everything that is not built or not met.
 
 ## 1. Set-up
@@ -16,7 +17,7 @@ everything that is not built or not met.
 Two commands set up and check a fresh machine.
 
     make views CELL=sa_top     # the main job: layout, GDS, LEF, symbol, Verilog, datasheet
-    make test                  # tests, every layout from source, then the sign-off run
+    make test                  # tests, every layout from source, testbench checks, then the sign-off run
 
 `make views` stops with "not built yet" until sa_top has a layout (pending row make:views). The project needs
 these tools on PATH: Magic 8.3, netgen, ngspice, KLayout, tclsh with tcltest, GNU make, and `signoff`, the
@@ -225,7 +226,75 @@ the ring it measured 80.09 um2.
 | the same pair drawn with -tap none, in a ptap ring | 20.62 x 3.34   | 68.87     |
 | pfet 2.0/0.15, ABBA, 1 dummy, in an ntap ring      | 8.81 x 4.85    | 42.73     |
 
-## 5. Repository
+## 5. Testbenches
+
+The offset_sigma, decision_time and energy rows of sa_top are measured by three ngspice decks, one a row.
+signoff runs each deck at every corner, temperature and sample that its row locks. sa_top has no layout yet,
+so signoff simulates its schematic and judges the item ROW/schematic, while the row itself stays in
+signoff/pending. The decks are listed below.
+
+| Bench    | Deck                         | Figure           | Conditions of the row                 |
+|----------|------------------------------|------------------|---------------------------------------|
+| offset   | benches/offset/offset.sp     | offset.vos_mv    | tt, ss, ff at -40 and 125 C, 40 samples |
+| decision | benches/decision/decision.sp | decision.tdec_ns | ss at -40, 27 and 125 C               |
+| energy   | benches/energy/energy.sp     | energy.e_fj      | tt at 27 C                            |
+
+Each deck first solves the sensor level by an operating point of a replica of the sensor path, the
+nfet_01v8 access device (w 0.42, l 0.15, drain and gate at VDD) over the zero-Vgs nfet_03v3_nvt footer (w 0.42,
+l 0.9). The ends of the common-mode range are that level less and plus 0.117 V, three common-mode sigmas of
+39 mV. The replica devices carry mult=1e12, which the kit uses only to divide its Vth mismatch, so the replica
+stays at the corner's nominal in a mismatch run and the spread is counted once.
+
+The offset deck runs one transient of 93 cycles of 8 ns at the high end. Cycle 0 presets OUTP low, and cycles
+1 to 31 ramp INP - INN from -30 to +30 mV in 2 mV steps. A counter in the circuit adds up the low decisions
+of the coarse ramp and so centres two fine ramps of 0.1 mV steps over +-1.5 mV, up in cycles 32 to 62 and down
+in cycles 62 to 92. vos_mv is the mean of the two fine flip points with its sign reversed, so that it is the DC
+source in series with INP that stands for the offset. The clock is 8 ns, because at ss, 1.62 V and -40 C a
+4 ns clock left 7 of 200 samples undecided near the flip (sa_top sizing, section 3, run L1). The decision
+deck runs four transients, 1 mV of both signs at both ends of the range. Each first evaluates -20 mV times the
+sign, so that the SR latch holds the opposite state, and then the measured 1 mV, with CLK from a source with
+50 ps edges through sa_top's own buffer. tdec_ns runs from CLK at 50 % to OUTP at VDD/2, where OUTP is the D
+input of a sky130_fd_sc_hd__dfxtp_1 from the kit's cell netlist, and the slowest of the four is printed. The
+energy deck makes 8 decisions of alternating sign at 1 mV at the high end with a 5 ns clock, after two
+warm-up cycles, and e_fj is the integral of v i of VDD and VDD_CLK over the 8 periods, divided by 8.
+
+A run that cannot give a true figure prints an ngspice error line instead, which voids the run in signoff.
+The cases are listed below.
+
+| Bench    | Error                                                                                        |
+|----------|----------------------------------------------------------------------------------------------|
+| offset   | a cycle in which SP and SN, the outputs of sa_top's inverters, are on the same side of VDD/2 |
+| offset   | a coarse counter that differs from the decisions read back                                   |
+| offset   | a ramp that does not start and end on opposite sides of the flip                             |
+| decision | a wrong or missing decision, or OUTP and OUTN both above VDD/2 between 4 and 12 ns            |
+| energy   | a wrong decision                                                                              |
+
+Note that the offset deck probes SP and SN inside sa_top, so the drawn sa_top must label both nets in its
+top cell.
+
+The cross-checks are the tcltest suites of tests/bench, which `make bench-tests` runs in tclsh. Each runs a
+deck through `signoff sim` on the schematic and reads the run logs. The checks are listed below.
+
+| Tests              | Check                                                                                         |
+|--------------------|-----------------------------------------------------------------------------------------------|
+| offset-1.1, 1.2    | a DC source of +2.00 or -2.00 mV planted at INP (parameter planted) moves vos_mv by the same, within 0.05 mV, mismatch-free at tt |
+| offset-2.1         | 40 mV planted puts the flip beyond the coarse ramp, and signoff reports the deck's error     |
+| decision-1.1       | the flip-flop, clocked 2.2 ns into each evaluation, holds the preset and then captures the right value at all 12 points of the row |
+| decision-1.2       | tdec_ns is the slowest of the four points                                                    |
+| energy-1.1         | the clock term, e_fj less the VDD term, lies within 10 % of C VDD^2 by hand                   |
+| range-1.1, 1.2     | the range solved in the runs lies within 2 mV of the sizing record's table                    |
+| inputs-1.1 to 1.4  | a schematic without the sa_top subcircuit, a model library whose tt section loads no transistors, a model library without the tt section, and a common mode of 0.3 V, at which sa_top never decides, each end without a figure |
+
+The hand figure of energy-1.1 takes the nodes driven from VDD_CLK and counts, from the kit's model card at tt,
+Cox w (l - 2 dlc) and both overlaps for every gate on them and twice the drain overlap of every driver. The
+schematic has no drain areas, so no junction is counted. The clock term is the total less the VDD term, so
+the check covers the sum that sign-off judges, and the planted fault clock_supply_left_out, which drops
+VDD_CLK from e_fj, fails it.
+
+signoff reports every bad input of inputs.test as an error, except the model library without the tt section,
+at which `signoff sim` stops with a Python error (pending row signoff:kit_section).
+
+## 6. Repository
 
 The folders follow the flow, so a block is found by its name in each.
 
@@ -235,8 +304,8 @@ The folders follow the flow, so a block is found by its name in each.
 | leaf            | committed leaf cells and draw_leaves.tcl, which `make leaves` runs    |
 | layout          | one Magic script a block, and the area budget of sa_top               |
 | spice           | schematics written by hand                                            |
-| benches         | ngspice decks, and studies run outside CI under benches/studies       |
+| benches         | ngspice decks of sign-off, and sizing and studies run outside CI       |
 | signoff         | benchmatch.toml, the locked limits and the pending list               |
 | doc             | design review table, CI budget, layout area, sizing and study records |
-| tests           | tcltest suites (tcl in tclsh, magic in Magic), cases and misses        |
+| tests           | tcltest suites (tcl and bench in tclsh, magic in Magic), cases, faults and misses |
 | build           | everything made, never committed                                      |
