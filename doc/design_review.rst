@@ -66,8 +66,11 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - Energy from an ideal clock source read about 7 times low.
      - high
      - CLK through a real buffer on its own supply, both supplies summed, bias counted at VDD.
-     - The energy testbench's clock term within 10 % of Q_clk VDD, and fault clock_supply_left_out.
-     - not built yet (benchmatch:spec:energy, fault:clock_supply_left_out)
+     - The energy testbench's clock term within 10 % of Q_clk VDD (bench/energy-1.1), and fault
+       clock_supply_left_out.
+     - covered on the schematic. In run CI1 (benchmatch CI budget) the clock term was 52.80 fJ against
+       55.52 fJ by hand, and the fault failed energy-1.1. The row on the drawn sa_top is open
+       (benchmatch:spec:energy)
    * - L1
      - A zero-Vgs nfet_01v8 footer passes as little as one unselected access device, so the bitline follows gmin.
      - high
@@ -106,8 +109,8 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - CI could not end within 60 minutes on 2 cores.
      - high
      - Coarse then fine ramp, 200-sample checks outside CI, a 45-minute budget measured and kept.
-     - doc/ci_budget.md, measured on a clean clone held to 2 cores.
-     - covered for what is built
+     - benchmatch CI budget, measured on a clean clone held to 2 cores.
+     - covered for what is built. Run CI1 took 23.4 minutes, of which the offset row's 240 runs took 12.4
    * - B2
      - A static 1:2 mirror tail met neither the energy nor the decision time row.
      - high
@@ -121,8 +124,9 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - A sigma from 40 samples lies within 0.78 to 1.22 of the true one, so 4 mV had no margin.
      - high
      - Design target 3.3 mV, checked against a recorded 200-sample run.
-     - The 200-sample record of sa_top.
-     - not built yet (study:whole_budget_record, benchmatch:spec:offset_sigma)
+     - The 200-sample record of sa_top (sa_top offset record, run W1).
+     - covered on the schematic. The largest sigma of W1 is 2.633 mV (ff, 125 C), and every 95 % interval
+       ends below 3.3 mV. bm::budget holds within 30 % at -40 C only (study:whole_budget_record)
    * - B4
      - The first work steps were larger than three hours.
      - medium
@@ -135,7 +139,7 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - medium
      - The fault is the clock supply left out of the sum.
      - Fault clock_supply_left_out against the energy testbench's hand check.
-     - not built yet (fault:clock_supply_left_out)
+     - covered. The faults check of run CI1 saw energy-1.1 fail under the fault.
    * - A1
      - The row and column average rows were missing from the specification.
      - medium
@@ -184,7 +188,8 @@ faults. They are listed below in the same form.
      - Run H1 of the schematic sizing (tt at 27 C and ss at -40 C, both ends of the common-mode range, 10
        cycles each): OUTP and OUTN were never both above VDD/2 (highest min(OUTP, OUTN) 0.109 V) and every
        cycle decided right. Run D1 decided right at every point with the latch preset to the opposite state.
-     - covered on the schematic. The decision testbench of the drawn sa_top is open
+     - covered on the schematic. The decision testbench's flip-flop captured the right value at all 12 points
+       of the row (bench/decision-1.1, run CI1). The decision testbench of the drawn sa_top is open
        (benchmatch:spec:decision_time).
    * - C2
      - SRAM reads near VDD gave 11.9 mV of offset sigma and 374 fJ, and the sensor's spread moves the common mode
@@ -275,7 +280,9 @@ output latch (S1). They are listed below in the same form.
        The row holds at 0.86 V with that sizing, but the margin ends within the sensor's spread, and a
        low-threshold pair (run R8) gave 635 ps at 0.76 V.
      - The decision testbench, and the sizing of sa_top.
-     - not built yet (benchmatch:spec:decision_time)
+     - covered on the schematic. The decision testbench solves both ends of the range in its run, and in run
+       CI1 the slowest point was 1.487 ns at ss, -40 C and the low end (0.772 V). The row on the drawn sa_top is
+       open (benchmatch:spec:decision_time)
    * - R4
      - Every device of sensor6t is 0.42/0.15 um, so pull-down and access devices are equally strong and a
        mismatched cell may lose its bit when read, while the sram testbench runs without mismatch.
@@ -294,8 +301,9 @@ output latch (S1). They are listed below in the same form.
      - high
      - The latch outputs drive equal loads in either held state (an inverter on each), and the decision
        testbench presets the opposite state and checks the flip-flop's D.
-     - The sa_top schematic and the decision testbench.
-     - not built yet (cell:sa_top, benchmatch:spec:decision_time)
+     - The sa_top schematic and the decision testbench (bench/decision-1.1).
+     - covered on the schematic. In run CI1 every point decided right after the opposite preset and the
+       flip-flop captured it. The drawn sa_top is open (cell:sa_top, benchmatch:spec:decision_time)
 
 The sram study also found that the kit's sf_mm section, and not fs_mm, holds the fast nfet and slow pfet
 that make the worst read. The specification's corners are tt, ss and ff only, so the corner crossings must
@@ -471,20 +479,23 @@ it. Tests of tests/bench are named bench/SUITE-N.
        around the coarse flip, in one transient of 93 cycles of 8 ns, at the sensor level plus 0.117 V solved
        in the same run. A cycle that does not decide, or a flip outside a ramp, is an error (B1, C2).
      - A DC source of +2.00 and -2.00 mV planted at INP moves vos_mv by the same within 0.05 mV.
-     - bench/offset-1.1 and 1.2 (both moved by exactly 2.000 mV), offset-2.1 (a flip beyond the coarse ramp is
+     - bench/offset-1.1 and 1.2 (both moved by 2.000 mV in run CI1), offset-2.1 (a flip beyond the coarse ramp is
        reported as an error), range-1.1 and 1.2, inputs-1.1 to 1.4.
-     - covered on the schematic. The row on the drawn sa_top is open (benchmatch:spec:offset_sigma)
+     - covered on the schematic. Run CI1 gave 2.538 mV at ff and 125 C, the largest of the six. The row on the
+       drawn sa_top is open (benchmatch:spec:offset_sigma)
    * - decision (benches/decision/decision.sp)
      - 1 mV of both signs at both ends of the range, the SR latch preset to the opposite state, CLK from a
        source with 50 ps edges through sa_top's buffer, time from CLK at 50 % to the flip-flop's D at VDD/2,
        the slowest of the four. OUTP and OUTN both above VDD/2 is an error (C1, R3, S1).
      - The flip-flop, clocked 2.2 ns into each evaluation, holds the preset and then captures the right value.
      - bench/decision-1.1 (all 12 points of the row), decision-1.2, range-1.1.
-     - covered on the schematic. The row on the drawn sa_top is open (benchmatch:spec:decision_time)
+     - covered on the schematic. Run CI1 gave 1.487 ns at -40 C. The row on the drawn sa_top is open
+       (benchmatch:spec:decision_time)
    * - energy (benches/energy/energy.sp)
      - Integral of v i of VDD and VDD_CLK over 8 decisions of alternating sign at 1 mV, at the high end, with
        a 5 ns clock. A wrong decision is an error (O5, B5).
      - The clock term, the total less the VDD term, within 10 % of C VDD^2 by hand from the gates and driver
        drains on the nodes that VDD_CLK drives.
      - bench/energy-1.1. Planted fault clock_supply_left_out drops VDD_CLK from e_fj and must fail energy-1.1.
-     - covered on the schematic. The figure misses its row (benchmatch:spec:energy/schematic)
+     - covered on the schematic. Run CI1 gave 455.8 fJ, which misses the row
+       (benchmatch:spec:energy/schematic)
