@@ -1,6 +1,6 @@
 #!/bin/sh
 # ----------------------------------------------------------------------
-# record.sh   sa_top offset over 200 samples, with the budget beside it
+# record.sh   sa_top offset over 200 samples beside its budget
 # ----------------------------------------------------------------------
 
 set -e
