@@ -127,9 +127,10 @@ number (magic/draw-1.11 is test draw-1.11 of tests/magic/draw.test).
      - A sigma from 40 samples lies within 0.78 to 1.22 of the true one, so 4 mV had no margin.
      - high
      - Design target 3.3 mV, checked against a recorded 200-sample run.
-     - The 200-sample record of sa_top (sa_top offset record, run W1).
-     - covered on the schematic. The largest sigma of W1 is 2.633 mV (ff, 125 C), and every 95 % interval
-       ends below 3.3 mV. bm::budget holds within 30 % at -40 C only (study:whole_budget_record)
+     - The 200-sample record of sa_top (sa_top offset record, runs W1 and W3).
+     - covered on the schematic. On design C the largest sigma of W3 is 3.332 mV (ff, 125 C), 0.03 mV over
+       the 3.3 mV target and inside the 4 mV limit, and bm::budget lies within 15 % of it at all six
+       conditions. Design A's largest was 2.633 mV (W1).
    * - B4
      - A change that held the repository, leaves, tiler, routing and sign-off at once could not be verified
        part by part, and the budget check needed sa_top before sa_top existed.
@@ -715,7 +716,7 @@ that answers it (sa_top sizing).
      - sa_top sizing, section 6.4: 239.8 fJ at the row's condition (CE1), 220.6 fJ at the sensor level
        (CE4), 231.1 fJ at a repeated sign (CE7), 211.9 fJ at both (CE8) and 233.4 fJ at 10 mV (CE9).
      - covered on the schematic. The energy testbench of the drawn sa_top is open (benchmatch:spec:energy).
-   * - W1
+   * - Y1
      - bm::budget's decision time was about 2.1 times short of design C's runs and its offset 36 % high at
        ff and 125 C, because its device figures came from the long-channel bin (an input threshold of 0.59 V
        where the kit's model gives 0.71 V).
@@ -725,15 +726,15 @@ that answers it (sa_top sizing).
        latch pairs are referred through the gain ahead of each. No constant is fitted to the runs.
      - tcl/budget-6 (each condition within 30 %, a budget doubled or halved fails), run B11 of sa_top budgets:
        offset 2.4 to 9.0 % under runs CO1 to CO6, decision 15.5 and 16.9 % under run CD1 at 27 and 125 C.
-     - fixed but for W2
-   * - W2
+     - fixed but for Y2
+   * - Y2
      - At ss, 1.62 V and -40 C the decision budget is 42.7 % long: both latch pairs sit below threshold at
        their trip, so the gm the regeneration term takes is too small (1025 ps against about 400 ps).
      - medium
      - None yet. The integration terms agree within 5 % of a transient of the point (run B13).
      - tcl/budget-6.decision.-40 (listed miss).
      - open (api:bm::budget)
-   * - W3
+   * - Y3
      - Run A1 of the area budget was read as design A in one record and the first sizes in another.
      - low
      - A1 is named as a run on the first sizes (version S). Runs B9 and B10 repeat it on design C (259.60 um2,

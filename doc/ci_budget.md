@@ -34,7 +34,7 @@ the budget of 45. The estimate of 20 minutes for the spec check is the 16 of off
 other sa_top rows and faults. The sign-off run took 20.9 minutes in all, a little less than its checks added
 up. Each of the four faults on drawing reruns the Magic suites in a copy, and clock_supply_left_out reruns the
 testbench suites, so the faults check grows by about one suite run a fault. The sizing runs under
-benches/sizing, the studies under benches/studies and the offset record (sa_top offset record, run W1) run
+benches/sizing, the studies under benches/studies and the offset record (sa_top offset record, runs W1 and W3) run
 outside CI and are not counted.
 
 ## 3. Testbench runs
