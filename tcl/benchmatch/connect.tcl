@@ -143,7 +143,7 @@ proc bm::connect::overlap {one two} {
     expr {min($x2, $u2) > max($x1, $u1) && min($y2, $v2) > max($y1, $v1)}
 }
 
-# a point or line label within a rect, edges included
+# a box, or a point or line label, within a rect, edges included
 proc bm::connect::inside {box rect} {
     lassign $box x1 y1 x2 y2
     lassign $rect u1 v1 u2 v2

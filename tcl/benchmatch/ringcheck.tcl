@@ -147,11 +147,11 @@ proc bm::ringcheck::judge {cell layout rings fingers} {
         set band_tap 0
         foreach rect $on {
             set box [lrange $rect 1 4]
-            set inside_band [expr {[bm::connect::overlap $box $band_outer] && ![inside_box $box $band_inner]}]
+            set inside_band [expr {[bm::connect::overlap $box $band_outer] && ![bm::connect::inside $box $band_inner]}]
             if {$inside_band && [lindex $rect 0] in $metal} {
                 set band_metal 1
             }
-            if {[lindex $rect 0] in $taps && [bm::connect::overlap $box $outer] && ![inside_box $box $inner]} {
+            if {[lindex $rect 0] in $taps && [bm::connect::overlap $box $outer] && ![bm::connect::inside $box $inner]} {
                 set band_tap 1
             }
         }
@@ -201,13 +201,6 @@ proc bm::ringcheck::judge {cell layout rings fingers} {
         puts [report_line $cell $ring transistors "[llength $devices] rects of the layout inside"]
     }
     return ""
-}
-
-# box one inside box two, edges included
-proc bm::ringcheck::inside_box {one two} {
-    lassign $one x1 y1 x2 y2
-    lassign $two u1 v1 u2 v2
-    expr {$x1 >= $u1 && $x2 <= $u2 && $y1 >= $v1 && $y2 <= $v2}
 }
 
 proc bm::ringcheck::check {cell} {
