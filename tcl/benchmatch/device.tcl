@@ -431,16 +431,13 @@ proc bm::row_plan {settings} {
 
 # Position log: one line a finger, role single, in the cell's nets.
 proc bm::row_log {settings plan} {
-    set lines [list "# cell group device role model w l x y gate drain source"]
+    set lines [list $bm::layout::log_header]
     set model [dict get [bm::leaf::device bm::row [dict get $settings dev]] model]
-    set um {value {format %.3f [expr {$value / 1000.0}]}}
     set index 0
     foreach finger [dict get $plan fingers] {
         lassign $finger x y gate drain source
         incr index
-        lappend lines [join [list [dict get $settings name] [dict get $settings name] S$index single $model \
-            [apply $um [dict get $settings w]] [apply $um [dict get $settings l]] \
-            [apply $um $x] [apply $um $y] $gate $drain $source] " "]
+        lappend lines [bm::log_line $settings $model S$index single $x $y [list $gate $drain $source]]
     }
     return [join $lines \n]\n
 }

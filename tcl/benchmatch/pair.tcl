@@ -135,21 +135,25 @@ proc bm::pair_plan {settings} {
     }
 }
 
+# One line of a position log, the lengths from nm to um.
+proc bm::log_line {settings model device role x y nets} {
+    set um {value {format %.3f [expr {$value / 1000.0}]}}
+    join [list [dict get $settings name] [dict get $settings name] $device $role $model \
+        [apply $um [dict get $settings w]] [apply $um [dict get $settings l]] \
+        [apply $um $x] [apply $um $y] {*}$nets] " "
+}
+
 # Position log: one line a transistor, dummies included, in the cell's nets.
 proc bm::pair_log {settings plan} {
-    set lines [list "# cell group device role model w l x y gate drain source"]
+    set lines [list $bm::layout::log_header]
     set model [dict get [bm::leaf::device bm::pair [dict get $settings dev]] model]
     set nets [dict get $settings nets]
     set counts [dict create A 0 B 0 D 0]
-    set um {value {format %.3f [expr {$value / 1000.0}]}}
     foreach finger [dict get $plan fingers] {
         lassign $finger letter role x y gate drain source
         dict incr counts $letter
         set names [lmap net [list $gate $drain $source] {dict get $nets $net}]
-        lappend lines [join [list [dict get $settings name] [dict get $settings name] \
-            $letter[dict get $counts $letter] $role $model \
-            [apply $um [dict get $settings w]] [apply $um [dict get $settings l]] \
-            [apply $um $x] [apply $um $y] {*}$names] " "]
+        lappend lines [bm::log_line $settings $model $letter[dict get $counts $letter] $role $x $y $names]
     }
     return [join $lines \n]\n
 }
