@@ -68,7 +68,7 @@ test sa_top-1.3 {every port has a pin on metal2 or metal3 at the ring's outer ed
         }
     }
     list [ports_of [file join $folder sa_top.mag]] [lsort $pins]
-} {{VSS VDD VDD_CLK CLK INP INN OUTP OUTN} {CLK INN INP OUTN OUTP VDD VDD_CLK}}
+} {{VSS VDD VDD_CLK CLK INP INN OUTP OUTN} {CLK INN INP OUTN OUTP VDD VDD_CLK VSS}}
 
 # the user's checks
 
