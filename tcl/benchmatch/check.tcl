@@ -283,7 +283,9 @@ proc bm::check::fingers_of {fingers letter} {
 }
 
 # Groups with fingers, each with its A and B fingers in log order. A group
-# with fingers of one letter only cannot be compared and is refused.
+# with fingers of one letter only cannot be compared and is refused, and so
+# is a group whose fingers do not all run along one axis, because a turned
+# finger is no image of an upright one.
 proc bm::check::matched_groups {fingers} {
     set groups [dict create]
     foreach finger $fingers {
@@ -296,6 +298,14 @@ proc bm::check::matched_groups {fingers} {
             if {[llength [fingers_of $members $letter]] == 0} {
                 error "bm::check symmetry: group $group has no $letter finger"
             }
+        }
+        set runs [dict create]
+        foreach letter {A B} {
+            dict set runs $letter [lsort -unique [lmap finger [fingers_of $members $letter] {dict get $finger run}]]
+        }
+        if {[llength [lsort -unique [concat {*}[dict values $runs]]]] > 1} {
+            error "bm::check symmetry: group $group has A fingers along [join [dict get $runs A] { and }] and\
+                   B fingers along [join [dict get $runs B] { and }]; its matched fingers must share one orientation"
         }
     }
     return $groups

@@ -6,8 +6,11 @@
 # command: they are raised by bm::layout::fail and a command that calls a
 # reader runs it under bm::layout::under, which puts its name in front once.
 namespace eval bm::layout {
-    variable log_header "# cell group device role model w l x y gate drain source"
+    variable log_header "# cell group device role model w l x y gate drain source run"
     variable roles {finger dummy single}
+
+    # axis along which a finger's width runs
+    variable runs {y x}
 
     # Magic types of sky130A: kind and the layers a tile of the type conducts on.
     # Two tiles connect when they overlap or share an edge and have a layer in
@@ -115,6 +118,7 @@ proc bm::layout::table {path header count} {
 proc bm::layout::read_log {path cell {matched 1}} {
     variable log_header
     variable roles
+    variable runs
     if {![file isfile $path]} {
         fail "no position log at $path"
     }
@@ -138,6 +142,10 @@ proc bm::layout::read_log {path cell {matched 1}} {
             if {[dict get $finger $field] <= 0} {
                 fail "$where has $field [dict get $finger $field], not a positive length"
             }
+        }
+
+        if {[dict get $finger run] ni $runs} {
+            fail "$where has run [dict get $finger run], not [join $runs { or }]"
         }
 
         set device [dict get $finger device]

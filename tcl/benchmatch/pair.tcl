@@ -135,12 +135,13 @@ proc bm::pair_plan {settings} {
     }
 }
 
-# One line of a position log, the lengths from nm to um.
+# One line of a position log, the lengths from nm to um. Every cell drawn
+# here has vertical gates, so its fingers run along y.
 proc bm::log_line {settings model device role x y nets} {
     set um {value {format %.3f [expr {$value / 1000.0}]}}
     join [list [dict get $settings name] [dict get $settings name] $device $role $model \
         [apply $um [dict get $settings w]] [apply $um [dict get $settings l]] \
-        [apply $um $x] [apply $um $y] {*}$nets] " "
+        [apply $um $x] [apply $um $y] {*}$nets y] " "
 }
 
 # Position log: one line a transistor, dummies included, in the cell's nets.

@@ -4,11 +4,17 @@
 
 namespace eval bm::parent {
     # orientation, Magic's getcell keyword and the transform's a b d e
+    # Magic turns clockwise, so R90 (counter-clockwise, as in GDS and DEF) is
+    # its 270. The turned mirrors keep Magic's own names.
     variable orientations [dict create \
-        R0    {0    { 1 0 0  1}} \
-        MY    {h    {-1 0 0  1}} \
-        MX    {v    { 1 0 0 -1}} \
-        R180  {180  {-1 0 0 -1}} \
+        R0    {0    { 1  0  0  1}} \
+        MY    {h    {-1  0  0  1}} \
+        MX    {v    { 1  0  0 -1}} \
+        R180  {180  {-1  0  0 -1}} \
+        R90   {270  { 0 -1  1  0}} \
+        R270  {90   { 0  1 -1  0}} \
+        90h   {90h  { 0 -1 -1  0}} \
+        270h  {270h { 0  1  1  0}} \
     ]
     variable place_defaults [dict create -at "" -orient R0 -nets "" -group "" -side "" -name ""]
 
@@ -132,8 +138,9 @@ proc bm::parent::is_parent {command path} {
 # Every instance of a saved parent, checked: a list of dicts of instance,
 # child, layout, log, fingers, ports, transform (a b c d e f), unit, nets
 # (the child's port to the parent's net), group and side. A child without a
-# log, with a log older than its layout, turned by 90 degrees, or named by a
-# net map that no longer fits it is refused.
+# log, with a log older than its layout, with a transform that is none of
+# the eight orientations, or named by a net map that no longer fits it is
+# refused.
 proc bm::parent::children {command path} {
     variable orientations
     variable prefix
@@ -158,7 +165,7 @@ proc bm::parent::children {command path} {
         set transform [dict get $use transform]
         lassign $transform a b c d e f
         if {[list $a $b $d $e] ni $turns} {
-            error "$command: $where is turned by 90 degrees (transform $transform); use R0, MX, MY or R180"
+            error "$command: $where has transform $transform, which is none of [join [dict keys $orientations] {, }]"
         }
 
         set placement [dict create nets {} group "" side ""]
@@ -249,6 +256,15 @@ proc bm::parent::position {child x y} {
     list [expr {$a * $x + $b * $y + $c * $unit}] [expr {$d * $x + $e * $y + $f * $unit}]
 }
 
+# A child's finger runs along the other axis when the child is turned.
+proc bm::parent::run {child finger} {
+    set run [dict get $finger run]
+    if {[lindex [dict get $child transform] 0] == 0} {
+        set run [dict get {x y y x} $run]
+    }
+    return $run
+}
+
 proc bm::parent::net {child name} {
     set nets [dict get $child nets]
     expr {[dict exists $nets $name] ? [dict get $nets $name] : $name}
@@ -277,7 +293,8 @@ proc bm::parent::log_text {parent children} {
                 set device $letter[dict get $counts $group,$letter]
             }
             lappend lines [join [list $parent $name $device $role [dict get $finger model] \
-                [um [dict get $finger w]] [um [dict get $finger l]] [um $x] [um $y] {*}$nets] " "]
+                [um [dict get $finger w]] [um [dict get $finger l]] [um $x] [um $y] {*}$nets \
+                [run $child $finger]] " "]
         }
     }
     return [join $lines \n]\n

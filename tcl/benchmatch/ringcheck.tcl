@@ -168,11 +168,14 @@ proc bm::ringcheck::judge {cell layout rings fingers} {
         # devices inside
         lassign [dict get $ring inner] x1 y1 x2 y2
         foreach finger $fingers {
-            set half_l [expr {[dict get $finger l] / 2.0}]
-            set half_w [expr {[dict get $finger w] / 2.0}]
+            set half_x [expr {[dict get $finger l] / 2.0}]
+            set half_y [expr {[dict get $finger w] / 2.0}]
+            if {[dict get $finger run] eq "x"} {
+                lassign [list $half_x $half_y] half_y half_x
+            }
             set x [dict get $finger x]
             set y [dict get $finger y]
-            if {$x - $half_l <= $x1 || $x + $half_l >= $x2 || $y - $half_w <= $y1 || $y + $half_w >= $y2} {
+            if {$x - $half_x <= $x1 || $x + $half_x >= $x2 || $y - $half_y <= $y1 || $y + $half_y >= $y2} {
                 set at [format "x %.3f y %.3f um" $x $y]
                 puts [report_line $cell $ring devices "[dict get $finger device] at $at is outside"]
                 fail "$name does not enclose device [dict get $finger device] of group [dict get $finger group] at $at\

@@ -92,7 +92,7 @@ test parent-1.2 {the parent's log holds both children's transistors in its nets 
     set rows [log_rows par_top]
     list [llength $rows] [lsort -unique [lmap row $rows {lindex $row 1}]] \
         [lsearch -inline -index 2 [lsearch -all -inline -index 1 $rows latch] A1]
-} {32 {input latch} {par_top latch A1 finger sky130_fd_pr__nfet_01v8 1.000 0.500 -1.170 6.500 LN LP VSS}}
+} {32 {input latch} {par_top latch A1 finger sky130_fd_pr__nfet_01v8 1.000 0.500 -1.170 6.500 LN LP VSS y}}
 
 test parent-1.3 {the LN wire lengthened by a drawn jog fails the wire figure, which names LN and LP} -body {
     parent_of par_jog 0 1
@@ -138,7 +138,7 @@ proc gate_centres {path} {
     lsort $centres
 }
 
-foreach orient {R0 MX MY R180} {
+foreach orient {R0 MX MY R180 R90 R270 90h 270h} {
     test parent-2.$orient "every transistor of a child placed $orient lies on a gate of the flat parent" {
         children
         set name par_$orient
@@ -182,6 +182,63 @@ test parent-3.3 {a group with one side placed so far fails the check in one line
     refusal {bm::check symmetry par_one_side}
 } -match glob -result {bm::check symmetry: *par_one_side.positions holds no B finger}
 
+# quarter turns
+
+# A parent of the two-row AB/BA input pair alone, turned by orient, with the
+# centre line between its rows on x 0. A turned row stands as a column at
+# minus the row's y (R90, 90h) or at its y (R270, 270h).
+proc turned_parent {name orient} {
+    children
+    bm::draw::forget $name
+    file delete [file join $::parent_build $name.mag] [file join $::parent_build $name.positions]
+    set fingers [bm::check::read_log [file join $::parent_build par_in.positions] par_in]
+    set matched [concat [bm::check::fingers_of $fingers A] [bm::check::fingers_of $fingers B]]
+    set middle [bm::check::mean [lmap finger $matched {dict get $finger y}]]
+    set x [expr {$orient in {R90 90h} ? $middle : -$middle}]
+    bm::place $name par_in -at [list [format %.3f $x] 0] -orient $orient -name input
+}
+
+foreach orient {R90 R270} {
+    test parent-5.$orient "the input pair placed $orient on the axis passes the full check, its fingers along x" -body {
+        turned_parent par_turn_$orient $orient
+        list [refusal {bm::check symmetry par_turn_$orient}] [lsort -unique [lmap row [log_rows par_turn_$orient] {lindex $row 12}]]
+    } -match glob -output {*input *centroid x *A *B *0.0000 *0.0000 um*input *mirror image *A1 *B3 *input *capacitance *LN-X *LP-Y *} \
+        -result {{accepted: } x}
+
+    test parent-5.$orient.log "the log of the input pair placed $orient lies on the gates of the flat parent" {
+        set scratch [file join $::parent_build .flat turn_$orient]
+        set flat [bm::extract::in_flat par_turn_$orient [file join $::parent_build par_turn_$orient.mag] $scratch layout]
+        set logged [lsort [lmap row [log_rows par_turn_$orient] {format %.3f,%.3f [lindex $row 7] [lindex $row 8]}]]
+        list [llength $logged] [expr {$logged eq [gate_centres $flat]}]
+    } {16 1}
+
+    test parent-5.$orient.drc "the parent of the input pair placed $orient passes Magic's rules" {
+        drc_errors_without_taps par_turn_$orient
+    } {}
+}
+
+test parent-5.1 {a group of one copy as drawn and one turned R90 is refused in one line} -body {
+    if {![file exists [file join $parent_build par_half.mag]]} {
+        bm::pair par_half -dev nfet_01v8 -w 1.0 -l 0.5 -nf 2 -pattern AB -dummies 1 -tap none
+    }
+    lassign [memory_bbox par_half] x1 y1 x2 y2
+    set edge [format %.3f [expr {$x2 * 0.005 + 0.5}]]
+    bm::place par_mixed par_half -at [list -$edge 0] -name left -group pair -side A
+    bm::place par_mixed par_half -at [list $edge 0] -orient R90 -name right -group pair -side B
+    refusal {bm::check symmetry par_mixed}
+} -result {bm::check symmetry: group pair has A fingers along y and B fingers along x; its matched fingers must share one orientation}
+
+test parent-5.2 {a garbled orientation is refused in one line and leaves no parent} {
+    children
+    list [refusal {bm::place par_askew par_in -at {0 0} -orient R45}] [file exists [file join $parent_build par_askew.mag]]
+} {{bm::place: -orient accepts R0, MY, MX, R180, R90, R270, 90h, 270h, not 'R45'} 0}
+
+test parent-5.3 {a ptap ring around the input pair placed R90 passes the ring check and Magic's rules} -body {
+    turned_parent par_ringed R90
+    bm::guardring -around par_ringed -type ptap -net VSS
+    list [refusal {bm::check ring par_ringed}] [drc_errors par_ringed]
+} -match glob -output {*par_ringed *ptap *VSS *devices *16 inside*} -result {{accepted: } {}}
+
 # refused inputs
 
 test parent-4.1 {a parent without its log is refused} -body {
@@ -193,7 +250,7 @@ test parent-4.1 {a parent without its log is refused} -body {
 test parent-4.2 {a garbled parent log is refused in one line} -body {
     parent_of par_garbled
     set log [file join $parent_build par_garbled.positions]
-    bm::draw::write_text $log "[bm::draw::read_text $log]par_garbled input A9 finger m 1.0 0.5 wide 0.5 LN X TAIL\n"
+    bm::draw::write_text $log "[bm::draw::read_text $log]par_garbled input A9 finger m 1.0 0.5 wide 0.5 LN X TAIL y\n"
     refusal {bm::check symmetry par_garbled}
 } -match glob -result {bm::check symmetry: *par_garbled.positions line 34 has x wide, not a number of um}
 

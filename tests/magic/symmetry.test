@@ -93,7 +93,7 @@ test symmetry-4.3 {a garbled log is refused} {
     bm::pair sym_garbled {*}$abba
     set log [file join $symmetry_build sym_garbled.positions]
     set handle [open $log a]
-    puts $handle "sym_garbled sym_garbled A9 finger sky130_fd_pr__nfet_01v8 1.0 0.5 wide 0.5 ga da s"
+    puts $handle "sym_garbled sym_garbled A9 finger sky130_fd_pr__nfet_01v8 1.0 0.5 wide 0.5 ga da s y"
     close $handle
     string match {bm::check symmetry: *} [refusal {bm::check symmetry sym_garbled}]
 } 1

@@ -17,7 +17,7 @@ proc finger {device x y {nets {}}} {
     lassign $nets gate drain source
     set role [expr {$letter eq "D" ? "dummy" : "finger"}]
     dict create line 0 cell sym group sym device $device letter $letter role $role \
-        model sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 x $x y $y gate $gate drain $drain source $source
+        model sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 x $x y $y gate $gate drain $drain source $source run y
 }
 
 proc fingers {specs} {
@@ -62,10 +62,10 @@ test check-1.1 {a good log gives every transistor with numbers in um} {
 
 test check-1.2 {a wrong header is refused} {
     refusal {bm::check::read_log [case symmetry_header.positions] sym}
-} "bm::check symmetry: [case symmetry_header.positions] does not begin with the header '# cell group device role model w l x y gate drain source'"
+} "bm::check symmetry: [case symmetry_header.positions] does not begin with the header '# cell group device role model w l x y gate drain source run'"
 
-test check-1.3 {a line of eleven fields is refused} {
-    string match {*symmetry_fields.positions line 5 has 11 fields, not 12: *} \
+test check-1.3 {a line of twelve fields is refused} {
+    string match {*symmetry_fields.positions line 5 has 12 fields, not 13: *} \
         [refusal {bm::check::read_log [case symmetry_fields.positions] sym}]
 } 1
 
@@ -102,8 +102,8 @@ test check-1.9 {a missing log is refused} {
 test check-1.10 {a dummy that is not a D device is refused} {
     set path [file join $::bm_test_root build tests check_dummy.positions]
     set handle [open $path w]
-    puts $handle "# cell group device role model w l x y gate drain source"
-    puts $handle "sym sym A1 dummy m 1.0 0.5 2.09 0.5 ga da s"
+    puts $handle "# cell group device role model w l x y gate drain source run"
+    puts $handle "sym sym A1 dummy m 1.0 0.5 2.09 0.5 ga da s y"
     close $handle
     string match {*line 2 has device A1 in role dummy;*} [refusal {bm::check::read_log $path sym}]
 } 1
@@ -112,9 +112,9 @@ test check-1.10 {a dummy that is not a D device is refused} {
 proc log_with {lines} {
     set path [file join $::bm_test_root build tests check_single.positions]
     set handle [open $path w]
-    puts $handle "# cell group device role model w l x y gate drain source"
-    puts $handle "sym sym A1 finger m 1.0 0.5 2.09 0.5 ga da s"
-    puts $handle "sym sym B1 finger m 1.0 0.5 2.87 0.5 gb db s"
+    puts $handle "# cell group device role model w l x y gate drain source run"
+    puts $handle "sym sym A1 finger m 1.0 0.5 2.09 0.5 ga da s y"
+    puts $handle "sym sym B1 finger m 1.0 0.5 2.87 0.5 gb db s y"
     foreach line $lines {
         puts $handle $line
     }
@@ -123,13 +123,20 @@ proc log_with {lines} {
 }
 
 test check-1.11 {single devices are read beside the fingers, and only S devices are singles} {
-    set fingers [bm::check::read_log [log_with {"sym tail S1 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS"}] sym]
+    set fingers [bm::check::read_log [log_with {"sym tail S1 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS y"}] sym]
     list [llength $fingers] [llength [bm::check::fingers_of $fingers A]] \
         [string match {*line 4 has device A2 in role single; S devices and only they are singles} \
-             [refusal {bm::check::read_log [log_with {"sym tail A2 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS"}] sym}]] \
+             [refusal {bm::check::read_log [log_with {"sym tail A2 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS y"}] sym}]] \
         [string match {*line 4 has device S1 in role finger; S devices and only they are singles} \
-             [refusal {bm::check::read_log [log_with {"sym tail S1 finger m 1.0 0.15 4.0 0.5 CLKI TAIL VSS"}] sym}]]
+             [refusal {bm::check::read_log [log_with {"sym tail S1 finger m 1.0 0.15 4.0 0.5 CLKI TAIL VSS y"}] sym}]]
 } {3 1 1 1}
+
+test check-1.12 {a finger along x is read, and a run other than x or y is refused} {
+    set fingers [bm::check::read_log [log_with {"sym tail S1 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS x"}] sym]
+    list [dict get [lindex $fingers end] run] \
+        [string match {*line 4 has run sideways, not y or x} \
+             [refusal {bm::check::read_log [log_with {"sym tail S1 single m 1.0 0.15 4.0 0.5 CLKI TAIL VSS sideways"}] sym}]]
+} {x 1}
 
 # inputs in the build folder
 
@@ -233,6 +240,25 @@ test check-4.4 {a net that would map onto two nets is refused} {
 test check-4.5 {a group of one letter is refused} {
     refusal {bm::check::matched_groups [fingers {{A1 0 0} {A2 1 0}}]}
 } {bm::check symmetry: group sym has no B finger}
+
+# ABBA with the fingers of one letter turned to run along x
+proc turned {letter} {
+    lmap finger [fingers $::abba] {
+        if {[dict get $finger letter] eq $letter} {
+            dict set finger run x
+        }
+        set finger
+    }
+}
+
+test check-4.9 {a group whose A fingers run along x and B fingers along y is refused, and the other way round} {
+    list [refusal {bm::check::matched_groups [turned A]}] [refusal {bm::check::matched_groups [turned B]}]
+} {{bm::check symmetry: group sym has A fingers along x and B fingers along y; its matched fingers must share one orientation} {bm::check symmetry: group sym has A fingers along y and B fingers along x; its matched fingers must share one orientation}}
+
+test check-4.10 {a group whose fingers all run along x is taken} {
+    set fingers [lmap finger [fingers $abba] {dict set finger run x}]
+    dict keys [bm::check::matched_groups $fingers]
+} sym
 
 test check-4.6 {A and B on the same nets have no pair to compare} {
     refusal {bm::check::net_pairs [fingers {{A1 0 0 {g d s}} {B1 1 0 {g d s}}}]}

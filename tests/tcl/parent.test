@@ -54,7 +54,7 @@ test parent-1.1 {an instance as drawn keeps the child's rows, moved by its offse
     in_parent [use one 1 0 200 0 1 300] {
         lmap row [rows] {join [lreplace $row 4 6] " "}
     }
-} {{par one D1 dummy 2.100 3.500 s s s} {par one A1 finger 3.000 3.500 ga da s} {par one B1 finger 4.000 3.500 gb db s} {par one B2 finger 5.000 3.500 gb db s} {par one A2 finger 6.000 3.500 ga da s}}
+} {{par one D1 dummy 2.100 3.500 s s s y} {par one A1 finger 3.000 3.500 ga da s y} {par one B1 finger 4.000 3.500 gb db s y} {par one B2 finger 5.000 3.500 gb db s y} {par one A2 finger 6.000 3.500 ga da s y}}
 
 test parent-1.2 {MY flips x about the origin before the offset} {
     in_parent [use one -1 0 500 0 1 0] {
@@ -73,6 +73,29 @@ test parent-1.4 {R180 flips both} {
         lmap row [rows] {lrange $row 7 8}
     }
 } {{4.900 2.500} {4.000 2.500} {3.000 2.500} {2.000 2.500} {1.000 2.500}}
+
+# x, y and run of each row of kid placed by a transform of a b d e, offset 5 um in x
+proc turned {a b d e} {
+    in_parent [use one $a $b 500 $d $e 0] {
+        lmap row [rows] {list {*}[lrange $row 7 8] [lindex $row 12]}
+    }
+}
+
+test parent-1.10 {R90 takes x to y and y to -x, and the fingers run along x} {
+    turned 0 -1 1 0
+} {{4.500 0.100 x} {4.500 1.000 x} {4.500 2.000 x} {4.500 3.000 x} {4.500 4.000 x}}
+
+test parent-1.11 {R270 takes x to -y and y to x} {
+    turned 0 1 -1 0
+} {{5.500 -0.100 x} {5.500 -1.000 x} {5.500 -2.000 x} {5.500 -3.000 x} {5.500 -4.000 x}}
+
+test parent-1.12 {90h takes x to -y and y to -x} {
+    turned 0 -1 -1 0
+} {{4.500 -0.100 x} {4.500 -1.000 x} {4.500 -2.000 x} {4.500 -3.000 x} {4.500 -4.000 x}}
+
+test parent-1.13 {270h takes x to y and y to x} {
+    turned 0 1 1 0
+} {{5.500 0.100 x} {5.500 1.000 x} {5.500 2.000 x} {5.500 3.000 x} {5.500 4.000 x}}
 
 test parent-1.5 {an offset is read in the file's unit, 5 nm under magscale 1 2} {
     in_parent [concat {"magscale 1 2"} [use one 1 0 200 0 1 300]] {
@@ -116,9 +139,9 @@ proc refused {lines} {
     }
 }
 
-test parent-2.1 {a parent turned by 90 degrees is refused} {
-    refused [use one 0 -1 0 1 0 0]
-} {bm::positions: kid, placed as one in par, is turned by 90 degrees (transform 0 -1 0 1 0 0); use R0, MX, MY or R180}
+test parent-2.1 {a transform of none of the eight orientations is refused} {
+    refused [use one 1 1 0 0 1 0]
+} {bm::positions: kid, placed as one in par, has transform 1 1 0 0 1 0, which is none of R0, MY, MX, R180, R90, R270, 90h, 270h}
 
 test parent-2.2 {an array is refused} {
     refused [list "use kid  one ." "array 0 1 50 0 0 0" "timestamp 1" "transform 1 0 0 0 1 0" "box 0 0 40 90"]
@@ -152,7 +175,7 @@ test parent-2.6 {a child whose log is older than its layout is refused} {
 test parent-2.7 {a child with a garbled log is refused in one line} {
     in_parent [use one 1 0 0 0 1 0] {
         set log [file join $::env(BM_BUILD) kid.positions]
-        bm::draw::write_text $log "[bm::draw::read_text $log]kid kid A3 finger m 1.0 0.5 wide 0.5 ga da s\n"
+        bm::draw::write_text $log "[bm::draw::read_text $log]kid kid A3 finger m 1.0 0.5 wide 0.5 ga da s y\n"
         string match {bm::positions: *kid.positions line 7 has x wide, not a number of um} [refusal {bm::positions par}]
     }
 } 1
@@ -226,9 +249,17 @@ test parent-3.4 {-at is required} {
     settings -orient MX
 } {bm::place: -at is required}
 
-test parent-3.5 {an unknown orientation is refused} {
-    settings -at {0 0} -orient R90
-} {bm::place: -orient accepts R0, MY, MX, R180, not 'R90'}
+test parent-3.5 {an unknown orientation, or Magic's own keyword for a quarter turn, is refused} {
+    list [settings -at {0 0} -orient R45] [settings -at {0 0} -orient 90]
+} {{bm::place: -orient accepts R0, MY, MX, R180, R90, R270, 90h, 270h, not 'R45'} {bm::place: -orient accepts R0, MY, MX, R180, R90, R270, 90h, 270h, not '90'}}
+
+test parent-3.13 {the quarter turns are given to Magic by its keywords, which turn clockwise} {
+    in_parent "" {
+        lmap orient {R90 R270 90h 270h} {
+            dict get [bm::parent::place_settings par kid [list -at {0 0} -orient $orient]] orient
+        }
+    }
+} {270 90 90h 270h}
 
 test parent-3.6 {a net map naming a port the child lacks is refused} {
     settings -at {0 0} -nets {dc X}
@@ -282,7 +313,7 @@ proc finger {group device x {nets {}}} {
     }
     lassign $nets gate drain source
     dict create line 0 cell par group $group device $device letter $letter role finger \
-        model sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 x $x y 0.5 gate $gate drain $drain source $source
+        model sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 x $x y 0.5 gate $gate drain $drain source $source run y
 }
 
 # two groups of ABBA, the second moved right by shift um

@@ -189,6 +189,25 @@ test rings-5.9 {a transistor of the layout outside the inner box fails, though t
     refusal {bm::ringcheck::judge ring_cell [bm::layout::read_mag $path] $rings $fingers}
 } {bm::check ring: ring_cell ptap ring on b does not enclose the nmos of the layout at x 2.750 y 0.500 um (inner box 0.000 0.000 2.000 1.000 um)}
 
+# One finger of w 1.2 or 0.8 and l 0.3 um in the log of ring_cell, whose
+# inner box is 0 0 2 1 um.
+proc one_finger {w x run} {
+    set path [file join $::bm_test_root build tests rings_run.positions]
+    file mkdir [file dirname $path]
+    bm::draw::write_text $path "$bm::layout::log_header\nring_cell ring_cell S1 single m $w 0.3 $x 0.5 g d s $run\n"
+    return $path
+}
+
+proc judged_finger {w x run} {
+    set fingers [bm::layout::read_log [one_finger $w $x $run] ring_cell 0]
+    set rings [bm::ringcheck::read_record [case rings_good.rings]]
+    refusal {bm::ringcheck::judge ring_cell [bm::layout::read_mag [case rings_good.mag]] $rings $fingers}
+}
+
+test rings-5.10 {a finger 0.1 um past the inner box along its width fails only when it runs that way} -body {
+    list [judged_finger 1.2 1.0 y] [judged_finger 1.2 1.0 x] [judged_finger 0.8 1.65 x] [judged_finger 0.8 1.65 y]
+} -match glob -result {{bm::check ring: * does not enclose device S1 of group ring_cell at x 1.000 y 0.500 um *} {accepted: } {bm::check ring: * does not enclose device S1 of group ring_cell at x 1.650 y 0.500 um *} {accepted: }}
+
 # commands
 
 test rings-6.1 {bm::check ring needs one cell name} {

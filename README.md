@@ -161,8 +161,9 @@ Design A moved by 7.0 mV per fF at most in this run (0.2 fF on X at the high end
 there, and the estimate is 3.6 times the measured sensitivity.
 
 Every transistor, dummies included, has one line in the position log NAME.positions beside the cell, with
-the columns cell, group, device, role, model, w, l, x and y of the gate centre in um, and the gate, drain and
-source nets by their port names.
+the columns cell, group, device, role, model, w, l, x and y of the gate centre in um, the gate, drain and
+source nets by their port names, and run, the axis along which the finger's width runs. Every cell the
+package draws has vertical gates and writes y. Only a child turned by a quarter turn in a parent gives x.
 
 `bm::check symmetry CELL` reads the cell and its log from the build folder and compares the two halves of
 every matched group. It prints each figure it compares and returns quietly when all agree, and it raises one
@@ -177,7 +178,9 @@ in the order they are checked.
 | devices       | extracted AD, PD and terminal count on each matched net pair                       | 1e-6      |
 | capacitance   | extracted coupling of each matched net to every other net                          | 0.01 fF   |
 
-A missing, garbled or stale log (older than the layout) is refused.
+A missing, garbled or stale log (older than the layout) is refused. The A and B fingers of a group must run
+along one axis, because a turned finger is no mirror image of an upright one, so a group whose fingers do not
+is refused in one line before any figure.
 
 `bm::mirror NAME -dev DEV -ratio M:K [-w W -l L] [-pattern centroid|P] [-dummies D] [-tap ends|none]
 [-nets {ref out s b}]` draws M reference units (A) and K output units (B) of two fingers each, w 2.0 and l 0.5
@@ -292,17 +295,44 @@ folder and writes its log. PARENT is created when it does not exist. The options
 | Option   | Value                                                                          | Default           |
 |----------|--------------------------------------------------------------------------------|-------------------|
 | -at      | x and y of the child's origin in the parent, in um on the 0.005 um grid, from -1000 to 1000 | required |
-| -orient  | R0 (as drawn), MY (x to -x), MX (y to -y) or R180                              | R0                |
+| -orient  | one of the eight orientations in the table below                               | R0                |
 | -nets    | pairs of a port of the child and the net of the parent that it joins           | names kept        |
 | -group   | the matched group of this child and a child placed with the other side         | none              |
 | -side    | A or B, the letter of every transistor of the child in the group               |                   |
 | -name    | the instance name                                                              | Magic's (CHILD_0) |
 
-A child turned by 90 degrees is refused, because the gates of every cell the package draws are vertical
-and the check mirrors about a vertical axis. A coordinate past 1 mm is taken for a typing error. The net
-map, group and side of each instance are kept in the parent as its cell property bm_place_INSTANCE, so they
-stay with the layout. An instance copied by hand in Magic has no such property, so its ports keep their
-names and it has no group of two children.
+The orientations are listed below. Each is given by the point that a point x, y of the child becomes before
+the offset, the getcell keyword that bm::place hands to Magic, and the transform a b d e that Magic writes in
+the parent's use line.
+
+| -orient | x, y becomes | getcell | Transform a b d e |
+|---------|--------------|---------|-------------------|
+| R0      | x, y         | 0       | 1 0 0 1           |
+| MY      | -x, y        | h       | -1 0 0 1          |
+| MX      | x, -y        | v       | 1 0 0 -1          |
+| R180    | -x, -y       | 180     | -1 0 0 -1         |
+| R90     | -y, x        | 270     | 0 -1 1 0          |
+| R270    | y, -x        | 90      | 0 1 -1 0          |
+| 90h     | -y, -x       | 90h     | 0 -1 -1 0         |
+| 270h    | y, x         | 270h    | 0 1 1 0           |
+
+R90 and R270 count the angle counter-clockwise, as GDS and DEF do. Magic's keywords turn clockwise, so R90
+is Magic's 270. The two turned mirrors keep the names that Magic's `instance orientation` reports for them.
+Any other value is refused, Magic's own keywords included (parent-3.5), and a parent saved with a transform
+that is none of the eight is refused by bm::positions and bm::check.
+
+The fingers of a child turned by a quarter turn run along x in the parent. Such a child is otherwise compared
+as any other child, by its centroid, its mirror image about the parent's vertical axis, its wire, its devices
+and its capacitance. The two-row AB/BA input pair of the example above, placed alone with its rows standing
+as columns on either side of x = 0, passes every figure of bm::check symmetry at R90 and at R270
+(parent-5.R90, parent-5.R270). It passes Magic's full rules but LU.2 and LU.3, the body-tie rules that a pair
+drawn with -tap none leaves to its ring, and in a ptap ring it passes bm::check ring and all of Magic's full
+rules (parent-5.3). A group of two children of which one is turned and the other is not is refused by the
+check (parent-5.1).
+
+A coordinate past 1 mm is taken for a typing error. The net map, group and side of each instance are kept in
+the parent as its cell property bm_place_INSTANCE, so they stay with the layout. An instance copied by hand in
+Magic has no such property, so its ports keep their names and it has no group of two children.
 
 `bm::positions PARENT` writes PARENT.positions again from the saved layout alone: the use lines and
 transforms of its instances, their properties, and each child's log and ports. It must be run after the
@@ -310,13 +340,14 @@ routing is drawn or an instance is moved by hand and saved. bm::check refuses a 
 than the parent's layout or than a child's layout or log, and one whose text differs from what
 bm::positions would write now, so a child moved by hand within the second of the log is found as well.
 
-Every transistor of every child is one row of the parent's log, in the format of a drawn cell's log, with
-x and y in the parent's coordinates and the nets in the parent's names. A child's own group takes the
-name of its instance (input above), or INSTANCE/GROUP for a group that is not named after the child. The
-transistors of a group of two children are numbered again by letter. Every finger or single device takes
-the letter of its side, and dummies stay D. A child missing from the build folder, a child log that is
-missing, garbled or older than its layout, and a net map that names a port the child lacks are each refused
-in one line, and a refused call leaves the parent's files as they were.
+Every transistor of every child is one row of the parent's log, in the format of a drawn cell's log, with x
+and y taken through the child's transform into the parent's coordinates, run exchanged for a quarter turn, and
+the nets in the parent's names. A child's own group takes the name of its instance (input above), or
+INSTANCE/GROUP for a group that is not named after the child. The transistors of a group of two children are
+numbered again by letter. Every finger or single device takes the letter of its side, and dummies stay D. A
+child missing from the build folder, a child log that is missing, garbled or older than its layout, and a net
+map that names a port the child lacks are each refused in one line, and a refused call leaves the parent's
+files as they were.
 
 For a parent, `bm::check symmetry` flattens the parent and gives each child's port label the name of the
 parent's net that it joins, so the wire, device and capacitance figures are taken on whole nets, the
@@ -429,7 +460,7 @@ they are checked.
 | metal1 band    | metal1 covers the band 0.075 um inside both edges of the annulus                     |
 | nwell          | for ntap, nwell covers the annulus widened by 0.215 um on both sides                 |
 | tie            | the port label of the net lies on a node that holds the band's metal1 and the tap    |
-| devices        | every gate of the log, w by l about its centre, lies inside the inner box            |
+| devices        | each gate of the log, w along its run by l about its centre, is inside the inner box |
 | transistors    | every transistor of the layout itself lies inside the inner box                      |
 
 A missing or garbled record, log or layout is refused. A layout edited by hand after its record is judged as
