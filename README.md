@@ -497,7 +497,10 @@ Each deck first solves the sensor level by an operating point of a replica of th
 nfet_01v8 access device (w 0.42, l 0.15, drain and gate at VDD) over the zero-Vgs nfet_03v3_nvt footer (w 0.42,
 l 0.9). The ends of the common-mode range are that level less and plus 0.117 V, three common-mode sigmas of
 39 mV. The replica devices carry mult=1e12, which the kit uses only to divide its Vth mismatch, so the replica
-stays at the corner's nominal in a mismatch run and the spread is counted once.
+stays at the corner's nominal in a mismatch run and the spread is counted once. sa_top's figures hold for
+INP and INN driven from a low-impedance source; a sensor path cannot drive them directly, because each reset
+pumps them above VDD and the decisions follow the pumping, so puf_macro, not built yet, is to hold each side
+on its sampling switches.
 
 The offset deck runs one transient of 93 cycles of 8 ns at the high end. Cycle 0 presets OUTP low, and cycles
 1 to 31 ramp INP - INN from -30 to +30 mV in 2 mV steps. A counter in the circuit adds up the low decisions
@@ -511,6 +514,9 @@ sign, so that the SR latch holds the opposite state, and then the measured 1 mV,
 input of a sky130_fd_sc_hd__dfxtp_1 from the kit's cell netlist, and the slowest of the four is printed. The
 energy deck makes 8 decisions of alternating sign at 1 mV at the high end with a 5 ns clock, after two
 warm-up cycles, and e_fj is the integral of v i of VDD and VDD_CLK over the 8 periods, divided by 8.
+sa_top is meant to run at the offset deck's clock, 8 ns at 50 % duty; at the 5 ns clock of the decision and
+energy decks the extracted sa_top keeps its previous decision at 1 mV at ss, 1.62 V and gets 4 of 8 decisions
+wrong at 1 mV at tt (sa_top extracted against its schematic, sections 2 and 3).
 
 A run that cannot give a true figure prints an ngspice error line instead, which voids the run in signoff.
 The cases are listed below.
