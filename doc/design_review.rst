@@ -656,11 +656,11 @@ cases below.
      - sa_top extracted against its schematic (study); benchmatch layout area, section 3.
      - open (benchmatch:spec:area, benchmatch:spec:energy, cell:sa_top)
    * - V12
-     - At a 5 ns clock the extracted sa_top keeps its last decision at ss; resets pump inputs driven by a
-       sensor path above VDD.
+     - At a 5 ns clock the extracted sa_top keeps its last decision at ss; resets pump sensor-driven inputs
+       above VDD.
      - high
      - README states both conditions.
-     - Extracted study run D2; pumping not run.
+     - Run D2, sa_top extracted against its schematic; pumping not run.
      - open (benchmatch:spec:decision_time, stretch:kickback)
 
 8. Findings of the review of the energy floor
